@@ -7,7 +7,7 @@
 * Then 100 us transients at VCTRL = 0.3, 0.4 and 1.5 V, each kicked by a 5 mV, 1 us pulse on
 * VCTRL at 2 us: the worst peak-to-peak of the four output currents from 20 to 100 us, in %
 * of their mean, shows that the loop holding the window's node B settles (it once oscillated
-* in the lower part of the window; see docs/failures.md).
+* in the lower part of the window; see doc/failures.md).
 .include $ROOT/benches/cells.sp
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -2,9 +2,9 @@
 """The datasheet's plots, made from the data that the last `signoff run signoff/vga.toml`
 left in build/signoff/vga/spec (schematic):
 
-  docs/gain_vs_vctrl.png   gain at 1 MHz against VCTRL at each corner, with the mismatch
+  doc/gain_vs_vctrl.png   gain at 1 MHz against VCTRL at each corner, with the mismatch
                            samples of the slow corners in grey
-  docs/response.png        gain against frequency at maximum gain (VCTRL = 1.5 V), each corner
+  doc/response.png        gain against frequency at maximum gain (VCTRL = 1.5 V), each corner
 
     python3 tools/plots.py
 The PNGs are generated files: they are committed with this script, which says so in them.
@@ -41,7 +41,7 @@ def gain_plot():
     ax.legend(fontsize=8)
     fig.text(0.01, 0.01, NOTE, fontsize=6, color="0.4")
     fig.tight_layout()
-    fig.savefig(ROOT / "docs" / "gain_vs_vctrl.png")
+    fig.savefig(ROOT / "doc" / "gain_vs_vctrl.png")
 
 
 def response_plot():
@@ -57,7 +57,7 @@ def response_plot():
     ax.legend(fontsize=8)
     fig.text(0.01, 0.01, NOTE, fontsize=6, color="0.4")
     fig.tight_layout()
-    fig.savefig(ROOT / "docs" / "response.png")
+    fig.savefig(ROOT / "doc" / "response.png")
 
 
 if __name__ == "__main__":

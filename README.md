@@ -80,10 +80,10 @@ ff_hot (ff, 1.98 V, 105 °C, res and cap low).
 Over the 80 mismatch samples the dB-linear range is at least 33.9 dB and the maximum gain
 at least 40.6 dB. Everything still open, with its reason, is in signoff/pending: the
 model, the drawn core, the planted faults, the datasheet, the DC-offset canceller, and
-the plan budgets of docs/review.md that are not met yet.
+the plan budgets of doc/review.md that are not met yet.
 
-![gain against VCTRL](docs/gain_vs_vctrl.png)
-![response at maximum gain](docs/response.png)
+![gain against VCTRL](doc/gain_vs_vctrl.png)
+![response at maximum gain](doc/response.png)
 
 The plots are made by tools/plots.py from the same run.
 
@@ -98,7 +98,7 @@ Python packages that the project imports, listed in requirements.txt):
   configuration in signoff/.
 
 More targets: `make sizes` prints every device's W/L with its reason from the gm/ID
-tables, and `make review` runs the design-review runs of docs/review.md at the typical
+tables, and `make review` runs the design-review runs of doc/review.md at the typical
 corner.
 
 The project needs `signoff`, the sign-off tool installed on this kind of machine, with
@@ -119,5 +119,5 @@ CI prints. That list also names every part of the specification that is not buil
 - tests/: pytest cases of the measurement code. Their inputs are in tests/cases/.
 - signoff/: the configuration (vga.toml), the locked limits (vga.limits.toml, a copy
   that is never edited) and the open items (pending).
-- docs/: the review table (review.md) and the design failures with cause and fix
+- doc/: the review table (review.md) and the design failures with cause and fix
   (failures.md).
