@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Post script of the noise bench: output noise density over the differential gain, at
-1 MHz, in nV/rtHz (vn_1mhz_nv); also the output density and the gain there."""
+1 MHz, in nV/rtHz (vn_1mhz_nv); also the output density and the gain there.  With
+--stage1 it prints stage 1's own figure as vn_1mhz_nv (its output density over its gain,
+loaded by stage 2), and the whole VGA's as vga_vn_1mhz_nv."""
+import math
 import os
 import sys
 from pathlib import Path
@@ -9,10 +12,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import measure  # noqa: E402
 
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
-gain = measure.read_wrdata(run / "noise_gain.txt", 2)
+gain = measure.read_wrdata(run / "noise_gain.txt", 4)
 out = measure.read_wrdata(run / "noise_out.txt", 2)
-g1 = measure.value_at(gain[:, 0], gain[:, 1], 1e6)
-n1 = measure.value_at(out[:, 0], out[:, 1], 1e6)
-print(f"vn_1mhz_nv = {n1 / g1 * 1e9:.4f}")
-print(f"vout_noise_1mhz_nv = {n1 * 1e9:.4f}")
-print(f"gain_1mhz_db = {20 * __import__('math').log10(g1):.4f}")
+out1 = measure.read_wrdata(run / "noise_out1.txt", 2)
+g = measure.value_at(gain[:, 0], gain[:, 1], 1e6)
+g1 = measure.value_at(gain[:, 0], gain[:, 3], 1e6)
+n = measure.value_at(out[:, 0], out[:, 1], 1e6)
+n1 = measure.value_at(out1[:, 0], out1[:, 1], 1e6)
+
+# name the judged figure
+if "--stage1" in sys.argv[1:]:
+    print(f"vn_1mhz_nv = {n1 / g1 * 1e9:.4f}")
+    print(f"vga_vn_1mhz_nv = {n / g * 1e9:.4f}")
+else:
+    print(f"vn_1mhz_nv = {n / g * 1e9:.4f}")
+    print(f"gs1_vn_1mhz_nv = {n1 / g1 * 1e9:.4f}")
+print(f"vout_noise_1mhz_nv = {n * 1e9:.4f}")
+print(f"gain_1mhz_db = {20 * math.log10(g):.4f}")
+print(f"gs1_gain_1mhz_db = {20 * math.log10(g1):.4f}")

@@ -6,6 +6,7 @@ and the worse end of each loop:
   cmfb1_pm_deg, cmfb2_pm_deg        worst of the two VCTRL ends
   cmfbN_pm_lo_deg, cmfbN_pm_hi_deg  at VCTRL = 0.3 and 1.5 V
   cmfbN_fc_lo_khz, cmfbN_fc_hi_khz  unity-gain frequency there
+  pm_deg                            worst of both loops and both ends (the CMFB cell's row)
 """
 import os
 import sys
@@ -17,6 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import measure  # noqa: E402
 
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
+worst_loop = []
 for loop in (1, 2):
     margins = []
     for vset, name in (("0.3", "lo"), ("1.5", "hi")):
@@ -31,4 +33,6 @@ for loop in (1, 2):
         print(f"cmfb{loop}_pm_{name}_deg = {pm:.3f}")
         print(f"cmfb{loop}_fc_{name}_khz = {f[k] / 1e3:.3f}")
         print(f"cmfb{loop}_t0_{name}_db = {20 * np.log10(abs(t[0])):.3f}")
-    print(f"cmfb{loop}_pm_deg = {measure.worst(margins, 'min'):.3f}")
+    worst_loop.append(measure.worst(margins, 'min'))
+    print(f"cmfb{loop}_pm_deg = {worst_loop[-1]:.3f}")
+print(f"pm_deg = {measure.worst(worst_loop, 'min'):.3f}")
