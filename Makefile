@@ -42,5 +42,9 @@ sizes: tables
 review: tables
 	$(PYTHON) tools/review.py
 
+.PHONY: layout
+layout: deps
+	$(PYTHON) layout/core.py
+
 clean:
 	rm -rf build spec

@@ -1,0 +1,458 @@
+#!/usr/bin/env python3
+"""Drawn core: vga_cmfb, vga_gs1 and vga_gs2.
+
+Devices are drawn with gdstk directly, not read back from Magic's generator, so every
+unit has its terminals where the channels expect them.
+"""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+
+LAYER = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "li": (67, 20),
+    "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "rpm": (86, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "npc": (95, 20), "lvtn": (125, 44),
+}
+TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+GRID = 0.005
+TRACK = 1.2          # channel bus pitch
+BUS = 0.6            # channel bus width
+SD = 0.29            # source/drain contact column between gates
+UNIT_GAP = 1.0       # diffusion gap between units
+RING = 0.41          # tap ring width
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+class Canvas:
+    """One top cell and its nets' bus segments."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.buses = {}      # net -> list of (x0, x1, y)
+        self.labels = []
+
+    def rect(self, layer, x0, y0, x1, y1):
+        lay, dt = LAYER[layer]
+        self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                                      (snap(max(x0, x1)), snap(max(y0, y1))),
+                                      layer=lay, datatype=dt))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, pitch):
+        """Fill a box with square cuts, centred."""
+        nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+        ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+        sx = x0 + (x1 - x0 - (nx - 1) * pitch - size) / 2
+        sy = y0 + (y1 - y0 - (ny - 1) * pitch - size) / 2
+        for i in range(nx):
+            for j in range(ny):
+                cx, cy = snap(sx + i * pitch), snap(sy + j * pitch)
+                self.rect(layer, cx, cy, cx + size, cy + size)
+
+    def via1(self, x, y):
+        self.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.rect("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+        self.rect("met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+    def via2(self, x, y):
+        self.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.rect("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        self.rect("met3", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+
+    def via3(self, x, y):
+        self.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.rect("met3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+        self.rect("met4", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+
+    def bus(self, net, x0, x1, y):
+        self.rect("met2", x0, y - BUS / 2, x1, y + BUS / 2)
+        self.buses.setdefault(net, []).append((x0, x1, y))
+
+    def text(self, net, layer, x, y):
+        lay, tt = TEXT[layer]
+        self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=lay, texttype=tt))
+
+
+# ---------------------------------------------------------------- primitives
+
+def mos(cv, x, y, unit, top, bottom):
+    """Draw one MOS unit with its diffusion's lower left at (x, y).
+
+    unit: dict with kind ("n" or "p"), lvt, w, l, nf, d, g, s.
+    top, bottom: net -> bus y of the channels above and below.
+    Returns the unit's width.
+    """
+    nf, length = unit["nf"], unit["l"]
+    wf = snap(unit["w"] / nf)
+    width = (nf + 1) * SD + nf * length
+    cv.rect("diff", x, y, x + width, y + wf)
+    implant = "nsdm" if unit["kind"] == "n" else "psdm"
+    cv.rect(implant, x - 0.125, y - 0.125, x + width + 0.125, y + wf + 0.125)
+    if unit.get("lvt"):
+        cv.rect("lvtn", x - 0.18, y - 0.18, x + width + 0.18, y + wf + 0.18)
+
+    # gates and the bar that joins them
+    for i in range(nf):
+        px = x + SD + i * (SD + length)
+        cv.rect("poly", px, y - 0.65, px + length, y + wf + 0.15)
+    bx0, bx1 = x + SD, x + width - SD
+    cv.rect("poly", bx0, y - 0.65, bx1, y - 0.30)
+    count = max(1, int((bx1 - bx0 - 0.27) / 0.36 + 1e-6) + 1)
+    start = (bx0 + bx1) / 2 - (count - 1) * 0.18
+    for i in range(count):
+        cx = start + i * 0.36
+        cv.rect("licon", cx - 0.085, y - 0.56, cx + 0.085, y - 0.39)
+        cv.rect("mcon", cx - 0.085, y - 0.56, cx + 0.085, y - 0.39)
+    first, last = start, start + (count - 1) * 0.36
+    cv.rect("npc", first - 0.2, y - 0.66, last + 0.2, y - 0.29)
+    cv.rect("li", first - 0.185, y - 0.60, last + 0.185, y - 0.35)
+    cv.rect("met1", first - 0.145, y - 0.62, last + 0.145, y - 0.33)
+    gx = snap((bx0 + bx1) / 2)
+    gy = bottom[unit["g"]]
+    cv.rect("met1", gx - 0.13, gy - 0.16, gx + 0.13, y - 0.33)
+    cv.via1(gx, gy)
+
+    # source and drain columns
+    for i in range(nf + 1):
+        net = unit["s"] if i % 2 == 0 else unit["d"]
+        cx = x + i * (SD + length) + SD / 2
+        count = max(1, int((wf - 0.33) / 0.34 + 1e-6) + 1)
+        span = (count - 1) * 0.34 + 0.17
+        cy = y + (wf - span) / 2
+        for j in range(count):
+            cv.rect("licon", cx - 0.085, cy + j * 0.34, cx + 0.085, cy + j * 0.34 + 0.17)
+        cv.rect("li", cx - 0.085, y, cx + 0.085, y + wf)
+        count = max(1, int((wf - 0.17) / 0.36 + 1e-6) + 1)
+        span = (count - 1) * 0.36 + 0.17
+        cy = y + (wf - span) / 2
+        for j in range(count):
+            cv.rect("mcon", cx - 0.085, cy + j * 0.36, cx + 0.085, cy + j * 0.36 + 0.17)
+        by = top[net]
+        cv.rect("met1", cx - 0.13, cy - 0.06, cx + 0.13, by + 0.16)
+        cv.via1(snap(cx), by)
+    return width
+
+
+def ring(cv, kind, x0, y0, x1, y1, tie_top=None):
+    """Tap ring (li only) with outer box (x0, y0, x1, y1); tied on met1 at its left side.
+
+    tie_top: y of the bus to tie to (the left side's met1 rises to it).
+    """
+    layer_implant = "psdm" if kind == "p" else "nsdm"
+    sides = [(x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1),
+             (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)]
+    for sx0, sy0, sx1, sy1 in sides:
+        cv.rect("tap", sx0, sy0, sx1, sy1)
+        cv.rect("li", sx0, sy0, sx1, sy1)
+    cv.rect(layer_implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + RING + 0.125)
+    cv.rect(layer_implant, x0 - 0.125, y1 - RING - 0.125, x1 + 0.125, y1 + 0.125)
+    cv.rect(layer_implant, x0 - 0.125, y0 - 0.125, x0 + RING + 0.125, y1 + 0.125)
+    cv.rect(layer_implant, x1 - RING - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    mid = RING / 2
+    cv.cuts("licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y0 + RING - 0.12, 0.17, 0.5)
+    cv.cuts("licon", x0 + 0.12, y1 - RING + 0.12, x1 - 0.12, y1 - 0.12, 0.17, 0.5)
+    cv.cuts("licon", x0 + 0.12, y0 + RING + 0.3, x0 + RING - 0.12, y1 - RING - 0.3, 0.17, 0.5)
+    cv.cuts("licon", x1 - RING + 0.12, y0 + RING + 0.3, x1 - 0.12, y1 - RING - 0.3, 0.17, 0.5)
+    cv.cuts("mcon", x0 + 0.12, y0 + 0.12, x0 + RING - 0.12, y1 - 0.12, 0.17, 0.5)
+    top = y1 if tie_top is None else tie_top + 0.16
+    cv.rect("met1", x0 + mid - 0.145, y0 + 0.06, x0 + mid + 0.145, top)
+    if tie_top is not None:
+        cv.via1(snap(x0 + mid), tie_top)
+
+
+def resistor_array(cv, x, y, resistors, order, seg_len, top, bottom):
+    """Series res_high_po segments (w = 0.35) in one rpm window, heads joined on met2.
+
+    resistors: name -> (first net, last net, segment count).
+    order: names in placement order, one entry per segment (interleaving).
+    Returns the array's width.
+    """
+    pitch = 1.0
+    names = list(resistors)
+    count = len(order)
+    index = {name: 0 for name in names}
+    place = {name: [] for name in names}
+    for k, name in enumerate(order):
+        place[name].append(x + 0.635 + k * pitch)
+        index[name] += 1
+    for name in names:
+        assert index[name] == resistors[name][2], name
+
+    width = 1.27 + (count - 1) * pitch
+    lo, hi = y, y + seg_len
+    cv.rect("rpm", x, lo - 2.28, x + width, hi + 2.28)
+    cv.rect("psdm", x + 0.35, lo - 2.19, x + width - 0.35, hi + 2.19)
+    cv.rect("npc", x + 0.365, lo - 2.175, x + width - 0.365, hi + 2.175)
+    for k in range(count):
+        cx = x + 0.635 + k * pitch
+        cv.rect("poly", cx - 0.175, lo - 2.08, cx + 0.175, hi + 2.08)
+        cv.rect("polyres", cx - 0.175, lo, cx + 0.175, hi)
+        for y0, y1 in ((lo - 2.0, lo), (hi, hi + 2.0)):
+            cv.rect("licon", cx - 0.095, y0, cx + 0.095, y1)
+        for y0, y1 in ((lo - 2.08, lo + 0.08), (hi - 0.08, hi + 2.08)):
+            cv.rect("li", cx - 0.175, y0, cx + 0.175, y1)
+            cv.rect("met1", cx - 0.175, y0 + 0.025, cx + 0.175, y1 - 0.025)
+            for j in range(6):
+                my = y0 + 0.09 + j * 0.36
+                cv.rect("mcon", cx - 0.085, my, cx + 0.085, my + 0.17)
+
+    # links between segments, one met2 track for each resistor at each end
+    for slot, name in enumerate(names):
+        xs = place[name]
+        first, last, n = resistors[name]
+        for k in range(n - 1):
+            at_top = k % 2 == 0
+            ty = hi + 0.5 + slot * 0.5 if at_top else lo - 0.5 - slot * 0.5
+            cv.via1(xs[k], ty)
+            cv.via1(xs[k + 1], ty)
+            cv.rect("met2", xs[k] - 0.16, ty - 0.15, xs[k + 1] + 0.16, ty + 0.15)
+        # terminals: first segment's lower end, last segment's free end
+        ends = [(xs[0], False, first)]
+        last_top = n == 1 or (n - 2) % 2 == 1
+        ends.append((xs[-1], last_top, last))
+        for ex, at_top, net in ends:
+            if at_top:
+                by = top[net]
+                cv.rect("met1", ex - 0.175, hi + 1.5, ex + 0.175, by + 0.16)
+            else:
+                by = bottom[net]
+                cv.rect("met1", ex - 0.175, by - 0.16, ex + 0.175, lo - 1.5)
+            cv.via1(ex, by)
+    return width
+
+
+def mim(cv, x, y, side, top_net, bottom_net, bottom):
+    """cap_mim_m3_1 of side x side um; top plate (met4) and bottom plate (met3) fall to
+    the buses below."""
+    px0, py0 = x, y
+    cv.rect("met3", px0, py0, px0 + side + 0.4, py0 + side + 0.4)
+    cx0, cy0, cx1, cy1 = px0 + 0.2, py0 + 0.2, px0 + 0.2 + side, py0 + 0.2 + side
+    cv.rect("capm", cx0, cy0, cx1, cy1)
+    cv.rect("met4", cx0 + 0.2, cy0 + 0.2, cx1 - 0.2, cy1 - 0.2)
+    cv.cuts("via3", cx0 + 0.4, cy0 + 0.4, cx1 - 0.4, cy1 - 0.4, 0.2, 0.8)
+
+    # bottom plate: met3 tab down to its bus
+    by = bottom[bottom_net]
+    cv.rect("met3", px0 + 1.0, by - 0.3, px0 + 3.0, py0)
+    for vx in (px0 + 1.5, px0 + 2.5):
+        cv.via2(vx, by)
+
+    # top plate: met4 strap over the plate's edge, via3 to a met3 island, via2 to its bus
+    sx = px0 + side - 2.0
+    iy = py0 - 2.0
+    cv.rect("met4", sx - 1.0, iy - 0.3, sx + 1.0, cy0 + 1.0)
+    for vx in (sx - 0.5, sx + 0.5):
+        cv.via3(vx, iy)
+    ty = bottom[top_net]
+    cv.rect("met3", sx - 1.0, ty - 0.3, sx + 1.0, iy + 0.3)
+    for vx in (sx - 0.5, sx + 0.5):
+        cv.via2(vx, ty)
+    return side + 0.4
+
+
+# ---------------------------------------------------------------- floorplan
+
+class Stack:
+    """Items placed bottom to top, each between its own two channels of met2 buses.
+
+    Sources and drains rise on met1 to the buses above an item, gates fall on met1 to
+    the buses below it, and one met3 trunk right of the items joins a net's buses.
+    """
+
+    def __init__(self, name):
+        self.cv = Canvas(name)
+        self.y = 0.0
+        self.right = 0.0
+        self.islands = []    # x spans of met3 that trunks must keep clear of
+
+    def channel(self, nets):
+        ys = {}
+        for i, net in enumerate(nets):
+            ys[net] = snap(self.y + 0.5 + i * TRACK)
+        self.y = snap(self.y + len(nets) * TRACK + 0.2)
+        return ys
+
+    def spans(self, ys, x0, x1):
+        for net, by in ys.items():
+            self.cv.bus(net, x0, x1, by)
+
+    def row(self, kind, units, tie, groups=None, margin=0.0):
+        """One row of MOS units inside a tap ring tied to tie (VSS for n, VDD for p)."""
+        cv = self.cv
+        gate_nets = sorted({u["g"] for u in units}, key=[u["g"] for u in units].index)
+        sd_nets = []
+        for u in units:
+            for net in (u["s"], u["d"]):
+                if net not in sd_nets:
+                    sd_nets.append(net)
+        if tie not in sd_nets:
+            sd_nets.append(tie)
+        bottom = self.channel(gate_nets)
+        self.y += 0.6 + margin
+        height = max(snap(u["w"] / u["nf"]) for u in units)
+        rx0, ry0 = 0.0, self.y
+        dy = ry0 + RING + 1.2
+        x = rx0 + RING + 0.8
+        top_y = snap(dy + height + 0.8 + RING + 0.6 + margin)
+        top = {net: snap(top_y + 0.5 + i * TRACK) for i, net in enumerate(sd_nets)}
+        for u in units:
+            x += mos(cv, x, dy, u, top, bottom) + UNIT_GAP
+        rx1 = x - UNIT_GAP + 0.8 + RING
+        ry1 = dy + height + 0.8 + RING
+        tap_kind = "p" if kind == "n" else "n"
+        ring(cv, tap_kind, rx0, ry0, rx1, ry1, tie_top=top[tie])
+        if kind == "p":
+            cv.rect("nwell", rx0 - 0.18, ry0 - 0.18, rx1 + 0.18, ry1 + 0.18)
+        self.spans(bottom, rx0, rx1)
+        self.y = top_y
+        self.spans(self.channel(sd_nets), rx0, rx1)
+        self.right = max(self.right, rx1)
+
+    def resistors(self, resistors, order, seg_len):
+        cv = self.cv
+        bottom_nets, top_nets = [], []
+        for first, last, n in resistors.values():
+            if first not in bottom_nets:
+                bottom_nets.append(first)
+            last_top = n == 1 or (n - 2) % 2 == 1
+            group = top_nets if last_top else bottom_nets
+            if last not in group:
+                group.append(last)
+        bottom = self.channel(bottom_nets)
+        slots = len(resistors)
+        lo = snap(self.y + 2.0 + 2.28 + 0.5 * slots + 0.5)
+        top_y = snap(lo + seg_len + 2.28 + 0.5 * slots + 2.5)
+        top = {net: snap(top_y + 0.5 + i * TRACK) for i, net in enumerate(top_nets)}
+        width = resistor_array(cv, 1.0, lo, resistors, order, seg_len, top, bottom)
+        self.spans(bottom, 0.0, width + 2.0)
+        self.y = top_y
+        self.spans(self.channel(top_nets), 0.0, width + 2.0)
+        self.right = max(self.right, width + 2.0)
+
+    def capacitor(self, side, top_net, bottom_net):
+        cv = self.cv
+        bottom = self.channel([top_net, bottom_net])
+        self.y = snap(self.y + 3.0)
+        width = mim(cv, 0.0, self.y, side, top_net, bottom_net, bottom)
+        self.spans(bottom, 0.0, width)
+        self.y = snap(self.y + width + 2.0)
+        self.islands.append((side - 3.5, side))
+
+    def finish(self, ports):
+        """Join each net's buses by a met3 trunk right of every item; label the ports."""
+        cv = self.cv
+        x = snap(self.right + 2.0)
+        for net, segs in cv.buses.items():
+            if len(segs) < 2 and net not in ports:
+                continue
+            while any(x0 - 2.0 < x < x1 + 2.0 for x0, x1 in self.islands):
+                x = snap(x + 1.5)
+            tx = x
+            x = snap(x + 1.5)
+            ys = [s[2] for s in segs]
+            for x0, x1, by in segs:
+                cv.rect("met2", x1, by - BUS / 2, tx + 0.3, by + BUS / 2)
+                cv.via2(tx, by)
+            cv.rect("met3", tx - 0.3, min(ys) - 0.3, tx + 0.3, max(ys) + 0.3)
+            if net in ports:
+                cv.text(net, "met3", tx, ys[0])
+        missing = [p for p in ports if p not in cv.buses]
+        assert not missing, missing
+        return cv.cell
+
+
+def nmos(w, l, nf, d, g, s, lvt=False):
+    return dict(kind="n", lvt=lvt, w=w, l=l, nf=nf, d=d, g=g, s=s)
+
+
+def pmos(w, l, nf, d, g, s, lvt=True):
+    return dict(kind="p", lvt=lvt, w=w, l=l, nf=nf, d=d, g=g, s=s)
+
+
+# ---------------------------------------------------------------- cells
+
+def vga_cmfb():
+    st = Stack("vga_cmfb")
+
+    # tail and IB diode: MTA, MB, MTB
+    st.row("n", [nmos(0.6, 2, 1, "SA", "IB", "VSS"),
+                 nmos(2.4, 2, 4, "IB", "IB", "VSS"),
+                 nmos(0.6, 2, 1, "SB", "IB", "VSS")], tie="VSS")
+
+    # degenerated pair
+    st.row("n", [nmos(7.6, 2, 1, "DA", "VCM", "SA", lvt=True),
+                 nmos(7.6, 2, 1, "VC", "VREF", "SB", lvt=True)], tie="VSS")
+
+    # degeneration resistor: 10 segments of 30 um
+    st.resistors({"RDEG": ("SA", "SB", 10)}, ["RDEG"] * 10, 30.0)
+
+    # PMOS mirror
+    st.row("p", [pmos(8.6, 2, 1, "DA", "DA", "VDD"),
+                 pmos(8.6, 2, 1, "VC", "DA", "VDD")], tie="VDD")
+
+    # compensation
+    st.capacitor(61.2, "VC", "VDD")
+    return st.finish(["VCM", "VREF", "VC", "IB", "VDD", "VSS"])
+
+
+CELLS = {"vga_cmfb": vga_cmfb}
+
+
+def write(name):
+    cell = CELLS[name]()
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(cell)
+    out = ROOT / "build" / "gds" / f"{name}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(out)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{name}: {x1 - x0:.1f} x {y1 - y0:.1f} um -> {out.relative_to(ROOT)}")
+
+
+SNAPSHOT = """
+import sys
+import klayout.lay as lay
+gds, png, lyp = sys.argv[1:4]
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(gds, True)
+view.load_layer_props(lyp)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 900, 900)
+"""
+
+
+def png(name):
+    """Write doc/layout_NAME.png from the GDS with KLayout's Python module."""
+    python = os.environ.get("PYTHON_EXE", "python3")
+    gds = ROOT / "build" / "gds" / f"{name}.gds"
+    out = ROOT / "doc" / f"layout_{name}.png"
+    lyp = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    subprocess.run([python, "-c", SNAPSHOT, str(gds), str(out), str(lyp)], check=True)
+    print(f"{name}: {out.relative_to(ROOT)} ({out.stat().st_size // 1024} kB)")
+
+
+def main(argv):
+    names = [a for a in argv if not a.startswith("-")] or list(CELLS)
+    for name in names:
+        write(name)
+        if "--png" in argv:
+            png(name)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
