@@ -22,7 +22,8 @@
 * 1 MHz gains, -3 dB bandwidth, CMFB phase margins (Tian) at tt, ss_cold, ff_hot; hand Monte Carlo of the
 * chain's gain span, stage_mc.sp, 20 seeds at ss_cold); the whole VGA through `signoff sim` (gain, bw, noise,
 * tran, stab, startup at all four corners, power at tt, gain with 40 mismatch samples at ss_cold).
-* Not run: layout extraction.
+* Drawn by layout/core.py; the estimated wire loads and the load-well junction capacitors of the
+* first cut (kit cap_p2ps) are dropped, because the extraction carries both.
 *
 * Pins: INP INN (input, CM 0.8..0.9 V) OUTP OUTN (output, CM = VREF) INUM IDEN (sinks, ~1 uA)
 *       ILREF (2 uA sunk out of the pin) VC (from vga_cmfb) VCM (CM sense, to vga_cmfb)
@@ -92,16 +93,14 @@ xml1_1 VDD VDD OUTP OUTP sky130_fd_pr__nfet_01v8 w=7.75 l=2 nf=1 ad=2.248 as=2.2
 xml1_2 VDD VDD OUTP OUTP sky130_fd_pr__nfet_01v8 w=7.75 l=2 nf=1 ad=2.248 as=2.248 pd=16.08 ps=16.08
 xml2_1 VDD VDD OUTN OUTN sky130_fd_pr__nfet_01v8 w=7.75 l=2 nf=1 ad=2.248 as=2.248 pd=16.08 ps=16.08
 xml2_2 VDD VDD OUTN OUTN sky130_fd_pr__nfet_01v8 w=7.75 l=2 nf=1 ad=2.248 as=2.248 pd=16.08 ps=16.08
-* The junction is carried as its capacitance at ~0.6 V reverse bias (0.30 fF/um^2 area, 0.31 fF/um
-* perimeter, from the kit diode pw2dn) on a kit cap_p2ps to VDD: the pw2dn model's series resistance
+* The p-well to deep n-well junction of each load is left to the extraction, which carries it as Magic's
+* overlap capacitance (about a quarter of the kit diode's value below); no layout can produce the kit
+* cap_p2ps that stood in for it.  The kit diode stays out too: the pw2dn model's series resistance
 * (rs = 900e-12/area, area in um^2) puts a ~4e10 S branch in the matrix, and ngspice 45 then solves the
 * operating point with uA-level KCL rounding errors (the output CM and VC land anywhere).
 * p-well to deep n-well junction of each load: p-well ~9.75 x 7.5 um (two units + 1 um enclosure)
 * kit diode (same junction): xdl1 OUTP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=73.1 perim=34.5
-xcdl1 OUTP VDD sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=308
-* 33 fF each (73.1 um^2, 34.5 um)
 * kit diode (same junction): xdl2 OUTN VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=73.1 perim=34.5
-xcdl2 OUTN VDD sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=308
 
 * --- injection: (r-1)*I_L = 52 uA at r_max, gm/ID 6.4, Vdsat 0.26 V <= 0.35 (Vsd = Vgs_L); L = 8 for matching: sigma(dI/I)
 * 0.41 % a unit at 0.3 uA/um, ss_cold, against 0.86 % at L = 4 (stage_unitmm.sp); X diode 4 units against 5 per
@@ -196,20 +195,10 @@ xmpdo_14 X PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.3 l=2 nf=1 ad=1.247 as=1.2
 * --- output CM reference: replica load at the loads' density (ILREF = 2 uA, half width) ---
 xmlr VDD VDD VREF VREF sky130_fd_pr__nfet_01v8 w=7.75 l=2 nf=1 ad=2.248 as=2.248 pd=16.08 ps=16.08
 * kit diode (same junction): xdlr VREF VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=53.6 perim=30.5
-xcdlr VREF VDD sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=241
 * poly link from ILREF to VREF (keeps the two pins separate nets): ~1.4 kohm, 3 mV at 2 uA
 xrl VREF ILREF VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
 
 * --- CM sense: 1 Mohm per side (0.35 x 1000 um high_po, ~350 ohm/sq), 1 uS on an 80 uS output ---
 xrcp OUTP VCM VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 xrcn OUTN VCM VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-
-* --- estimated wire loads ---
-* outputs: 20 fF each (routing to gs2 and the CM sense)
-xcwp OUTP VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=189
-xcwn OUTN VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=189
-* X: 15 fF (gate line across both injection devices)
-xcwx X VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=142
-* tail node: 10 fF
-xcwt T VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=94
 .ends vga_gs1

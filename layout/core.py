@@ -340,6 +340,59 @@ class Stack:
         self.spans(self.channel(top_nets), 0.0, width + 2.0)
         self.right = max(self.right, width + 2.0)
 
+    def wells(self, groups, tie):
+        """Diode loads, each group in its own p-well inside one deep n-well.
+
+        groups: (body net, units); a group's p-tap ring is tied to its body net and the
+        n-well ring around every p-well to tie.
+        """
+        cv = self.cv
+        units = [u for _, members in groups for u in members]
+        gate_nets = list(dict.fromkeys(u["g"] for u in units))
+        sd_nets = list(dict.fromkeys([n for u in units for n in (u["s"], u["d"])]
+                                     + [body for body, _ in groups] + [tie]))
+        bottom = self.channel(gate_nets)
+
+        # keep 5 um to the neighbours' n-wells (4.5 um from the deep n-well)
+        well_y0 = snap(self.y + 5.0)
+        hole_y0 = well_y0 + 0.4 + 2.0
+        ring_y0 = hole_y0 + 0.5
+        height = max(snap(u["w"] / u["nf"]) for u in units)
+        dy = ring_y0 + RING + 1.2
+        ring_y1 = dy + height + 0.8 + RING
+        hole_y1 = ring_y1 + 0.5
+        well_y1 = hole_y1 + 2.0 + 0.4
+        top_y = snap(well_y1 + 5.0)
+        top = {net: snap(top_y + 0.5 + i * TRACK) for i, net in enumerate(sd_nets)}
+
+        holes = []
+        x = 2.4
+        for body, members in groups:
+            gx0 = x + 0.5
+            ux = gx0 + RING + 0.8
+            for u in members:
+                ux += mos(cv, ux, dy, u, top, bottom) + UNIT_GAP
+            gx1 = ux - UNIT_GAP + 0.8 + RING
+            ring(cv, "p", gx0, ring_y0, gx1, ring_y1, tie_top=top[body])
+            holes.append((x, gx1 + 0.5))
+            x = gx1 + 0.5 + 2.5
+        right = holes[-1][1] + 2.4
+
+        # deep n-well, its n-well less the p-wells, and the n-tap ring
+        cv.rect("dnwell", 0.4, well_y0 + 0.4, right - 0.4, well_y1 - 0.4)
+        cv.rect("nwell", 0.0, well_y0, right, hole_y0)
+        cv.rect("nwell", 0.0, hole_y1, right, well_y1)
+        edges = [0.0] + [e for hole in holes for e in hole] + [right]
+        for i in range(0, len(edges), 2):
+            cv.rect("nwell", edges[i], hole_y0, edges[i + 1], hole_y1)
+        ring(cv, "n", holes[0][0] - 1.01, hole_y0 - 1.01, holes[-1][1] + 1.01,
+             hole_y1 + 1.01, tie_top=top[tie])
+
+        self.spans(bottom, 0.0, right)
+        self.y = top_y
+        self.spans(self.channel(sd_nets), 0.0, right)
+        self.right = max(self.right, right)
+
     def capacitor(self, side, top_net, bottom_net):
         cv = self.cv
         bottom = self.channel([top_net, bottom_net])
@@ -406,7 +459,71 @@ def vga_cmfb():
     return st.finish(["VCM", "VREF", "VC", "IB", "VDD", "VSS"])
 
 
-CELLS = {"vga_cmfb": vga_cmfb}
+def mirrored(half, swap):
+    """Half a row followed by its mirror image with the paired nets exchanged."""
+    return half + [swap.get(name, name) for name in reversed(half)]
+
+
+def array(kinds, sequence, dummy):
+    return [dummy] + [kinds[name] for name in sequence] + [dummy]
+
+
+def vga_gs1():
+    st = Stack("vga_gs1")
+
+    # tail, replica tail and tail diode in one row
+    unit = dict(w=11.5, l=3, nf=1, g="DT", s="VSS")
+    kinds = {"T": nmos(d="T", **unit), "R": nmos(d="TR", **unit), "D": nmos(d="DT", **unit)}
+    half = ["T", "T", "R", "T", "T", "R", "T", "T", "R", "T", "T", "R", "T", "T", "D"]
+    dummy = nmos(11.5, 3, 1, "VSS", "VSS", "VSS")
+    st.row("n", array(kinds, mirrored(half, {}), dummy), tie="VSS")
+
+    # input pair and replica pair: two cross-coupled rows
+    unit = dict(w=40, l=4, nf=2, lvt=True)
+    kinds = {"A": nmos(d="OUTN", g="INP", s="T", **unit), "B": nmos(d="OUTP", g="INN", s="T", **unit),
+             "P": nmos(d="X", g="INP", s="TR", **unit), "N": nmos(d="X", g="INN", s="TR", **unit)}
+    swap = {"A": "B", "B": "A", "P": "N", "N": "P"}
+    sequence = mirrored(["A", "B", "P", "A", "B", "N", "A"], swap)
+    dummy = nmos(40, 4, 2, "VSS", "VSS", "VSS", lvt=True)
+    st.row("n", array(kinds, sequence, dummy), tie="VSS")
+    st.row("n", array(kinds, [swap[k] for k in sequence], dummy), tie="VSS")
+
+    # scaler steering pairs
+    unit = dict(w=100, l=1, nf=4, lvt=True)
+    st.row("n", [nmos(d="PN", g="VC", s="INUM", **unit), nmos(d="VDD", g="VREF", s="INUM", **unit),
+                 nmos(d="VDD", g="VREF", s="IDEN", **unit), nmos(d="PD", g="VC", s="IDEN", **unit)],
+           tie="VSS")
+
+    # CM sense, interleaved, and the ILREF link
+    st.resistors({"RCP": ("OUTP", "VCM", 20), "RCN": ("OUTN", "VCM", 20)}, ["RCP", "RCN"] * 20, 50.0)
+    st.resistors({"RL": ("VREF", "ILREF", 1)}, ["RL"], 1.2)
+
+    # diode loads and the replica load in their own p-wells
+    load = dict(w=7.75, l=2, nf=1, d="VDD", g="VDD")
+    st.wells([("OUTP", [nmos(s="OUTP", **load)] * 2), ("OUTN", [nmos(s="OUTN", **load)] * 2),
+              ("VREF", [nmos(s="VREF", **load)])], tie="VDD")
+
+    # injection and X diode interleaved
+    unit = dict(w=35.2, l=8, nf=2, s="VDD")
+    kinds = {"I": pmos(d="OUTP", g="X", **unit), "J": pmos(d="OUTN", g="X", **unit),
+             "X": pmos(d="X", g="X", **unit)}
+    sequence = mirrored(["I", "J", "X", "I", "J", "X", "I"], {"I": "J", "J": "I"})
+    st.row("p", array(kinds, sequence, pmos(35.2, 8, 2, "VDD", "VDD", "VDD")), tie="VDD")
+
+    # scaler diodes, their 14x mirrors and the MPNO cascode
+    unit = dict(w=4.3, l=2, nf=1, s="VDD")
+    numerator = [pmos(d="PNC", g="PN", **unit)] * 7
+    denominator = [pmos(d="X", g="PD", **unit)] * 7
+    st.row("p", numerator + [pmos(d="PN", g="PN", **unit)] + numerator
+           + denominator + [pmos(d="PD", g="PD", **unit)] + denominator
+           + [pmos(68.8, 2, 8, "DT", "INUM", "PNC")], tie="VDD")
+
+    return st.finish(PORTS)
+
+
+PORTS = ["INP", "INN", "OUTP", "OUTN", "INUM", "IDEN", "ILREF", "VC", "VCM", "VREF", "VDD", "VSS"]
+
+CELLS = {"vga_cmfb": vga_cmfb, "vga_gs1": vga_gs1}
 
 
 def write(name):
