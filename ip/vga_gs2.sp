@@ -10,7 +10,9 @@
 * sits half a load Vgs above the input CM (= gs1 output CM = VDD - Vgs of a load) at every corner.
 * Currents below are at r_max = 14, I_L = 8 uA.
 *
-* Simulated (ngspice 45, schematic): as listed in vga_gs1.  Not run: layout extraction.
+* Simulated (ngspice 45, schematic): as listed in vga_gs1.
+* Drawn by layout/core.py; the estimated wire loads and the load-well junction capacitors of the
+* first cut (kit cap_p2ps) are dropped, because the extraction carries both.
 *
 * Pins: INP INN (from gs1 OUTP OUTN) OUTP OUTN (2 pF each) INUM IDEN (sinks, ~1 uA)
 *       ILREF (4 uA sunk out of the pin) VC VCM VREF VDD VSS
@@ -94,15 +96,14 @@ xml1_1 VDD VDD OUTP OUTP sky130_fd_pr__nfet_01v8 w=9.05 l=1 nf=1 ad=2.624 as=2.6
 xml1_2 VDD VDD OUTP OUTP sky130_fd_pr__nfet_01v8 w=9.05 l=1 nf=1 ad=2.624 as=2.624 pd=18.68 ps=18.68
 xml2_1 VDD VDD OUTN OUTN sky130_fd_pr__nfet_01v8 w=9.05 l=1 nf=1 ad=2.624 as=2.624 pd=18.68 ps=18.68
 xml2_2 VDD VDD OUTN OUTN sky130_fd_pr__nfet_01v8 w=9.05 l=1 nf=1 ad=2.624 as=2.624 pd=18.68 ps=18.68
-* The junction is carried as its capacitance at ~0.6 V reverse bias (0.30 fF/um^2 area, 0.31 fF/um
-* perimeter, from the kit diode pw2dn) on a kit cap_p2ps to VDD: the pw2dn model's series resistance
+* The p-well to deep n-well junction of each load is left to the extraction, which carries it as Magic's
+* overlap capacitance (about a quarter of the kit diode's value below); no layout can produce the kit
+* cap_p2ps that stood in for it.  The kit diode stays out too: the pw2dn model's series resistance
 * (rs = 900e-12/area, area in um^2) puts a ~4e10 S branch in the matrix, and ngspice 45 then solves the
 * operating point with uA-level KCL rounding errors (the output CM and VC land anywhere).
 * p-well to deep n-well junction of each load: p-well ~11 x 5.5 um (device + 1 um enclosure)
 * kit diode (same junction): xdl1 OUTP VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=60.3 perim=33.0
-xcdl1 OUTP VDD sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=264
 * kit diode (same junction): xdl2 OUTN VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=60.3 perim=33.0
-xcdl2 OUTN VDD sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=264
 
 * --- injection: (r-1)*I_L = 104 uA at r_max, gm/ID 7.6, Vdsat 0.22 V <= 0.35; L = 6 (gds/ID small): the X diode's
 * Vsd (0.94 V at ss_cold, r_max) differs from the injection's (= Vgs_L, 0.67 V); and for matching, ~0.5 % a
@@ -229,7 +230,6 @@ xmpdo_28 X PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.3 l=2 nf=1 ad=1.247 as=1.2
 * --- output CM reference: replica load (ILREF = 4 uA less ~0.3 uA taken by the divider) ---
 xmlr VDD VDD VREF VREF sky130_fd_pr__nfet_01v8 w=8.4 l=1 nf=1 ad=2.436 as=2.436 pd=17.38 ps=17.38
 * kit diode (same junction): xdlr VREF VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=31.0 perim=23.0
-xcdlr VREF VDD sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=155
 * poly link from ILREF to VREF: ~1.4 kohm, 6 mV at 4 uA
 xrl VREF ILREF VSS sky130_fd_pr__res_high_po w=0.35 l=1.2
 * cascode bias: VCAS = VDD - Vgs(MLR)/2, two 1 Mohm high_po arms (0.35 x 1000 um)
@@ -241,13 +241,4 @@ xccas VCAS VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * --- CM sense: 500 kohm per side, 2 uS on a 160 uS output ---
 xrcp OUTP VCM VSS sky130_fd_pr__res_high_po w=0.35 l=500
 xrcn OUTN VCM VSS sky130_fd_pr__res_high_po w=0.35 l=500
-
-* --- estimated wire loads ---
-* outputs: 30 fF each (routing to the pins and the CM sense)
-xcwp OUTP VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=283
-xcwn OUTN VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=283
-* X: 15 fF
-xcwx X VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=142
-* tail node: 10 fF
-xcwt T VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=94
 .ends vga_gs2

@@ -287,8 +287,12 @@ class Stack:
         for net, by in ys.items():
             self.cv.bus(net, x0, x1, by)
 
-    def row(self, kind, units, tie, groups=None, margin=0.0):
-        """One row of MOS units inside a tap ring tied to tie (VSS for n, VDD for p)."""
+    def row(self, kind, units, tie, margin=0.0, straps=False):
+        """One row of MOS units inside a tap ring tied to tie (VSS for n, VDD for p).
+
+        straps: a tap column between units, for fingers so long that their middle would
+        be more than 15 um from the ring (latch-up rule LU.3).
+        """
         cv = self.cv
         gate_nets = sorted({u["g"] for u in units}, key=[u["g"] for u in units].index)
         sd_nets = []
@@ -306,11 +310,21 @@ class Stack:
         x = rx0 + RING + 0.8
         top_y = snap(dy + height + 0.8 + RING + 0.6 + margin)
         top = {net: snap(top_y + 0.5 + i * TRACK) for i, net in enumerate(sd_nets)}
+        gap = UNIT_GAP + RING + 1.0 if straps else UNIT_GAP
+        columns = []
         for u in units:
-            x += mos(cv, x, dy, u, top, bottom) + UNIT_GAP
-        rx1 = x - UNIT_GAP + 0.8 + RING
+            x += mos(cv, x, dy, u, top, bottom) + gap
+            columns.append(x - gap / 2)
+        rx1 = x - gap + 0.8 + RING
         ry1 = dy + height + 0.8 + RING
         tap_kind = "p" if kind == "n" else "n"
+        if straps:
+            implant = "psdm" if tap_kind == "p" else "nsdm"
+            for cx in columns[:-1]:
+                cv.rect("tap", cx - RING / 2, ry0, cx + RING / 2, ry1)
+                cv.rect("li", cx - RING / 2, ry0, cx + RING / 2, ry1)
+                cv.rect(implant, cx - RING / 2 - 0.125, ry0, cx + RING / 2 + 0.125, ry1)
+                cv.cuts("licon", cx - 0.085, ry0 + RING + 0.3, cx + 0.085, ry1 - RING - 0.3, 0.17, 0.5)
         ring(cv, tap_kind, rx0, ry0, rx1, ry1, tie_top=top[tie])
         if kind == "p":
             cv.rect("nwell", rx0 - 0.18, ry0 - 0.18, rx1 + 0.18, ry1 + 0.18)
@@ -521,9 +535,70 @@ def vga_gs1():
     return st.finish(PORTS)
 
 
+def vga_gs2():
+    st = Stack("vga_gs2")
+
+    # tail, replica tail and tail diode in one row
+    unit = dict(w=23, l=3, nf=1, g="DT", s="VSS")
+    kinds = {"T": nmos(d="T", **unit), "R": nmos(d="TR", **unit), "D": nmos(d="DT", **unit)}
+    half = ["T", "T", "R", "T", "T", "R", "T", "T", "R", "T", "T", "R", "T", "T", "D"]
+    dummy = nmos(23, 3, 1, "VSS", "VSS", "VSS")
+    st.row("n", array(kinds, mirrored(half, {}), dummy), tie="VSS")
+
+    # input pair and replica pair as in vga_gs1, then their cascodes in the same pattern
+    unit = dict(w=11.4, l=0.5, nf=1, lvt=True)
+    swap = {"A": "B", "B": "A", "P": "N", "N": "P"}
+    sequence = mirrored(["A", "B", "P", "A", "B", "N", "A"], swap)
+    crossed = [swap[k] for k in sequence]
+    dummy = nmos(11.4, 0.5, 1, "VSS", "VSS", "VSS", lvt=True)
+    pair = {"A": nmos(d="D1", g="INP", s="T", **unit), "B": nmos(d="D2", g="INN", s="T", **unit),
+            "P": nmos(d="RD1", g="INP", s="TR", **unit), "N": nmos(d="RD2", g="INN", s="TR", **unit)}
+    cascode = {"A": nmos(d="OUTN", g="VCAS", s="D1", **unit), "B": nmos(d="OUTP", g="VCAS", s="D2", **unit),
+               "P": nmos(d="X", g="VCAS", s="RD1", **unit), "N": nmos(d="X", g="VCAS", s="RD2", **unit)}
+    for kinds in (pair, cascode):
+        st.row("n", array(kinds, sequence, dummy), tie="VSS")
+        st.row("n", array(kinds, crossed, dummy), tie="VSS")
+
+    # scaler steering pairs
+    unit = dict(w=100, l=1, nf=4, lvt=True)
+    st.row("n", [nmos(d="PN", g="VC", s="INUM", **unit), nmos(d="VDD", g="VREF", s="INUM", **unit),
+                 nmos(d="VDD", g="VREF", s="IDEN", **unit), nmos(d="PD", g="VC", s="IDEN", **unit)],
+           tie="VSS")
+
+    # CM sense and the cascode divider, each pair interleaved; the ILREF link
+    st.resistors({"RCP": ("OUTP", "VCM", 10), "RCN": ("OUTN", "VCM", 10)}, ["RCP", "RCN"] * 10, 50.0)
+    st.resistors({"RC1": ("VDD", "VCAS", 20), "RC2": ("VCAS", "VREF", 20)}, ["RC1", "RC2"] * 20, 50.0)
+    st.resistors({"RL": ("VREF", "ILREF", 1)}, ["RL"], 1.2)
+
+    # diode loads and the replica load in their own p-wells
+    load = dict(w=9.05, l=1, nf=1, d="VDD", g="VDD")
+    st.wells([("OUTP", [nmos(s="OUTP", **load)] * 2), ("OUTN", [nmos(s="OUTN", **load)] * 2),
+              ("VREF", [nmos(8.4, 1, 1, "VDD", "VDD", "VREF")])], tie="VDD")
+
+    # injection and X diode interleaved
+    unit = dict(w=56.8, l=6, nf=2, s="VDD")
+    kinds = {"I": pmos(d="OUTP", g="X", **unit), "J": pmos(d="OUTN", g="X", **unit),
+             "X": pmos(d="X", g="X", **unit)}
+    sequence = mirrored(["I", "J", "X", "I", "J", "X", "I"], {"I": "J", "J": "I"})
+    st.row("p", array(kinds, sequence, pmos(56.8, 6, 2, "VDD", "VDD", "VDD")), tie="VDD",
+           straps=True)
+
+    # scaler diodes, their 28x mirrors and the MPNO cascode
+    unit = dict(w=4.3, l=2, nf=1, s="VDD")
+    numerator = [pmos(d="PNC", g="PN", **unit)] * 14
+    denominator = [pmos(d="X", g="PD", **unit)] * 14
+    st.row("p", numerator + [pmos(d="PN", g="PN", **unit)] + numerator
+           + denominator + [pmos(d="PD", g="PD", **unit)] + denominator
+           + [pmos(137.6, 2, 16, "DT", "INUM", "PNC")], tie="VDD")
+
+    # VCAS decoupling
+    st.capacitor(22.0, "VCAS", "VDD")
+    return st.finish(PORTS)
+
+
 PORTS = ["INP", "INN", "OUTP", "OUTN", "INUM", "IDEN", "ILREF", "VC", "VCM", "VREF", "VDD", "VSS"]
 
-CELLS = {"vga_cmfb": vga_cmfb, "vga_gs1": vga_gs1}
+CELLS = {"vga_cmfb": vga_cmfb, "vga_gs1": vga_gs1, "vga_gs2": vga_gs2}
 
 
 def write(name):
