@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
 """Post script of the startup bench.  For each of the twelve starts: the time after which
-the stage output common modes v(vcm1), v(vcm2) and the bias pin v(ibn) stay within 5 mV
-of the operating point that a plain .op gives for that condition (VCTRL, input CM),
-counted from t = 0 (the start of the supply ramp, or the release of VC).  A start whose
-last 10 us lie outside that band has settled elsewhere, or not at all: it counts as
-NOT_SETTLED_US, beyond the 150 us record, so that no second operating point can pass.
+every watched node stays within its band of the operating point that a plain .op gives
+for that condition (VCTRL, input CM), counted from t = 0 (the start of the supply ramp, or
+the release of VC).  Watched, with their bands: the stage output common modes v(vcm1),
+v(vcm2) and the bias pin v(ibn), 5 mV; the generator's output mirror gates NM and DMC,
+1 mV (about 1.5 % of I_NUM or I_DEN at the sinks' gm/ID of 15); the beta-loop diode nodes
+GA and GPA, 5 mV.  A node whose last 10 us lie outside its band has settled elsewhere, or
+not at all: its start counts as NOT_SETTLED_US, beyond the 150 us record, so that no second
+operating point (a dead beta loop among them) can pass.
 
-  settle_us        worst settle time over all starts (us)
-  not_settled      how many starts never came within 5 mV of the operating point
+  settle_us        worst settle time over all starts and watched nodes (us)
+  settle_ctrl_us   the same over the generator's nodes alone (us)
+  not_settled      how many node records never came within their band
 """
 import os
 import sys
@@ -18,28 +22,44 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import measure  # noqa: E402
 
-TOL = 5e-3
+# watched node: (column of its values, band in V, a node of the generator)
+NODES = {
+    "vcm1": (1, 5e-3, False),
+    "vcm2": (3, 5e-3, False),
+    "ibn": (5, 5e-3, False),
+    "nm": (7, 1e-3, True),
+    "dmc": (9, 1e-3, True),
+    "ga": (11, 5e-3, True),
+    "gpa": (13, 5e-3, True),
+}
 NOT_SETTLED_US = 1000.0
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
-worst, missed = [], 0
+worst, worst_ctrl, missed = [], [], 0
 for vset in ("0.3", "1.5"):
     for cm in ("0.8", "1.0"):
         ref = np.loadtxt(run / f"startup_{vset}_{cm}_op.txt", ndmin=1)
-        if ref.shape != (3,) or not np.all(np.isfinite(ref)):
-            raise SystemExit(f"startup_{vset}_{cm}_op.txt does not hold three numbers")
+        if ref.shape != (len(NODES),) or not np.all(np.isfinite(ref)):
+            raise SystemExit(f"startup_{vset}_{cm}_op.txt does not hold {len(NODES)} numbers")
         for number, start in enumerate(("ramp", "low", "high")):
-            d = measure.read_wrdata(run / f"startup_{vset}_{cm}_{number}.txt", 6)
+            d = measure.read_wrdata(run / f"startup_{vset}_{cm}_{number}.txt", 2 * len(NODES))
             t = d[:, 0]
             if t[-1] < 149e-6:
                 raise SystemExit(f"start {vset} {cm} {start} ended at {t[-1]} s")
-            times = []
-            for node, col in enumerate((1, 3, 5)):
-                if np.any(np.abs(d[t > t[-1] - 10e-6, col] - ref[node]) > TOL):
-                    times.append(NOT_SETTLED_US * 1e-6)
+            times, times_ctrl = [], []
+            for index, (node, (col, tol, in_ctrl)) in enumerate(NODES.items()):
+                if np.any(np.abs(d[t > t[-1] - 10e-6, col] - ref[index]) > tol):
+                    settle = NOT_SETTLED_US * 1e-6
                     missed += 1
+                    print(f"not settled: {node} at VCTRL {vset} V, CM {cm} V, start {start}")
                 else:
-                    times.append(measure.settle_time(t, d[:, col], ref[node], TOL))
+                    settle = measure.settle_time(t, d[:, col], ref[index], tol)
+                times.append(settle)
+                if in_ctrl:
+                    times_ctrl.append(settle)
             worst.append(max(times))
+            worst_ctrl.append(max(times_ctrl))
             print(f"settle_{start}_v{vset}_cm{cm}_us = {max(times) * 1e6:.3f}")
+            print(f"settle_ctrl_{start}_v{vset}_cm{cm}_us = {max(times_ctrl) * 1e6:.3f}")
 print(f"not_settled = {missed}")
+print(f"settle_ctrl_us = {measure.worst(worst_ctrl, 'max') * 1e6:.3f}")
 print(f"settle_us = {measure.worst(worst, 'max') * 1e6:.3f}")

@@ -125,10 +125,13 @@ xmtb tb IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=
 * 5-8: the narrow width raises |Vth|); the large Vsg puts TB 0.87-1.24 V, so MB2 stays in
 * saturation up to GB = 0.6 V (the M_SB gate at VDD and ss_cold); bulk on tail
 xmb1 x1 b tb tb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmb2 gb vb tb tb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmb2 gbo vb tb tb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * MB3/MB4 nfet_01v8_lvt 1.3/4: mirror load 0.1 uA
 xmb3 x1 x1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xmb4 gb x1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmb4 gbo x1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* window loop probe: a zero-volt source is a wire; benches/loops.sp injects through it and
+* into GBO (Tian) to measure the loop, and at DC it moves nothing
+vloopw gbo gb dc 0
 * C_G 2 pF MIM (32 x 32) through R_Z 100 kohm from GB to VSS: dominant pole at GB, crossover
 * gm_ota gm_SB R_W / C_G, at most 1.6 MHz (VCTRL = VDD, ss_cold); zero 1 / (R_Z C_G) about
 * 0.8 MHz, near node B's pole 1 / (R_W C_B), C_B about 90 fF.  Both are res_high_po, so the
@@ -178,8 +181,10 @@ xmibn0 ga IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.94 l=8 nf=1 ad=0.273 as=0.
 * loop mirror (PL, 1 uA = 4 I_A): master carries M_B's current; copies feed M_A (closing
 * the loop) and the NUM replica M_NR (4 NU)
 xmlp pmr pmr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmlpa ga pmr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmlpa gam pmr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmlpr ln pmr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* NMOS beta loop probe (a wire, as VLOOPW): every path of the loop passes M_LPA's drain
+vloopa gam ga dc 0
 
 *---- NUM gate generator: G_N = V_GS(I_A) + I_CN R_S ----------------------------------------
 * M_NR: 4 NU replica diodes at 4 I_A: LN = V_T + V_REF (cancels M_N's threshold); four units
@@ -224,8 +229,10 @@ xmibp1 gpa IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=1 ad=2.9 as=2.9 p
 xmibn1 gpb IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.94 l=8 nf=1 ad=0.273 as=0.273 pd=2.46 ps=2.46
 * loop mirror (NL, 1 uA = 4 I_PA): master carries M_PB's current; copies to M_PA and M_PR
 xmln nmr nmr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmlna gpa nmr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlna gpam nmr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmlnr hp nmr VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS beta loop probe (a wire, as VLOOPW): every path of the loop passes M_LNA's drain
+vloopp gpam gpa dc 0
 
 *---- DEN gate generator: G_P = VDD - V_SG(I_PA) - I_CD R_P ---------------------------------
 * M_PR: 4 PU replica diodes at 4 I_PA
@@ -295,7 +302,9 @@ xmt4c d4 q c4 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=1 ad=11.6 as=11.6 pd=8
 * D3 is its dominant pole: tools/size_ctrl.py --norm (schematic, VCTRL 0.32..VDD, four corners)
 * gives crossover 0.27..1.3 MHz, phase margin 72..80 deg, one crossing; with 0.1 pF it
 * oscillated at 5.9 MHz (the poles of C3, S2 and Q are a few MHz: TU gates are large).
-xmtt s2 d3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmtt s2 d3g VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* normaliser loop probe (a wire, as VLOOPW), from D3 to M_TT's gate
+vloopn d3 d3g dc 0
 xct d3 VSS sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 * DEN fold: cascoded PF mirror (low-voltage cascode at VCP, as the NUM fold) from D4 into the
 * DEN master DMC

@@ -236,6 +236,60 @@ def test_tian_bad_input():
         m.tian_return_ratio([1, 2], [1, 2], [1, 2], [1])
 
 
+# --- loop_margin: loops of either sign, with or without a crossing ---------------------------
+
+@pytest.mark.parametrize("p2", [2e6, 8e6])
+def test_loop_margin_two_poles(p2):
+    t = two_pole_loop(FL, 1000, 1e3, p2)
+    pm, fc, n = m.loop_margin(FL, t.real, t.imag)
+    assert pm == pytest.approx(analytic_pm(1000, 1e3, p2), abs=0.5)
+    roots = np.roots([1 / (1e3 * p2) ** 2, 1 / 1e3 ** 2 + 1 / p2 ** 2, 1 - 1000 ** 2])
+    assert fc == pytest.approx(np.sqrt(roots[roots.real > 0][0].real), rel=0.02)
+    assert n == 1
+
+
+def test_loop_margin_positive_feedback_below_one():
+    # a self-biased reference: T = -0.5 / (1 + jf/fp) never reaches the unit circle
+    t = -two_pole_loop(FL, 0.5, 1e3, 1e6)
+    assert m.loop_margin(FL, t.real, t.imag) == (180.0, None, 0)
+
+
+def test_loop_margin_positive_feedback_above_one():
+    # T = -2 / (1 + jf/fp): |T| = 1 at fp sqrt(3), phase -180 - 60 deg, margin -60 deg
+    t = -2 / (1 + 1j * FL / 1e3)
+    pm, fc, n = m.loop_margin(FL, t.real, t.imag)
+    assert pm == pytest.approx(-60.0, abs=0.5)
+    assert fc == pytest.approx(1e3 * np.sqrt(3), rel=0.02)
+    assert n == 1
+
+
+def test_loop_margin_least_of_two_crossings():
+    # resonant loop T = a / (1 - x^2 + 2j zeta x), x = f / f0: |T| rises through 1 and falls
+    # back; |T| = 1 where u = x^2 solves u^2 - (2 - 4 zeta^2) u + 1 - a^2 = 0
+    a, zeta, f0 = 0.5, 0.1, 1e5
+    f = np.logspace(0, 10, 2001)  # the phase turns fast near resonance: 200 points a decade
+    x = f / f0
+    t = a / (1 - x ** 2 + 2j * zeta * x)
+    u = np.roots([1, -(2 - 4 * zeta ** 2), 1 - a ** 2])
+    xc = np.sqrt(u[u > 0])
+    expected = min(180 - np.degrees(np.arctan2(2 * zeta * xc, 1 - xc ** 2)))
+    pm, fc, n = m.loop_margin(f, t.real, t.imag)
+    assert n == 2
+    assert pm == pytest.approx(expected, abs=0.5)
+    assert fc == pytest.approx(f0 * xc.max(), rel=0.02)
+
+
+def test_loop_margin_sweep_too_short():
+    t = two_pole_loop(FL, 1e9, 1e3, 1e12)
+    with pytest.raises(m.MeasureError, match="misses a crossing"):
+        m.loop_margin(FL, t.real, t.imag)
+
+
+def test_loop_margin_bad_input():
+    with pytest.raises(m.MeasureError):
+        m.loop_margin(FL[::-1], np.ones_like(FL), np.zeros_like(FL))
+
+
 # --- time domain ---------------------------------------------------------------------------
 
 TAU = 1e-6

@@ -207,6 +207,39 @@ def phase_margin(f, t_re, t_im):
     return float(180.0 + phase[k - 1] + u * (phase[k] - phase[k - 1]))
 
 
+def loop_margin(f, t_re, t_im):
+    """Least phase margin of a loop over every frequency where |T| crosses 1, for loops of
+    either feedback sign: returns (margin in degrees, its frequency in Hz, the number of
+    crossings).
+
+    T is the return ratio of tian_return_ratio.  The phase is unwrapped from the lowest
+    frequency, where it is taken between -270 and +90 deg, so a positive-feedback loop (T
+    negative real, as in a self-biased reference) starts at -180 deg: a margin of 0 where
+    its |T| reaches 1.  At each crossing (log-f interpolation of |T| in dB and of the phase)
+    the margin is 180 + phase(T).  A loop whose |T| stays below 1 at every frequency cannot
+    reach -1 with any added phase, and is given 180 deg, the most that a crossing can have;
+    its frequency is then None.
+    """
+    f, re, im = _vectors(f, t_re, t_im, positive=True)
+    t = re + 1j * im
+    mag_db = 20 * np.log10(np.maximum(np.abs(t), 1e-300))
+    if mag_db[-1] >= 0:
+        raise MeasureError(f"|T| = {mag_db[-1]:.2f} dB at {f[-1]:.4g} Hz: the sweep misses a crossing")
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    if phase[0] > 90:
+        phase -= 360.0
+    cross = np.nonzero(np.sign(mag_db[:-1]) != np.sign(mag_db[1:]))[0]
+    if cross.size == 0:
+        return 180.0, None, 0
+    margins = []
+    for k in cross:
+        u = mag_db[k] / (mag_db[k] - mag_db[k + 1])
+        fc = float(np.exp(np.log(f[k]) + u * (np.log(f[k + 1]) - np.log(f[k]))))
+        margins.append((float(180.0 + phase[k] + u * (phase[k + 1] - phase[k])), fc))
+    pm, fc = min(margins)
+    return pm, fc, int(cross.size)
+
+
 # --- time domain -------------------------------------------------------------------------
 
 def settle_time(t, y, final, tol):

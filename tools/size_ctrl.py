@@ -172,38 +172,32 @@ R_Z = 100e3       # ohm: R_Z C_G = 0.2 us, about R_W C_B
 LOOP_VCTRL = (0.32, 0.34, 0.36, 0.4, 0.5, 0.8, 1.26, 1.5)   # and the corner's VDD
 
 
-# The loops that loop() can break: (regex on the netlist, replacement, load node, driver node).
-# ota: OTA_B output, MB2/MB4 drains renamed GBO; norm: the DEN normaliser, M_TT's gate
-# renamed D3G (D3 is driven by M_T3's cascode, M_P, M_F1 and C_T).
-PROBES = {
-    "ota": (r"^(xmb[24]) gb ", r"\1 gbo ", "gb", "gbo"),
-    "norm": (r"^(xmtt s2) d3 ", r"\1 d3g ", "d3g", "d3"),
-}
+# The loops that loop() measures: the cell's zero-volt probe source and its driving side
+# (the sign-off bench benches/loops.sp measures the same loops at the two VCTRL ends).
+PROBES = {"ota": ("vloopw", "gbo"), "norm": ("vloopn", "d3")}
 
 
 def loop(corner, vctrl=LOOP_VCTRL, out=None, probe="ota"):
-    """Loop gain of OTA_B (probe "ota") or of the DEN normaliser (probe "norm") by
-    Middlebrook's double injection at the break named in PROBES (a probed copy of
-    ip/vga_ctrl.sp, with vga_bias feeding it as in the ctrl bench).  Returns (VCTRL, V(B), crossover Hz, phase margin deg, crossings) rows; a
-    row with crossover None has |T| < 1 at every frequency (the loop is open: i = 0)."""
+    """Loop gain of OTA_B (probe "ota") or of the DEN normaliser (probe "norm") by Tian's
+    double injection through the cell's probe source (ip/vga_ctrl.sp, with vga_bias feeding
+    it as in the ctrl bench), over VCTRL.  Returns (VCTRL, V(B), crossover Hz, phase margin
+    deg, crossings) rows; a row with crossover None has |T| < 1 at every frequency (the loop
+    is open: i = 0)."""
     import re
+    import measure
     import spice
     root = Path(__file__).resolve().parent.parent
     name = "loop" if probe == "ota" else probe
     out = Path(out or root / "build" / "run_ctrl" / f"{name}_{corner}")
     out.mkdir(parents=True, exist_ok=True)
-    pattern, repl, load, drive = PROBES[probe]
-    cell, n_sub = re.subn(pattern, repl, (root / "ip/vga_ctrl.sp").read_text(), flags=re.M)
-    if not n_sub:
-        raise SystemExit(f"probe {probe}: no device matches {pattern}")
-    (out / "probed.sp").write_text(cell)
+    source, drive = PROBES[probe]
     vdd = spice.CORNERS[corner][1]
     rows = []
     for vc in [v for v in vctrl if v < vdd] + [vdd]:
         deck = out / f"loop_{vc:.2f}.sp"
         deck.write_text(f"""* {probe} loop gain at VCTRL = {vc} V
 .include $ROOT/ip/vga_bias.sp
-.include {out}/probed.sp
+.include $ROOT/ip/vga_ctrl.sp
 vdd vdd 0 {{vdd}}
 ib vdd ibias 10u
 rsh ibias 0 10meg
@@ -220,19 +214,19 @@ vn1 vpin inum1 0
 vd1 vpin iden1 0
 vn2 vpin inum2 0
 vd2 vpin iden2 0
-vz xc.{load} xc.{drive} dc 0 ac 0
-iz 0 xc.{load} dc 0 ac 0
+iz 0 xc.{drive} dc 0 ac 0
 .control
 op
 let vbop = v(xc.b)
 echo "vb_op $&vbop"
-alter vz acmag = 1
+alter v.xc.{source} acmag = 1
 ac dec 40 1 1g
-wrdata volt.txt v(xc.{load}) v(xc.{drive})
-alter vz acmag = 0
+wrdata volt.txt v(xc.{drive}) i(v.xc.{source})
+destroy all
+alter v.xc.{source} acmag = 0
 alter iz acmag = 1
 ac dec 40 1 1g
-wrdata curr.txt i(vz)
+wrdata curr.txt v(xc.{drive}) i(v.xc.{source})
 .endc
 .end
 """)
@@ -241,17 +235,11 @@ wrdata curr.txt i(vz)
             raise SystemExit(f"{probe} loop at VCTRL {vc} V: ngspice failed, see {run / 'run.log'}")
         a, b = np.loadtxt(run / "volt.txt"), np.loadtxt(run / "curr.txt")
         f = a[:, 0]
-        tv = -(a[:, 4] + 1j * a[:, 5]) / (a[:, 1] + 1j * a[:, 2])   # returned / injected voltage
-        iv = b[:, 1] + 1j * b[:, 2]
-        ti = iv / (1 - iv)                                          # returned / injected current
-        t = (tv * ti - 1) / (tv + ti + 2)
-        mag, ph = np.abs(t), np.degrees(np.unwrap(np.angle(t)))
+        t = measure.tian_return_ratio(a[:, 1] + 1j * a[:, 2], a[:, 4] + 1j * a[:, 5],
+                                      b[:, 1] + 1j * b[:, 2], b[:, 4] + 1j * b[:, 5])
+        pm, fc, n = measure.loop_margin(f, t.real, t.imag)
         vb = float(re.search(r"vb_op (\S+)", result.stdout)[1])
-        k = np.where((mag[:-1] >= 1) & (mag[1:] < 1))[0]
-        if len(k):
-            rows.append((vc, vb, f[k[0]], 180 + ph[k[0]] - 360 * round(ph[0] / 360), len(k)))
-        else:
-            rows.append((vc, vb, None, None, 0))
+        rows.append((vc, vb, fc, pm if fc else None, n))
     return rows
 
 if __name__ == "__main__":
