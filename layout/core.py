@@ -25,7 +25,8 @@ TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 GRID = 0.005
 TRACK = 1.2          # channel bus pitch
-BUS = 0.6            # channel bus width
+BUS = 0.4            # channel bus width
+TRUNK = 2.0          # trunk pitch
 SD = 0.29            # source/drain contact column between gates
 UNIT_GAP = 1.0       # diffusion gap between units
 RING = 0.41          # tap ring width
@@ -40,7 +41,7 @@ class Canvas:
 
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
-        self.buses = {}      # net -> list of (x0, x1, y)
+        self.drops = {}      # (net, bus y) -> x of each via onto that bus
         self.labels = []
 
     def rect(self, layer, x0, y0, x1, y1):
@@ -75,9 +76,10 @@ class Canvas:
         self.rect("met3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
         self.rect("met4", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
 
-    def bus(self, net, x0, x1, y):
-        self.rect("met2", x0, y - BUS / 2, x1, y + BUS / 2)
-        self.buses.setdefault(net, []).append((x0, x1, y))
+    def drop(self, net, x, y, via=1):
+        """Land on the bus of net at height y (via1 from met1, or via2 from met3)."""
+        (self.via1 if via == 1 else self.via2)(x, y)
+        self.drops.setdefault((net, y), []).append(x)
 
     def text(self, net, layer, x, y):
         lay, tt = TEXT[layer]
@@ -121,7 +123,7 @@ def mos(cv, x, y, unit, top, bottom):
     gx = snap((bx0 + bx1) / 2)
     gy = bottom[unit["g"]]
     cv.rect("met1", gx - 0.13, gy - 0.16, gx + 0.13, y - 0.33)
-    cv.via1(gx, gy)
+    cv.drop(unit["g"], gx, gy)
 
     # source and drain columns
     for i in range(nf + 1):
@@ -140,14 +142,14 @@ def mos(cv, x, y, unit, top, bottom):
             cv.rect("mcon", cx - 0.085, cy + j * 0.36, cx + 0.085, cy + j * 0.36 + 0.17)
         by = top[net]
         cv.rect("met1", cx - 0.13, cy - 0.06, cx + 0.13, by + 0.16)
-        cv.via1(snap(cx), by)
+        cv.drop(net, snap(cx), by)
     return width
 
 
-def ring(cv, kind, x0, y0, x1, y1, tie_top=None):
+def ring(cv, kind, x0, y0, x1, y1, tie=None, tie_top=None):
     """Tap ring (li only) with outer box (x0, y0, x1, y1); tied on met1 at its left side.
 
-    tie_top: y of the bus to tie to (the left side's met1 rises to it).
+    tie, tie_top: the net and the y of the bus that the left side's met1 rises to.
     """
     layer_implant = "psdm" if kind == "p" else "nsdm"
     sides = [(x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1),
@@ -168,7 +170,7 @@ def ring(cv, kind, x0, y0, x1, y1, tie_top=None):
     top = y1 if tie_top is None else tie_top + 0.16
     cv.rect("met1", x0 + mid - 0.145, y0 + 0.06, x0 + mid + 0.145, top)
     if tie_top is not None:
-        cv.via1(snap(x0 + mid), tie_top)
+        cv.drop(tie, snap(x0 + mid), tie_top)
 
 
 def resistor_array(cv, x, y, resistors, order, seg_len, top, bottom):
@@ -228,7 +230,7 @@ def resistor_array(cv, x, y, resistors, order, seg_len, top, bottom):
             else:
                 by = bottom[net]
                 cv.rect("met1", ex - 0.175, by - 0.16, ex + 0.175, lo - 1.5)
-            cv.via1(ex, by)
+            cv.drop(net, ex, by)
     return width
 
 
@@ -246,7 +248,7 @@ def mim(cv, x, y, side, top_net, bottom_net, bottom):
     by = bottom[bottom_net]
     cv.rect("met3", px0 + 1.0, by - 0.3, px0 + 3.0, py0)
     for vx in (px0 + 1.5, px0 + 2.5):
-        cv.via2(vx, by)
+        cv.drop(bottom_net, vx, by, via=2)
 
     # top plate: met4 strap over the plate's edge, via3 to a met3 island, via2 to its bus
     sx = px0 + side - 2.0
@@ -257,7 +259,7 @@ def mim(cv, x, y, side, top_net, bottom_net, bottom):
     ty = bottom[top_net]
     cv.rect("met3", sx - 1.0, ty - 0.3, sx + 1.0, iy + 0.3)
     for vx in (sx - 0.5, sx + 0.5):
-        cv.via2(vx, ty)
+        cv.drop(top_net, vx, ty, via=2)
     return side + 0.4
 
 
@@ -267,49 +269,35 @@ class Stack:
     """Items placed bottom to top, each between its own two channels of met2 buses.
 
     Sources and drains rise on met1 to the buses above an item, gates fall on met1 to
-    the buses below it, and one met3 trunk right of the items joins a net's buses.
+    the buses below it, and one met3 trunk left of the items joins a net's buses.
     """
 
     def __init__(self, name):
         self.cv = Canvas(name)
         self.y = 0.0
-        self.right = 0.0
-        self.islands = []    # x spans of met3 that trunks must keep clear of
 
     def channel(self, nets):
-        ys = {}
-        for i, net in enumerate(nets):
-            ys[net] = snap(self.y + 0.5 + i * TRACK)
+        ys = tracks(self.y, nets)
         self.y = snap(self.y + len(nets) * TRACK + 0.2)
         return ys
 
-    def spans(self, ys, x0, x1):
-        for net, by in ys.items():
-            self.cv.bus(net, x0, x1, by)
-
-    def row(self, kind, units, tie, margin=0.0, straps=False):
+    def row(self, kind, units, tie, straps=False):
         """One row of MOS units inside a tap ring tied to tie (VSS for n, VDD for p).
 
         straps: a tap column between units, for fingers so long that their middle would
         be more than 15 um from the ring (latch-up rule LU.3).
         """
         cv = self.cv
-        gate_nets = sorted({u["g"] for u in units}, key=[u["g"] for u in units].index)
-        sd_nets = []
-        for u in units:
-            for net in (u["s"], u["d"]):
-                if net not in sd_nets:
-                    sd_nets.append(net)
-        if tie not in sd_nets:
-            sd_nets.append(tie)
+        gate_nets = list(dict.fromkeys(u["g"] for u in units))
+        sd_nets = list(dict.fromkeys([n for u in units for n in (u["s"], u["d"])] + [tie]))
         bottom = self.channel(gate_nets)
-        self.y += 0.6 + margin
+        self.y += 0.6
         height = max(snap(u["w"] / u["nf"]) for u in units)
         rx0, ry0 = 0.0, self.y
         dy = ry0 + RING + 1.2
         x = rx0 + RING + 0.8
-        top_y = snap(dy + height + 0.8 + RING + 0.6 + margin)
-        top = {net: snap(top_y + 0.5 + i * TRACK) for i, net in enumerate(sd_nets)}
+        top_y = snap(dy + height + 0.8 + RING + 0.6)
+        top = tracks(top_y, sd_nets)
         gap = UNIT_GAP + RING + 1.0 if straps else UNIT_GAP
         columns = []
         for u in units:
@@ -325,13 +313,11 @@ class Stack:
                 cv.rect("li", cx - RING / 2, ry0, cx + RING / 2, ry1)
                 cv.rect(implant, cx - RING / 2 - 0.125, ry0, cx + RING / 2 + 0.125, ry1)
                 cv.cuts("licon", cx - 0.085, ry0 + RING + 0.3, cx + 0.085, ry1 - RING - 0.3, 0.17, 0.5)
-        ring(cv, tap_kind, rx0, ry0, rx1, ry1, tie_top=top[tie])
+        ring(cv, tap_kind, rx0, ry0, rx1, ry1, tie, top[tie])
         if kind == "p":
             cv.rect("nwell", rx0 - 0.18, ry0 - 0.18, rx1 + 0.18, ry1 + 0.18)
-        self.spans(bottom, rx0, rx1)
         self.y = top_y
-        self.spans(self.channel(sd_nets), rx0, rx1)
-        self.right = max(self.right, rx1)
+        self.channel(sd_nets)
 
     def resistors(self, resistors, order, seg_len):
         cv = self.cv
@@ -347,12 +333,10 @@ class Stack:
         slots = len(resistors)
         lo = snap(self.y + 2.0 + 2.28 + 0.5 * slots + 0.5)
         top_y = snap(lo + seg_len + 2.28 + 0.5 * slots + 2.5)
-        top = {net: snap(top_y + 0.5 + i * TRACK) for i, net in enumerate(top_nets)}
+        top = tracks(top_y, top_nets)
         width = resistor_array(cv, 1.0, lo, resistors, order, seg_len, top, bottom)
-        self.spans(bottom, 0.0, width + 2.0)
         self.y = top_y
-        self.spans(self.channel(top_nets), 0.0, width + 2.0)
-        self.right = max(self.right, width + 2.0)
+        self.channel(top_nets)
 
     def wells(self, groups, tie):
         """Diode loads, each group in its own p-well inside one deep n-well.
@@ -377,7 +361,7 @@ class Stack:
         hole_y1 = ring_y1 + 0.5
         well_y1 = hole_y1 + 2.0 + 0.4
         top_y = snap(well_y1 + 5.0)
-        top = {net: snap(top_y + 0.5 + i * TRACK) for i, net in enumerate(sd_nets)}
+        top = tracks(top_y, sd_nets)
 
         holes = []
         x = 2.4
@@ -387,7 +371,7 @@ class Stack:
             for u in members:
                 ux += mos(cv, ux, dy, u, top, bottom) + UNIT_GAP
             gx1 = ux - UNIT_GAP + 0.8 + RING
-            ring(cv, "p", gx0, ring_y0, gx1, ring_y1, tie_top=top[body])
+            ring(cv, "p", gx0, ring_y0, gx1, ring_y1, body, top[body])
             holes.append((x, gx1 + 0.5))
             x = gx1 + 0.5 + 2.5
         right = holes[-1][1] + 2.4
@@ -400,43 +384,55 @@ class Stack:
         for i in range(0, len(edges), 2):
             cv.rect("nwell", edges[i], hole_y0, edges[i + 1], hole_y1)
         ring(cv, "n", holes[0][0] - 1.01, hole_y0 - 1.01, holes[-1][1] + 1.01,
-             hole_y1 + 1.01, tie_top=top[tie])
-
-        self.spans(bottom, 0.0, right)
+             hole_y1 + 1.01, tie, top[tie])
         self.y = top_y
-        self.spans(self.channel(sd_nets), 0.0, right)
-        self.right = max(self.right, right)
+        self.channel(sd_nets)
 
     def capacitor(self, side, top_net, bottom_net):
         cv = self.cv
         bottom = self.channel([top_net, bottom_net])
         self.y = snap(self.y + 3.0)
         width = mim(cv, 0.0, self.y, side, top_net, bottom_net, bottom)
-        self.spans(bottom, 0.0, width)
         self.y = snap(self.y + width + 2.0)
-        self.islands.append((side - 3.5, side))
 
-    def finish(self, ports):
-        """Join each net's buses by a met3 trunk right of every item; label the ports."""
+    def finish(self, ports, order=()):
+        """Join each net's buses by a met3 trunk left of every item; label the ports.
+
+        order: nets whose trunks come first, from the items outwards.
+        """
         cv = self.cv
-        x = snap(self.right + 2.0)
-        for net, segs in cv.buses.items():
-            if len(segs) < 2 and net not in ports:
+        nets = list(dict.fromkeys(net for net, _ in cv.drops))
+        nets = [n for n in order if n in nets] + [n for n in nets if n not in order]
+        x = -TRUNK
+        for net in nets:
+            buses = [(y, xs) for (name, y), xs in cv.drops.items() if name == net]
+            if len(buses) == 1 and net not in ports:
+                y, xs = buses[0]
+                cv.rect("met2", min(xs) - 0.2, y - BUS / 2, max(xs) + 0.2, y + BUS / 2)
                 continue
-            while any(x0 - 2.0 < x < x1 + 2.0 for x0, x1 in self.islands):
-                x = snap(x + 1.5)
-            tx = x
-            x = snap(x + 1.5)
-            ys = [s[2] for s in segs]
-            for x0, x1, by in segs:
-                cv.rect("met2", x1, by - BUS / 2, tx + 0.3, by + BUS / 2)
-                cv.via2(tx, by)
-            cv.rect("met3", tx - 0.3, min(ys) - 0.3, tx + 0.3, max(ys) + 0.3)
+            for y, xs in buses:
+                cv.rect("met2", x - 0.3, y - BUS / 2, max(xs) + 0.2, y + BUS / 2)
+                cv.via2(x, y)
+            ys = [y for y, _ in buses]
+            cv.rect("met3", x - 0.3, min(ys) - 0.3, x + 0.3, max(ys) + 0.3)
             if net in ports:
-                cv.text(net, "met3", tx, ys[0])
-        missing = [p for p in ports if p not in cv.buses]
+                cv.text(net, "met3", x, ys[0])
+            x = snap(x - TRUNK)
+        missing = [p for p in ports if p not in nets]
         assert not missing, missing
         return cv.cell
+
+
+def tracks(y, nets):
+    """Bus heights of a channel from y; the two nets of a differential pair go to its
+    two ends, so that they are not neighbours."""
+    nets = list(nets)
+    for first, second in (("OUTP", "OUTN"), ("INP", "INN")):
+        if first in nets and second in nets and len(nets) > 2:
+            nets.remove(first)
+            nets.remove(second)
+            nets = [first] + nets + [second]
+    return {net: snap(y + 0.5 + i * TRACK) for i, net in enumerate(nets)}
 
 
 def nmos(w, l, nf, d, g, s, lvt=False):
