@@ -4,6 +4,8 @@ Every expected value is computed here independently of the code under test, from
 closed form of the synthetic curve, tight enough to catch a factor of 2, a swapped sign or
 a swapped edge.  The wrdata files come from tests/cases/make_cases.py.
 """
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -336,6 +338,130 @@ def test_amplitude_too_short():
     y = np.sin(2 * np.pi * F0 * TU)
     with pytest.raises(m.MeasureError, match="need at least 2"):
         m.amplitude(TU, y, F0, 1 / F0, 2.5 / F0)
+
+
+
+# --- harmonic distortion -------------------------------------------------------------------
+
+def distorted(t, hd2=0.02, hd3=0.03, a1=0.25):
+    ph = 2 * np.pi * F0 * t
+    return 0.8 + a1 * np.sin(ph + 0.3) + hd2 * a1 * np.cos(2 * ph) + hd3 * a1 * np.sin(3 * ph + 1.0)
+
+
+def test_harmonics_and_thd_uneven_steps():
+    t = TU[TU <= 9 / F0]
+    t = np.append(t[t < 9 / F0], 9 / F0)
+    a = m.harmonics(t, distorted(t), F0, 2 / F0, 9 / F0)
+    assert a[:3] == pytest.approx([0.25, 0.005, 0.0075], rel=1e-3)
+    assert np.all(a[3:] < 1e-5)
+    assert m.thd(t, distorted(t), F0, 2 / F0, 9 / F0) == pytest.approx(np.hypot(0.02, 0.03), rel=1e-3)
+    # HD2 alone and HD3 alone: neither harmonic is dropped or doubled
+    assert m.thd(t, distorted(t, hd3=0.0), F0, 2 / F0, 9 / F0) == pytest.approx(0.02, rel=1e-3)
+    assert m.thd(t, distorted(t, hd2=0.0), F0, 2 / F0, 9 / F0) == pytest.approx(0.03, rel=1e-3)
+
+
+def test_thd_pure_tone_and_sign_of_harmonic():
+    t = np.linspace(0, 4 / F0, 801)
+    assert m.thd(t, distorted(t, 0.0, 0.0), F0, 0, 4 / F0) < 1e-9
+    # a harmonic of either sign adds the same distortion
+    assert m.thd(t, distorted(t, 0.0, -0.03), F0, 0, 4 / F0) == pytest.approx(0.03, rel=1e-6)
+
+
+def test_thd_of_case_file():
+    data = m.read_wrdata(CASES / "wrdata_tone.txt", 2)
+    assert m.thd(data[:, 0], data[:, 1], F0, 10e-6, 15e-6) == pytest.approx(np.hypot(0.02, 0.03), rel=2e-3)
+    assert m.harmonics(data[:, 0], data[:, 1], F0, 10e-6, 15e-6)[0] == pytest.approx(0.02, rel=1e-3)
+
+
+@pytest.mark.parametrize("t_from, t_to, message", [
+    (0, 2.5 / F0, "whole periods"),
+    (0, 1 / F0, "need at least 2 periods"),
+    (20 / F0, 30 / F0, "need at least 2 periods"),  # no data there
+])
+def test_thd_bad_interval(t_from, t_to, message):
+    t = np.linspace(0, 4 / F0, 801)
+    with pytest.raises(m.MeasureError, match=message):
+        m.thd(t, distorted(t), F0, t_from, t_to)
+
+
+def test_thd_bad_input():
+    t = np.linspace(0, 4 / F0, 801)
+    y = distorted(t)
+    y[100] = np.nan
+    with pytest.raises(m.MeasureError, match="NaN"):
+        m.thd(t, y, F0, 0, 4 / F0)
+    with pytest.raises(m.MeasureError, match="no 1e\\+06 Hz component"):
+        m.thd(t, np.full_like(t, 0.8), F0, 0, 4 / F0)
+    with pytest.raises(m.MeasureError, match="component"):
+        m.thd(t, 0.8 + 0.1 * np.sin(6 * np.pi * F0 * t), F0, 0, 4 / F0)  # third harmonic alone
+    with pytest.raises(m.MeasureError, match="count"):
+        m.harmonics(t, distorted(t), F0, 0, 4 / F0, count=1)
+
+
+# --- level at a target -----------------------------------------------------------------------
+
+def test_level_at_square_law():
+    levels = 0.01 * 2.0 ** np.arange(6)          # 10 to 320 mV
+    values = 0.01 * (levels / 0.047) ** 2        # 1 % exactly at 47 mV
+    level, k = m.level_at(levels, values, 0.01)
+    assert level == pytest.approx(0.047, rel=1e-9)
+    assert k == 3 and levels[k - 1] < 0.047 < levels[k]
+
+
+def test_level_at_takes_the_first_crossing():
+    levels = np.array([1.0, 2.0, 4.0, 8.0, 16.0])
+    # THD that rises, dips under the target and rises again: the lower crossing counts
+    first, _ = m.level_at(levels, [0.001, 0.02, 0.005, 0.05, 0.1], 0.01)
+    later, _ = m.level_at(levels, [0.001, 0.005, 0.005, 0.02, 0.1], 0.01)
+    assert first == pytest.approx(1.0 * 2.0 ** (np.log(10) / np.log(20)), rel=1e-9)
+    assert later == pytest.approx(4.0 * 2.0 ** (np.log(2) / np.log(4)), rel=1e-9)
+
+
+@pytest.mark.parametrize("levels, values, message", [
+    ([1.0, 2.0, 4.0], [0.02, 0.03, 0.05], "already reaches"),
+    ([1.0, 2.0, 4.0], [0.001, 0.002, 0.004], "stays under"),
+    ([4.0, 2.0, 1.0], [0.001, 0.02, 0.05], "not strictly increasing"),
+    ([1.0, 2.0, 4.0], [0.001, 0.0, 0.05], "positive"),
+    ([1.0, 2.0], [0.001], "differ in length"),
+])
+def test_level_at_bad_input(levels, values, message):
+    with pytest.raises(m.MeasureError, match=message):
+        m.level_at(levels, values, 0.01)
+
+
+# --- input capacitance -------------------------------------------------------------------------
+
+def test_input_capacitance_parallel_rc():
+    omega = 2 * np.pi * 1e6
+    for v in (0.5, 0.3 * np.exp(1j), -0.49 - 0.01j):
+        i = v * (1 / 13e3 + 1j * omega * 12e-12)
+        assert m.input_capacitance(1e6, v, i) == pytest.approx(12e-12, rel=1e-9)
+        # the same current read at 2 MHz is half the capacitance
+        assert m.input_capacitance(2e6, v, i) == pytest.approx(6e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("f, v, i, message", [
+    (1e6, 0.5, -0.5j * 2 * np.pi * 1e6 * 12e-12, "not capacitive"),  # current read out of the pin
+    (1e6, 0.5, 0.5 / 1e3 + 0j, "not capacitive"),                    # a resistor
+    (1e6, 0.0, 1e-6j, "no admittance"),
+    (1e6, 0.5, complex(np.nan, 1e-6), "no admittance"),
+    (0.0, 0.5, 1e-6j, "positive"),
+    ("1 MHz", 0.5, 1e-6j, "not a frequency"),
+])
+def test_input_capacitance_bad_input(f, v, i, message):
+    with pytest.raises(m.MeasureError, match=message):
+        m.input_capacitance(f, v, i)
+
+
+@pytest.mark.parametrize("folder", ["cin_a", "cin_b"])
+def test_cin_post_script_takes_the_larger_side(folder):
+    out = subprocess.run([sys.executable, str(ROOT / "benches" / "post_cin.py")], capture_output=True, text=True,
+                         env=dict(os.environ, SIGNOFF_DIR=str(CASES / folder)), check=True).stdout
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    sides = (12.0, 11.0) if folder == "cin_a" else (11.0, 12.0)
+    assert float(figures["cinp_pf"]) == pytest.approx(sides[0], abs=1e-4)
+    assert float(figures["cinn_pf"]) == pytest.approx(sides[1], abs=1e-4)
+    assert float(figures["cin_pf"]) == pytest.approx(12.0, abs=1e-4)
 
 
 # --- worst of corners ----------------------------------------------------------------------

@@ -284,6 +284,94 @@ def amplitude(t, y, f0, t_from, t_to):
     return float(np.hypot(a, b))
 
 
+def harmonics(t, y, f0, t_from, t_to, count=7):
+    """Amplitudes of the first `count` harmonics of f0 in y between t_from and t_to.
+
+    y is fitted with a constant plus sin and cos at k f0, k = 1..count, by least squares,
+    each sample weighted by the time it stands for (as in amplitude).  The interval must
+    hold whole periods (within 1 % of one), at least 2, so that every harmonic and the DC
+    term are orthogonal over it.  Returns the array of amplitudes, fundamental first.
+    """
+    t, y = _vectors(t, y)
+    if not f0 > 0:
+        raise MeasureError(f"f0 must be positive, got {f0}")
+    if not isinstance(count, int) or count < 2:
+        raise MeasureError(f"count must be an integer of at least 2, got {count!r}")
+    sel = (t >= t_from) & (t <= t_to)
+    ts, ys = t[sel], y[sel]
+    periods = (ts[-1] - ts[0]) * f0 if ts.size else 0.0
+    if ts.size < 8 * count or periods < 2.0 - 1e-9:
+        raise MeasureError(f"{periods:.3g} periods in {ts.size} samples between {t_from:.4g} and "
+                           f"{t_to:.4g} s; need at least 2 periods and {8 * count} samples")
+    if abs(periods - round(periods)) > 0.01:
+        raise MeasureError(f"{periods:.4f} periods of {f0:.4g} Hz: the interval must hold whole periods")
+    d = np.diff(ts)
+    w = np.sqrt(np.concatenate(([d[0]], d[:-1] + d[1:], [d[-1]])) / 2)
+    phase = 2 * np.pi * f0 * ts
+    columns = [np.ones_like(ts)]
+    for k in range(1, count + 1):
+        columns += [np.sin(k * phase), np.cos(k * phase)]
+    coef, *_ = np.linalg.lstsq(np.column_stack(columns) * w[:, None], ys * w, rcond=None)
+    return np.hypot(coef[1::2], coef[2::2])
+
+
+def thd(t, y, f0, t_from, t_to, count=7):
+    """Total harmonic distortion of y as a ratio: the root sum of squares of harmonics 2 to
+    `count` over the fundamental (harmonics)."""
+    a = harmonics(t, y, f0, t_from, t_to, count)
+    if not a[0] > max(1e-12, 1e-3 * a[1:].max()):
+        raise MeasureError(f"no {f0:.4g} Hz component in the data (fundamental {a[0]:.3g})")
+    return float(np.sqrt(np.sum(a[1:] ** 2)) / a[0])
+
+
+def level_at(levels, values, target):
+    """The level at which a rising figure first reaches target (THD against output level).
+
+    levels must rise; values is interpolated linearly in log(value) against log(level),
+    the law of a harmonic ratio against amplitude.  Raises when the first value is already
+    at or over target or when no value reaches it.  Returns (level, index) where index is
+    the upper point of the interpolated interval.
+    """
+    levels, values = _vectors(levels, values)
+    if np.any(levels <= 0) or np.any(values <= 0):
+        raise MeasureError("levels and values must be positive for log interpolation")
+    if not target > 0:
+        raise MeasureError(f"target must be positive, got {target}")
+    if values[0] >= target:
+        raise MeasureError(f"{values[0]:.4g} at the lowest level {levels[0]:.4g} already reaches {target:.4g}")
+    over = np.nonzero(values >= target)[0]
+    if over.size == 0:
+        raise MeasureError(f"the figure stays under {target:.4g} up to the level {levels[-1]:.4g} "
+                           f"(largest {values.max():.4g})")
+    k = over[0]
+    lx, ly = np.log(levels[k - 1:k + 1]), np.log(values[k - 1:k + 1])
+    u = (np.log(target) - ly[0]) / (ly[1] - ly[0])
+    return float(np.exp(lx[0] + u * (lx[1] - lx[0]))), int(k)
+
+
+# --- input admittance --------------------------------------------------------------------
+
+def input_capacitance(f, v, i):
+    """Capacitance of an input from its voltage v and the current i flowing into it (complex
+    phasors from an .ac run at frequency f, in Hz, V and A): Im(i/v) / (2 pi f), in F.
+
+    Raises when the admittance is not capacitive (Im(i/v) <= 0), which is also what a
+    current read in the wrong direction gives.
+    """
+    try:
+        f, v, i = float(f), complex(v), complex(i)
+    except (TypeError, ValueError) as exc:
+        raise MeasureError(f"not a frequency and two phasors: {exc}") from None
+    if not (np.isfinite(f) and f > 0):
+        raise MeasureError(f"frequency must be positive and finite, got {f}")
+    if not (np.isfinite(v) and np.isfinite(i)) or v == 0:
+        raise MeasureError(f"voltage {v} and current {i} give no admittance")
+    y = i / v
+    if not y.imag > 0:
+        raise MeasureError(f"admittance {y:.4g} S is not capacitive (check the current's direction)")
+    return float(y.imag / (2 * np.pi * f))
+
+
 # --- corners -----------------------------------------------------------------------------
 
 def worst(values, kind):

@@ -36,6 +36,25 @@ def main():
     for name, lines in files.items():
         (HERE / name).write_text("".join(lines))
 
+    # write a distorted 1 MHz tone at uneven steps, as `wrdata vo` after a transient
+    steps = 5e-9 * (1 + 0.5 * np.sin(np.arange(1200) * 0.7))
+    t = 10e-6 + np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t <= 15e-6 + 1e-15]
+    t[-1] = 15e-6
+    phase = 2 * np.pi * 1e6 * t
+    tone = 0.02 * np.sin(phase + 0.4) + 0.0004 * np.cos(2 * phase) - 0.0006 * np.sin(3 * phase + 1.1)
+    (HERE / "wrdata_tone.txt").write_text("".join(row((x, y)) for x, y in zip(t, tone)))
+
+    # write the cin bench's file, 12 pF on one side and 11 pF on the other, in both orders
+    for folder, (c_first, c_second) in (("cin_a", (12e-12, 11e-12)), ("cin_b", (11e-12, 12e-12))):
+        omega = 2 * np.pi * 1e6
+        fields = []
+        for c, v in ((c_first, 0.49 + 0.01j), (c_second, -0.49 - 0.01j)):
+            i = v * (1 / 1e6 + 1j * omega * c)
+            fields += [1e6, v.real, v.imag, 1e6, i.real, i.imag]
+        (HERE / folder).mkdir(exist_ok=True)
+        (HERE / folder / "cin.txt").write_text(row(fields))
+
 
 if __name__ == "__main__":
     main()

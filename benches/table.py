@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Figures table of outside-CI runs
+
+Reads the logs of `signoff sim` runs (one run a log) and prints every figure line, one
+table a bench, with the rows that signoff judged.  A log with no figure line is printed
+as NOT RUN with its last line, and the exit status is then 1.
+
+    python3 benches/table.py build/work_sims/crossings/*.log
+"""
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+FIGURES = re.compile(r"^(\w+) ([^:]+): (\w+=\S+.*)$")
+ROW = re.compile(r"^row (\S+), (.+?): (.+?) at (.+)$")
+
+
+def parse(path):
+    """Figure lines and judged rows of one log."""
+    lines = path.read_text(errors="replace").splitlines()
+    figures, rows = [], []
+    for line in lines:
+        if m := ROW.match(line):
+            rows.append((m[1], m[2], m[3], m[4]))
+        elif m := FIGURES.match(line):
+            pairs = dict(item.split("=", 1) for item in m[3].split(", ") if "=" in item)
+            figures.append((m[1], m[2], {k.strip(): v.strip() for k, v in pairs.items()}))
+    return lines, figures, rows
+
+
+def main(paths):
+    tables = defaultdict(dict)
+    verdicts, missing = [], []
+    for path in map(Path, paths):
+        print(f"reading {path}", file=sys.stderr)
+        lines, figures, rows = parse(path)
+        if not figures:
+            missing.append(f"NOT RUN: {path}: {lines[-1] if lines else 'empty log'}")
+        for bench, where, values in figures:
+            tables[bench][where] = values
+        verdicts += rows
+
+    # print one table a bench, runs as columns
+    for bench, runs in tables.items():
+        names = list(dict.fromkeys(k for values in runs.values() for k in values))
+        print(f"\n### {bench}\n")
+        print("| figure | " + " | ".join(runs) + " |")
+        print("|---|" + "---|" * len(runs))
+        for name in names:
+            print(f"| {name} | " + " | ".join(runs[w].get(name, "") for w in runs) + " |")
+
+    if verdicts:
+        print("\n### rows\n\n| row | status | figure | where |\n|---|---|---|---|")
+        for name, status, figure, where in verdicts:
+            print(f"| {name} | {status} | {figure} | {where} |")
+    for line in missing:
+        print(line)
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
