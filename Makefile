@@ -51,7 +51,7 @@ clean:
 
 # crossings of the specification's ranges, outside CI (doc/crossings.md)
 CROSSINGS := x_ss_cold_hv x_ff_hot_lv x_passive_lo x_passive_hi
-CROSSING_BENCHES := gain bw noise stab startup ctrl tran
+CROSSING_BENCHES := gain bw noise stab startup ctrl loops tran
 crossings: deps
 	@mkdir -p build/work_sims/crossings
 	@for b in $(CROSSING_BENCHES); do for c in $(CROSSINGS); do echo $$b $$c; done; done | \
