@@ -22,7 +22,7 @@ tables: deps build/gmid/nfet_01v8_tt_27.npz
 build/gmid/nfet_01v8_tt_27.npz: tools/gmid.py
 	$(PYTHON) tools/gmid.py --corner tt --temp 27
 
-typical: deps
+typical: deps layout
 	@for b in $(BENCHES); do \
 	  signoff sim signoff/vga.toml $$b --corner tt --samples 0 > build/typical_$$b.log 2>&1 & \
 	done; wait
@@ -33,7 +33,7 @@ test: pytest signoff
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps
+signoff: deps layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
 sizes: tables
