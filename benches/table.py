@@ -14,6 +14,7 @@ from pathlib import Path
 
 FIGURES = re.compile(r"^(\w+) ([^:]+): (\w+=\S+.*)$")
 ROW = re.compile(r"^row (\S+), (.+?): (.+?) at (.+)$")
+MORE = re.compile(r" and \d+ more$")
 
 
 def parse(path):
@@ -24,9 +25,23 @@ def parse(path):
         if m := ROW.match(line):
             rows.append((m[1], m[2], m[3], m[4]))
         elif m := FIGURES.match(line):
-            pairs = dict(item.split("=", 1) for item in m[3].split(", ") if "=" in item)
-            figures.append((m[1], m[2], {k.strip(): v.strip() for k, v in pairs.items()}))
+            text = MORE.sub("", m[3])
+            pairs = dict(item.split("=", 1) for item in text.split(", ") if "=" in item)
+            values = {k.strip(): v.strip() for k, v in pairs.items()}
+            if text != m[3]:
+                values.update(post_figures(path, m[1], m[2]))
+            figures.append((m[1], m[2], values))
     return lines, figures, rows
+
+
+def post_figures(log, bench, where):
+    """Every figure of a run whose log line signoff shortened, from its post script's log."""
+    post = log.with_suffix("") / "spec" / bench / re.sub(r"[ =]", "_", where) / "post.log"
+    print(f"  {bench} {where}: line shortened, reading {post}", file=sys.stderr)
+    if not post.is_file():
+        return {}
+    found = (line.split(" = ", 1) for line in post.read_text().splitlines() if " = " in line)
+    return {name.strip(): value.strip() for name, value in found}
 
 
 def main(paths):
