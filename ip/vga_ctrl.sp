@@ -65,10 +65,11 @@
 *   NS nfet_01v8_lvt 0.5/4    window shunt, 42 nA per unit mid-window, gm/ID 21
 *   PL pfet_01v8_lvt 10/4     NMOS beta-loop mirror at 4 I_A = 1 uA, gm/ID 12
 *   NL nfet_01v8_lvt 4/4      PMOS beta-loop mirror at 4 I_A = 1 uA, gm/ID 18
-*   PF pfet_01v8_lvt 16/8     NUM fold 1 uA, gm/ID 11;  PFC 16/2 its cascode
-*   NO nfet_01v8_lvt 5/8      output sink 1 uA, gm/ID 15; NOC 10/2 its cascode (up to 3.4 uA at ss_cold)
+*   PF pfet_01v8_lvt 48/8     fold main 1 uA, gm/ID 14.5 (2.9 uA at the cold r ends, Vdsat 0.14 V);
+*                             PFC 16/2 its cascode
+*   NO nfet_01v8_lvt 15/8     output sink 1 uA, gm/ID 20 (2.9 uA: Vdsat 0.11 V); NOC 10/2 its cascode
 *   TU nfet_01v8_lvt 40/4     translinear unit, 0.1..1.7 uA, weak inversion (gm/ID 23-28)
-*   NT nfet_01v8 1/1          normaliser tail, 0.7..6 uA (regular Vt: lifts D3 for the cascodes)
+*   NT nfet_01v8 1/3.5        normaliser tail, 0.7..6 uA (regular Vt, long: lifts D3 for the cascodes)
 
 .subckt vga_ctrl VCTRL IBN IBP INUM1 IDEN1 INUM2 IDEN2 VDD VSS
 
@@ -99,9 +100,10 @@ xmbp9 IBP IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd
 *      the lvt cascodes (Vgs about 0.47 V), leaving about 0.19 V on the output sinks
 xmcbp vcn IBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmcbn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* VCP: pfet_01v8_lvt diode 2/8 at 0.5 uA (gm/ID 7, Vsg about 0.78 V): about 0.23 V on the fold
+* VCP: pfet_01v8_lvt diode 1.4/8 at 0.5 uA (gm/ID 6, Vsg about 0.83 V): 0.16 to 0.36 V on the
+*      fold mains over corners and control (2/8 left 0.12 V against a Vdsat of 0.17 V at ss_cold)
 xmcpn vcp IBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.94 l=8 nf=1 ad=0.273 as=0.273 pd=2.46 ps=2.46
-xmcpp vcp vcp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcpp vcp vcp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=8 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 *---- window: V_BOT reference and the resistor V-I -----------------------------------------
 * I_X = 1 uA (2 PB) into R_X: V_BOT = I_X R_X = 0.34 V, tracking the resistor corner
@@ -210,9 +212,9 @@ xmn f gn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.745 l=16 nf=1 ad=0.216 as=0.216
 xmf20 f ga VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.745 l=16 nf=1 ad=0.216 as=0.216 pd=2.07 ps=2.07
 xmf21 f ga VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.745 l=16 nf=1 ad=0.216 as=0.216 pd=2.07 ps=2.07
 * NUM fold: cascoded PF mirror (low-voltage cascode at VCP) into the NUM master
-xmfd fdc f VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmfd fdc f VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xmfdc f vcp fdc VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmfc fcc f VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmfc fcc f VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xmfcc nm vcp fcc VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 *---- PMOS beta reference: I_PA = beta_p V_REF^2 -------------------------------------------
@@ -284,9 +286,10 @@ xmtpl1 q pmr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=
 * R_T1 60 kohm: S1 = (I_PY + 8 I_A) R_T1 = 0.11 (ff_hot) .. 0.29 V (ss_cold), low enough that
 * the cascodes above the signal pair fit under D3
 xrt1 s1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=58.5
-* R_Q 180 kohm carries 8 I_A above M_T2: Q = V(GTP) + 0.29 V (tt) biases the cascodes, which
-* then hold the signal pair at 0.14 (ff_hot) .. 0.30 V (ss_cold) drain-source, at least 4 U_T
-xrq q gtp VSS sky130_fd_pr__res_high_po w=0.35 l=179.0
+* R_Q 162 kohm carries 8 I_A above M_T2: Q = V(GTP) + 0.26 V (tt) biases the cascodes, which
+* then hold the signal pair at 0.12 (ff_hot) .. 0.30 V (ss_cold) drain-source, about 4 U_T or
+* more; 180 kohm left M_T3C under its Vdsat at ff, 1.98 V, 105 C, res high, VCTRL 1.5 V
+xrq q gtp VSS sky130_fd_pr__res_high_po w=0.35 l=161.0
 * signal pair: M_T3 (2 TU) takes I_DENP at D3 through its cascode M_T3C; M_T4 (2 TU) gives
 * I_DEN at D4 through M_T4C; the cascodes are TU too, so their gate-source voltage is close
 * to M_T2's and 8 I_A R_Q sets the pair's drain-source voltage
@@ -297,34 +300,36 @@ xmt41 c4 gtp s2 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=1 ad=11.6 as=11.6 pd
 xmt3c d3 q c3 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmt4c d4 q c4 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * M_TT (NT, gate D3) sinks I_DENP + I_DEN from S2, so that M_T3 carries all of I_DENP: the one
-* loop of the normaliser.  Regular Vt puts D3 at 0.57..0.87 V, above the cascode sources
-* (M_T3C keeps 0.12 V or more) and below M_P's saturation limit.  C_T 3 pF MIM (39 x 39) at
-* D3 is its dominant pole: tools/size_ctrl.py --norm (schematic, VCTRL 0.32..VDD, four corners)
-* gives crossover 0.27..1.3 MHz, phase margin 72..80 deg, one crossing; with 0.1 pF it
-* oscillated at 5.9 MHz (the poles of C3, S2 and Q are a few MHz: TU gates are large).
-xmtt s2 d3g VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* loop of the normaliser.  Regular Vt at L = 3.5 puts D3 above the cascode sources (M_T3C
+* keeps 0.11 V or more) and at least 0.1 V below M_P's saturation limit (ss_hot, r_min).  C_T 3 pF MIM (39 x 39) at
+* D3 is its dominant pole: the loops bench (schematic, VCTRL 0.3 and 1.5 V, four corners) gives
+* crossover 79..550 kHz and phase margin 78.8..90 deg, one crossing; with 0.1 pF it oscillated
+* at 5.9 MHz (the poles of C3, S2 and Q are a few MHz: TU gates are large).  M_TT runs in
+* triode at L = 3.5, which lowers the loop gain (24 to 59 dB) but not the accuracy: at DC all
+* of M_P's current flows into M_T3C whatever the gain.
+xmtt s2 d3g VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=3.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * normaliser loop probe (a wire, as VLOOPW), from D3 to M_TT's gate
 vloopn d3 d3g dc 0
 xct d3 VSS sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 * DEN fold: cascoded PF mirror (low-voltage cascode at VCP, as the NUM fold) from D4 into the
 * DEN master DMC
-xmdd ddc d4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmdd ddc d4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xmddc d4 vcp ddc VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmdf dfc d4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmdf dfc d4 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=8 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xmdfc dmc vcp dfc VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 *---- outputs: cascoded NO sinks (cascode NOC at VCN), masters NM (NUM) and DM (DEN) --------
-xmnm nmb nm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmnm nmb nm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=8 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xmnmc nm vcn nmb VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdm dmb dmc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmdm dmb dmc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=8 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xmdmc dmc vcn dmb VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmon1 on1 nm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmon1 on1 nm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=8 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xmon1c INUM1 vcn on1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmod1 od1 dmc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmod1 od1 dmc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=8 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xmod1c IDEN1 vcn od1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmon2 on2 nm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmon2 on2 nm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=8 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xmon2c INUM2 vcn on2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmod2 od2 dmc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmod2 od2 dmc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=8 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xmod2c IDEN2 vcn od2 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 *---- estimated wire loads (cap_p2ps: 0.106 fF per um2 of l) --------------------------------

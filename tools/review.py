@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 """The runs of the design-review table (doc/review.md) at one corner.
 
-    python3 tools/review.py [--corner tt]
+    python3 tools/review.py [--corner tt] [--margins] [--out build/review]
 
-Runs, in parallel: the sign-off benches gain, bw, noise, stab, startup, power and ctrl on
+Runs, two at a time: the sign-off benches gain, bw, noise, stab, startup, power, ctrl and loops on
 the whole VGA through `signoff sim` (schematic), and by hand (tools/spice.py) the
 whole-VGA headroom run benches/blocks/vga_margins.sp and the stage benches
 benches/blocks/stage_chain.sp and stage_vcforce.sp.  Prints the figures that each
 finding R1 to R10 cites.  A run that fails is printed as failed; nothing is skipped.
+With --margins only the headroom run is made (any corner of tools/spice.py, the crossings
+too).
 """
 import argparse
 import re
@@ -20,7 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import spice  # noqa: E402
 
-SIGNOFF_BENCHES = ["gain", "bw", "noise", "stab", "startup", "power", "ctrl"]
+SIGNOFF_BENCHES = ["gain", "bw", "noise", "stab", "startup", "power", "ctrl", "loops"]
 HAND = ["benches/blocks/vga_margins.sp", "benches/blocks/stage_chain.sp", "benches/blocks/stage_vcforce.sp"]
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 # Devices of vga_ctrl that leave saturation by design; their margins are printed apart from
@@ -32,6 +34,12 @@ BY_DESIGN = {
     "xmsin": "start-up sense of the NMOS beta loop: holds XS near VSS while the loop is on",
     "xmspi": "start-up sense of the PMOS beta loop: holds XP near VDD while the loop is on",
     "xmtt": "normaliser loop's tail: the loop sets its current, so it may run in triode",
+    "xdcd": "diode of I_CD0: above the window top (the top clamp) it carries no current, and its Vds = Vgs is tens of mV",
+    "xmpdd": "PMOS diode of 2 I_CD0 into HP: no current above the window top, as xdcd",
+    "xmddc": "diode-side cascode of the DEN fold: it passes what M_T4 sinks; at the fold's least current it runs in triode, which only lowers the master's Vsd a little against the copy's",
+    "xmfdc": "diode-side cascode of the NUM fold, as xmddc",
+    "xmnmc": "diode-side cascode of the NUM output master: as xmddc, and still saturated at ff_hot",
+    "xmdmc": "diode-side cascode of the DEN output master: as xmddc, and still saturated at ff_hot",
 }
 
 
@@ -42,8 +50,8 @@ def signoff_sim(bench, corner):
     return bench, line or f"{bench} {corner}: FAILED ({run.stdout.strip().splitlines()[-1:] or run.stderr[-300:]})"
 
 
-def hand(deck, corner):
-    out = ROOT / "build" / "review" / f"{Path(deck).stem}_{corner}"
+def hand(deck, corner, folder):
+    out = folder / f"{Path(deck).stem}_{corner}"
     result, folder = spice.run(ROOT / deck, corner, None, out)
     return deck, result.returncode, folder
 
@@ -81,10 +89,12 @@ def margins(folder):
 def main():
     p = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     p.add_argument("--corner", default="tt", choices=spice.CORNERS)
+    p.add_argument("--margins", action="store_true", help="the headroom run alone")
+    p.add_argument("--out", default=str(ROOT / "build" / "review"), help="folder of the hand runs")
     a = p.parse_args()
-    with ThreadPoolExecutor(max_workers=6) as pool:
-        sims = [pool.submit(signoff_sim, b, a.corner) for b in SIGNOFF_BENCHES]
-        hands = [pool.submit(hand, d, a.corner) for d in HAND]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        sims = [] if a.margins else [pool.submit(signoff_sim, b, a.corner) for b in SIGNOFF_BENCHES]
+        hands = [pool.submit(hand, d, a.corner, Path(a.out).resolve()) for d in (HAND[:1] if a.margins else HAND)]
         sims, hands = [f.result() for f in sims], [f.result() for f in hands]
     failed = 0
     print(f"== signoff sim, schematic, {a.corner}")

@@ -2,9 +2,11 @@
 """Sizes of vga_bias from the gm/ID tables: every device's W/L with its reason.
 
 NMOS mirror: nfet_01v8, L = 2 um (output resistance), one 1.2 um finger per uA, so that
-every output is a whole number of the master's fingers.  PMOS mirror: pfet_01v8_lvt,
-L = 2 um, one 2.56 um finger per uA.  The self-bias resistor of each master drops
-I*R = 0.3 V, which leaves the main device about 0.25 V of Vds (its Vdsat is 0.12 to 0.18 V).
+every output is a whole number of the master's fingers; its self-bias resistor drops
+I*R = 0.3 V, which leaves the main device about 0.25 V of Vds (Vdsat 0.12 V).  PMOS mirror:
+regular-Vt pfet_01v8 main devices, one 10.24 um finger per uA, under pfet_01v8_lvt cascodes,
+one 2.56 um finger per uA, with every gate on one node: each main device keeps the two
+devices' Vsg difference, 0.30 to 0.42 V, against a Vdsat of 0.07 to 0.10 V.
 """
 import sys
 from pathlib import Path
@@ -16,6 +18,7 @@ RSH_HIGH_PO = 325.0  # ohm per square, sky130 res_high_po at the typical corner
 N_FINGER_UM, P_FINGER_UM = 1.2, 2.56  # um of width per uA
 NMOS_OUT = {"IBP": 5, "ILREF1": 2, "ILREF2": 4, "PMOS master feed": 5}
 PMOS_OUT = {"IBN": 5, "IB1": 4, "IB2": 4}
+P_MAIN_UM = 10.24  # um of regular-Vt main width per uA
 
 
 def rows():
@@ -30,15 +33,19 @@ def rows():
             f"Vdsat {n['vdsat']:.3f} V")]
     out += [(f"NMOS out {k}", "nfet_01v8", v * N_FINGER_UM, 2, f"{v} uA sink, {v} fingers, cascoded")
             for k, v in NMOS_OUT.items()]
-    out += [("xmp0/xmp0c", "pfet_01v8_lvt", 5 * P_FINGER_UM, 2,
-             f"5 uA master, 5 fingers at {p_density * 1e6:.3f} uA/um: gm/ID {p_gmid:.1f}, "
-             f"Vdsat {p['vdsat']:.3f} V")]
-    out += [(f"PMOS out {k}", "pfet_01v8_lvt", v * P_FINGER_UM, 2, f"{v} uA source, {v} fingers, cascoded")
-            for k, v in PMOS_OUT.items()]
+    m_gmid = gmid.gmid_at_density("pfet_01v8", 2, 1e-6 / P_MAIN_UM)
+    m = gmid.at_gmid("pfet_01v8", 2, m_gmid)
+    out += [("xmp0", "pfet_01v8", 5 * P_MAIN_UM, 2,
+             f"5 uA main, 5 fingers at {1 / P_MAIN_UM:.3f} uA/um: gm/ID {m_gmid:.1f}, Vdsat {m['vdsat']:.3f} V, "
+             f"Vsg {m['vgs']:.2f} V (wide: a low Vsg leaves the NMOS feed its headroom at ss_cold)")]
+    out += [("xmp0c", "pfet_01v8_lvt", 5 * P_FINGER_UM, 2,
+             f"5 uA cascode, 5 fingers at {p_density * 1e6:.3f} uA/um: gm/ID {p_gmid:.1f}, "
+             f"Vsg {p['vgs']:.2f} V, one threshold below the main device's")]
+    out += [(f"PMOS out {k}", "pfet_01v8 / pfet_01v8_lvt", v * P_MAIN_UM, 2,
+             f"{v} uA source, {v} fingers, cascode {v * P_FINGER_UM:.2f} um") for k, v in PMOS_OUT.items()]
     out += [("xrn", "res_high_po", 1, round(0.3 / 10e-6 / RSH_HIGH_PO),
              "0.3 V at 10 uA: cascode gate above the main gate (wide swing)"),
-            ("xrp", "res_high_po", 1, round(0.3 / 5e-6 / RSH_HIGH_PO),
-             "0.3 V at 5 uA: cascode gate below the main gate (wide swing)")]
+]
     return out
 
 

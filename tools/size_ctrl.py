@@ -82,7 +82,7 @@ RESISTORS = {  # name: (ohm, reason)
     "RFP": (V_REF / I_B, "PMOS beta reference: V_REF = I_B R_FP"),
     "RPY": (F_PY * V_SPAN / I_Y, "normaliser PMOS reference: I_Y R_PY = F_PY x span"),
     "RT1": (60e3, "normaliser S1 = (I_PY + 8 I_A) R_T1, 0.11..0.29 V over corners"),
-    "RQ": (180e3, "normaliser cascode bias: Q = V(GTP) + 8 I_A R_Q, 0.29 V at tt"),
+    "RQ": (162e3, "normaliser cascode bias: Q = V(GTP) + 8 I_A R_Q, 0.26 V at tt (lower for M_T3C's Vds)"),
 }
 
 
@@ -128,18 +128,26 @@ def rows():
     out.append(("PL", p, 10, 4, f"NMOS beta-loop mirror at 4 I_A = {i_ref*1e6:.2f} uA, gm/ID 12 ({w:.1f} um)"))
     w, r = width_for(n, 4, 18, i_ref)
     out.append(("NL", n, 4, 4, f"PMOS beta-loop mirror at 4 I_PA, about 1 uA, gm/ID 18 ({w:.1f} um)"))
-    w, r = width_for(p, 8, 11, 1.0e-6)
-    out.append(("PF", p, 16, 8, f"NUM fold 1 uA at gm/ID 11 ({w:.0f} um), gds/ID {r['gds_over_id']:.3f}/V"))
+    g1 = gmid.gmid_at_density(p, 8, 1.0e-6 / 48)
+    g3 = gmid.gmid_at_density(p, 8, 2.9e-6 / 48)
+    r = gmid.at_gmid(p, 8, g3)
+    out.append(("PF", p, 48, 8, f"fold main 1 uA at gm/ID {g1:.1f}; 2.9 uA at the cold r ends at gm/ID {g3:.1f}, "
+                f"Vdsat {r['vdsat']:.2f} V (16/8 left -47 to -65 mV of headroom there)"))
     w, r = width_for(p, 2, 13, 1.0e-6)
     out.append(("PFC", p, 16, 2, f"fold cascode 1 uA, Vsg {r['vgs']:.2f} V at gm/ID 13"))
-    w, r = width_for(n, 8, 15, 1.0e-6)
-    out.append(("NO", n, 5, 8, f"output sink 1 uA at gm/ID 15 ({w:.1f} um): Vdsat {r['vdsat']:.2f} V"))
+    g1 = gmid.gmid_at_density(n, 8, 1.0e-6 / 15)
+    g3 = gmid.gmid_at_density(n, 8, 2.9e-6 / 15)
+    r = gmid.at_gmid(n, 8, g3)
+    out.append(("NO", n, 15, 8, f"output sink 1 uA at gm/ID {g1:.1f}; 2.9 uA at gm/ID {g3:.1f}, Vdsat "
+                f"{r['vdsat']:.2f} V (5/8 left -26 mV at ff, 1.98 V, 105 C, res high)"))
     w, r = width_for(n, 2, 20, 1.0e-6)
     out.append(("NOC", n, 10, 2, f"output cascode, Vgs {r['vgs']:.2f} V at 1 uA (gm/ID 20); wide for 3.4 uA at ss_cold"))
     w, r = width_for(nr, 4, 13, 0.5e-6)
     out.append(("NCB", nr, 1, 4, f"VCN diode, regular Vt, 0.5 uA: Vgs {r['vgs']:.2f} V, about 0.19 V above the lvt cascodes' Vgs"))
-    w, r = width_for(p, 8, 7, 0.5e-6)
-    out.append(("PCB", p, 2, 8, f"VCP diode 0.5 uA at gm/ID 7 ({w:.1f} um): Vsg {r['vgs']:.2f} V, about 0.23 V on the fold"))
+    g = gmid.gmid_at_density(p, 8, 0.5e-6 / 1.4)
+    r = gmid.at_gmid(p, 8, g)
+    out.append(("PCB", p, 1.4, 8, f"VCP diode 0.5 uA at gm/ID {g:.1f}: Vsg {r['vgs']:.2f} V, 0.16 to 0.36 V "
+                "on the fold mains over corners and control"))
     out.append(("MB0", p, 4, 8, "OTA_B tail at IBP's gate, 0.4 PB = 0.2 uA: a small tail keeps gm_ota low "
                 "and still slews C_G at 0.1 V/us"))
     out.append(("MB1/MB2", p, 0.42, 8, "OTA_B pair 0.1 uA each, narrowest lvt (its narrow-width |Vth| and "
@@ -154,8 +162,8 @@ def rows():
         g = gmid.gmid_at_density(n, 4, cur / 40)
         out.append(("TU" if what.startswith("reference") else "", n, 40, 4,
                     f"translinear unit, {what} {cur*1e6:.2f} uA: gm/ID {g:.1f} (weak inversion)"))
-    out.append(("NT", nr, 1, 1, "normaliser tail 0.7..6 uA, regular Vt: D3 0.57..0.87 V over corners, "
-                "above the cascode sources and below M_P's saturation limit"))
+    out.append(("NT", nr, 1, 3.5, "normaliser tail 0.7..6 uA, regular Vt: L = 3.5 lifts D3 for M_T3C at the "
+                "hot ff r_max (L = 1 left -38 mV) and keeps M_P 100 mV from saturation at ss_hot r_min"))
     out.append(("C_T", "cap_mim_m3_1", 39, 39, "3 pF at D3: dominant pole of the normaliser loop, "
                 "phase margin 72..80 deg (--norm, four corners)"))
     return out

@@ -23,6 +23,11 @@ CORNERS = {
     "ss_cold": ("ss", 1.62, -40, "high"),
     "ss_hot": ("ss", 1.62, 105, "high"),
     "ff_hot": ("ff", 1.98, 105, "low"),
+    # crossings of the ranges (as in benches/crossings.toml), for the headroom review
+    "x_ss_cold_hv": ("ss", 1.98, -40, "high"),
+    "x_ff_hot_lv": ("ff", 1.62, 105, "low"),
+    "x_passive_lo": ("ss", 1.62, -40, "low"),
+    "x_passive_hi": ("ff", 1.98, 105, "high"),
 }
 
 
