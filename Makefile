@@ -92,3 +92,8 @@ cin: deps
 	    tail -n 1 build/work_sims/cin/$$0.log'
 	$(PYTHON) benches/table.py build/work_sims/cin/*.log
 .PHONY: cin
+
+# whole-VGA bandwidth at ss_hot with the load junction that extraction misses (design review R15)
+junction: deps layout
+	signoff sim benches/junction.toml bw_junction --corner ss_hot --samples 0 --out build/junction
+.PHONY: junction
