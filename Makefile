@@ -72,12 +72,12 @@ linearity: deps
 	$(PYTHON) benches/table.py build/work_sims/linearity/*.log
 .PHONY: linearity
 
-# gain bench at IBIAS 8 to 12 uA, four corners (doc/ibias.md)
+# gain, bw and noise benches at IBIAS 8 to 12 uA, four corners (doc/ibias.md)
 IBIAS_VALUES := 8u,9u,10u,11u,12u
 ibias: deps
 	@mkdir -p build/work_sims/ibias
 	@for c in $(SPEC_CORNERS); do echo $$c; done | \
-	  xargs -P 2 -n 1 sh -c 'echo "== gain at $$0, IBIAS $(IBIAS_VALUES)"; signoff sim benches/characterise.toml gain \
+	  xargs -P 2 -n 1 sh -c 'echo "== gain, bw, noise at $$0, IBIAS $(IBIAS_VALUES)"; signoff sim benches/characterise.toml gain bw noise \
 	    --corner $$0 --at ibias=$(IBIAS_VALUES) --samples 0 -j 1 --out build/work_sims/ibias/$$0 \
 	    > build/work_sims/ibias/$$0.log 2>&1; tail -n 1 build/work_sims/ibias/$$0.log'
 	$(PYTHON) benches/table.py build/work_sims/ibias/*.log
