@@ -23,14 +23,14 @@ device's gate-drain capacitance at stage 1's gain.
 
 ## Results
 
-Figures from the schematic at commit aa52aba, made by `make cin` in a clean export of
+Figures from the schematic at commit 20868fb, made by `make cin` in a clean export of
 that commit (`git archive`).
 
 | corner | VINP (pF) | VINN (pF) |
 |---|---|---|
 | tt | 12.08 | 12.08 |
 | ss_cold | 12.56 | 12.56 |
-| ss_hot | 11.76 | 11.76 |
+| ss_hot | 11.77 | 11.77 |
 | ff_hot | 11.71 | 11.71 |
 
 The input capacitance is at most 12.6 pF per side over the corners, about 12.7 kΩ of

@@ -36,38 +36,44 @@ it was not run.
 ## Results
 
 All figures are from the schematic (no layout keys in benches/crossings.toml) at commit
-aa52aba, made by `make crossings` in a clean export of that commit (`git archive`).
+20868fb, made by `make crossings` in a clean export of that commit (`git archive`).
 
 | row | limit | x_ss_cold_hv | x_ff_hot_lv | x_passive_lo | x_passive_hi |
 |---|---|---|---|---|---|
-| dB-linear range (dB) | ≥ 30 | 38.85 | 33.28 | 35.30 | 33.00 |
-| stretch: 40 dB dB-linear range (dB) | ≥ 40 | 38.85 (missed) | 33.28 (missed) | 35.30 (missed) | 33.00 (missed) |
-| maximum gain (dB) | ≥ 30 | 43.72 | 42.63 | 42.03 | 42.16 |
-| −3 dB bandwidth (MHz) | ≥ 5 | 9.29 | 8.03 | 9.07 | 8.46 |
-| input-referred noise (nV/√Hz) | ≤ 12 | 6.45 | 9.73 | 6.76 | 9.76 |
-| function: transient gain span (dB) | ≥ 30 | 39.16 | 33.43 | 35.47 | 33.07 |
-| stage-1 CMFB phase margin (°) | ≥ 50 | 66.8 | 78.6 | 72.6 | 84.5 |
-| stage-2 CMFB phase margin (°) | ≥ 50 | 70.0 | 77.0 | 72.7 | 82.7 |
-| start-up settling (µs) | ≤ 100 | 27.3 | 31.4 | 34.8 | 23.7 |
-| project: r at VCTRL 0 V against 0.3 V (%) | ≤ 1 | 0 | 0.26 | **10.8 (missed)** | 0.020 |
-| project: r at VCTRL = VDD against 1.5 V (%) | ≤ 1 | 0 | 0.014 | 0 | **15.6 (missed)** |
-| project: generator outputs settle after a kick (%) | ≤ 0.1 | 0.00026 | 0.0021 | 0.00029 | 0.00056 |
+| dB-linear range (dB) | ≥ 30 | 38.70 | 33.18 | 35.23 | 32.93 |
+| stretch: 40 dB dB-linear range (dB) | ≥ 40 | 38.70 (missed) | 33.18 (missed) | 35.23 (missed) | 32.93 (missed) |
+| maximum gain (dB) | ≥ 30 | 43.68 | 42.66 | 42.06 | 42.06 |
+| −3 dB bandwidth (MHz) | ≥ 5 | 9.29 | 8.04 | 9.07 | 8.46 |
+| input-referred noise (nV/√Hz) | ≤ 12 | 6.45 | 9.72 | 6.76 | 9.79 |
+| function: transient gain span (dB) | ≥ 30 | 39.01 | 33.33 | 35.40 | 33.00 |
+| stage-1 CMFB phase margin (°) | ≥ 50 | 67.3 | 78.9 | 73.2 | 84.5 |
+| stage-2 CMFB phase margin (°) | ≥ 50 | 71.4 | 77.1 | 73.2 | 82.6 |
+| start-up settling (µs) | ≤ 100 | 28.8 | 34.6 | 36.6 | 25.7 |
+| project: r at VCTRL 0 V against 0.3 V (%) | ≤ 1 | 0 | 0.25 | **10.7 (missed)** | 0.019 |
+| project: r at VCTRL = VDD against 1.5 V (%) | ≤ 1 | 0 | 0.014 | 0 | **15.8 (missed)** |
+| project: generator outputs settle after a kick (%) | ≤ 0.1 | 0.00027 | 0.0022 | 0.00032 | 0.00056 |
 | project: window loop phase margin (°) | ≥ 50 | 86.7 | 96.1 | 90.6 | 95.2 |
-| project: DEN normaliser loop phase margin (°) | ≥ 50 | 76.2 | 72.0 | 68.5 | 79.7 |
+| project: DEN normaliser loop phase margin (°) | ≥ 50 | 80.6 | 78.6 | 76.0 | 81.8 |
 | project: NMOS beta loop phase margin (°) | ≥ 50 | 180 | 180 | 180 | 180 |
 | project: PMOS beta loop phase margin (°) | ≥ 50 | 180 | 180 | 180 | 180 |
 
-Every start reached the one operating point (not_settled = 0 at every crossing).
+Every start reached the one operating point (not_settled = 0 at every crossing). The
+beta loops are positive-feedback loops whose return ratio stays near −0.5, so they have
+no crossing of |T| = 1 and the bench prints 180°.
 
 More figures of the same runs:
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_passive_lo | x_passive_hi |
 |---|---|---|---|---|
-| gain at VCTRL 0.3 V (dB) | 4.78 | 9.28 | 6.73 | 9.15 |
+| gain at VCTRL 0.3 V (dB) | 4.89 | 9.40 | 6.83 | 9.13 |
 | ±1.5 dB window, VCTRL ends (V) | 0.32 to 1.32 | 0.30 to 1.18 | 0.30 to 0.98 | 0.36 to 1.50 |
-| r at VCTRL 0, 0.3, 1.5 V and VDD | 1.196, 1.196, 15.46, 15.46 | 1.231, 1.235, 13.25, 13.25 | 1.195, 1.340, 14.57, 14.57 | 1.213, 1.214, 12.28, 14.20 |
-| start-up settling of the generator's nodes, worst start (µs) | 14.5 | 16.9 | 34.8 | 14.6 |
+| r at VCTRL 0, 0.3, 1.5 V and VDD | 1.205, 1.205, 15.42, 15.42 | 1.244, 1.247, 13.28, 13.28 | 1.204, 1.349, 14.60, 14.60 | 1.210, 1.210, 12.19, 14.12 |
+| start-up settling of the generator's nodes, worst start (µs) | 15.0 | 17.9 | 34.4 | 14.9 |
 | window loop at VCTRL 0.3 V, real part of T at 1 Hz | 9e-8 | 0.15 | 36.2 | 0.0011 |
+
+The same target at commit aa52aba, before the bias and generator headroom changes of
+commit 0bcceab, gave the same verdicts, with every figure within 0.2 dB, 0.3 nV/√Hz,
+8° and 3.5 µs of these.
 
 ## Cases that miss a row
 
@@ -75,17 +81,17 @@ Two crossings of passives against transistors miss a project clamp row. Every ro
 the specification holds at both.
 
 - **x_passive_lo** (ss, 1.62 V, −40 °C, res and cap low): the window lies low. r is
-  1.340 at VCTRL 0.3 V and falls to its floor of 1.195 only below it, so the bottom
-  clamp row reads 10.8 % against 1 %. The top clamp holds from 0.98 V up. The
-  dB-linear range is still 35.3 dB and the gain at 0.3 V is 6.7 dB.
+  1.349 at VCTRL 0.3 V and falls to its floor of 1.204 only below it, so the bottom
+  clamp row reads 10.7 % against 1 %. The top clamp holds from 0.98 V up. The
+  dB-linear range is still 35.2 dB and the gain at 0.3 V is 6.8 dB.
 - **x_passive_hi** (ff, 1.98 V, 105 °C, res and cap high): the window lies high. r is
-  12.28 at VCTRL 1.5 V and reaches its cap of 14.20 only above it, so the top clamp row
-  reads 15.6 % against 1 %. An AGC integrator that runs past 1.5 V will raise the gain
-  by about 1.3 dB more. The dB-linear range is 33.0 dB with the window reaching 1.5 V.
+  12.19 at VCTRL 1.5 V and reaches its cap of 14.12 only above it, so the top clamp row
+  reads 15.8 % against 1 %. An AGC integrator that runs past 1.5 V will raise the gain
+  by about 1.3 dB more. The dB-linear range is 32.9 dB with the window reaching 1.5 V.
 
-Both cases come from the window's I·R placement, with R from res_high_po and I from the
-transistor-side bias, which these crossings pull apart. The circuit was not changed for
-them. They stand as listed cases.
+Both cases come from the window's placement. Its span is I·R with R from res_high_po,
+and at these two crossings R moves against the transistors. The circuit was not changed
+for them. They stand as listed cases.
 
 The window loop is open below the window, where its current is zero. Its low-frequency
 return ratio at VCTRL 0.3 V therefore stays under 1 at three crossings (the loops bench
