@@ -124,3 +124,58 @@ name the run that showed them (schematic, by hand with tools/spice.py unless sta
 - **Hand benches reported a false 6.3 % wander at tt.** Cause: the trapezoidal rule left the
   meter currents ringing ±3 % with every node flat. Fix: `method=gear` in the ctrl hand
   benches.
+
+## Headroom of the bias mirrors and the generator
+
+Figures from `python3 tools/review.py --corner C --margins` (schematic, both input CMs).
+
+- **Bias PMOS master under Vdsat** (xmp0 −8 mV and its cascode xmp0c −14 mV at ff_hot,
+  xmp0c −88 mV at the passive-high crossing). Cause: with an lvt main and a self-bias
+  resistor, the main's Vsg at ff_hot is 0.43 V, less than both Vdsats (0.23 V each) plus
+  100 mV, and no resistor value serves both devices. Fix: regular-Vt mains under lvt
+  cascodes with common gates (a threshold-offset cascode).
+- **That first fix starved the NMOS feed** (xmn4c −243 mV at ss_cold, 4.29 µA for 5 µA,
+  with 12.8 µm regular-Vt mains and the resistor kept). Fix: the resistor removed and the
+  mains four times wider (Vsg 1.19 V at ss_cold); xmn4c now has 64 mV.
+- **Generator fold mains in triode** (xmdd −47 to −65 mV, xmfd −19 to −33 mV at the cold
+  and passive-high cases). Cause: the VCP diode runs at a fixed 0.5 µA while the fold
+  current spans 0.33 to 2.9 µA. Fix: mains 48/8 (were 16/8) and VCP 1.4/8. VCP at 1/8
+  overshot: the fold master and its copy then differed by 0.18 V of Vsd at ff_hot.
+- **The fold diode-side cascodes cannot keep 50 mV at the fold's least current** (xmddc
+  −54 mV at ff_hot). Cause: the wide-swing master needs Vsg(main) ≥ Vdsat(main) +
+  Vdsat(cascode) + 0.1 V, 0.31 V against 0.31 V for an lvt device at ff_hot. Fix: none
+  needed, because they pass the sink current at any Vds; they are listed as by design in
+  tools/review.py. The master-to-copy Vsd difference is at most 0.14 V (ff, 1.62 V,
+  105 °C, r_max), about 0.3 % of current.
+- **Output sinks at −26 mV** (NO 5/8 at 2.5 µA, passive-high crossing). Fix: 15/8. The
+  master diode cascodes xmdmc and xmnmc then sit 21 to 47 mV above Vdsat at ff_hot, for
+  the reason above, and are listed as by design.
+- **M_T3C at −38 mV** (passive-high crossing, r_max), because D3 sits low when hot and
+  fast. M_TT at L = 2 gave −16 mV; at L = 4, +48 mV, but the DEN square-law source M_P
+  was then left only 37 mV at ss_hot, r_min. Fix: M_TT at L = 3.5 and R_Q 162 kohm: +65
+  and +102 mV. M_TT now runs in deep triode, so the normaliser's DC loop gain falls to
+  24 dB at ss_hot, r_min (was 53 dB); its phase margin rose to 79 to 90°, and accuracy
+  holds because at DC all of M_P's current still flows into M_T3C.
+
+## Loops of the generator
+
+- **The beta loops have no unity crossing to give a phase margin** (`signoff sim
+  signoff/vga.toml loops`, schematic). Cause: each is a positive-feedback self-biased loop
+  with T at DC of −0.50 (NMOS) and −0.58 (PMOS), and |T| never reaches 1 (peak −4.7 to
+  −6.4 dB over the corners). Fix: tools/measure.py loop_margin takes the least margin over
+  every crossing and gives 180° where there is none, so the row fails once |T| reaches 1.
+  The bench also prints each loop's peak |T|.
+
+## Drawn core
+
+Figures from `signoff run signoff/vga_core.toml` and `signoff extract` (extracted).
+
+- **Magic's latch-up rule LU.3 in gs2's injection row.** Cause: the 28.4 µm fingers of the
+  injection units put P-diffusion more than 15 µm from an n-tap. A split into nf = 4
+  doubled the row's width. Fix: n-tap straps between those units, sizes kept.
+- **Stage outputs carried about 320 fF of wiring** in the first drawing of gs1, against
+  20 fF estimated on the schematic. Cause: each net's met3 trunk ran to the far side of
+  the rows and its buses ran the full row length. Fix: trunks left of the items and buses
+  only as long as their vias: about 180 fF on each gs1 output (36 to 39 fF of it coupling
+  from each input to the opposite output). The whole VGA's bandwidth at ss_hot is 6.24 MHz
+  extracted, against 6.99 MHz on the schematic (`signoff run signoff/vga.toml`).
