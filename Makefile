@@ -2,11 +2,11 @@
 #   make        set-up, gm/ID tables, and the whole VGA at the typical corner (results table)
 #   make test   pytest on the measurement code, then `signoff run` on each configuration
 #   make sizes  every device's W/L with its reason, from the gm/ID tables
-#   make review the runs of the review table (doc/review.md), typical corner
+#   make review the runs of the review table (doc/design_review.rst), typical corner
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := gain bw noise power tran stab startup ctrl
+BENCHES := gain bw noise power tran stab startup ctrl loops
 
 .PHONY: all deps tables typical test pytest signoff sizes review clean
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The runs of the design-review table (doc/review.md) at one corner.
+"""The runs of the design-review table (doc/design_review.rst) at one corner.
 
     python3 tools/review.py [--corner tt] [--margins] [--out build/review]
 
