@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """The datasheet's plots, made from the data that the last `signoff run signoff/vga.toml`
-left in build/signoff/vga/spec (schematic):
+left in build/signoff/vga/spec (or the run folder given), on the extracted core with the
+bias and the generator as schematic:
 
   doc/gain_vs_vctrl.png   gain at 1 MHz against VCTRL at each corner, with the mismatch
                            samples of the slow corners in grey
   doc/response.png        gain against frequency at maximum gain (VCTRL = 1.5 V), each corner
 
-    python3 tools/plots.py
+    python3 tools/plots.py [RUN_FOLDER]
 The PNGs are generated files: they are committed with this script, which says so in them.
 """
 import sys
@@ -21,9 +22,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
 
-SPEC = ROOT / "build" / "signoff" / "vga" / "spec"
+SPEC = Path(sys.argv[1]) / "spec" if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "vga" / "spec"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-NOTE = "schematic, signoff run signoff/vga.toml; made by tools/plots.py"
+NOTE = "extracted core, signoff run signoff/vga.toml; made by tools/plots.py"
 
 
 def gain_plot():
@@ -47,7 +48,7 @@ def gain_plot():
 def response_plot():
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
     for corner in CORNERS:
-        d = measure.read_wrdata(SPEC / "bw" / corner / "bw.txt", 2)
+        d = measure.read_wrdata(SPEC / "bw" / corner / "bw.txt", 4)
         ax.semilogx(d[:, 0], d[:, 1], label=corner)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("gain (dB)")
