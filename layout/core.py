@@ -478,15 +478,46 @@ def array(kinds, sequence, dummy):
     return [dummy] + [kinds[name] for name in sequence] + [dummy]
 
 
+def tail_row(st, w):
+    """Tail, replica tail and tail diode in one row, dummies at both ends."""
+    unit = dict(w=w, l=3, nf=1, g="DT", s="VSS")
+    kinds = {"T": nmos(d="T", **unit), "R": nmos(d="TR", **unit), "D": nmos(d="DT", **unit)}
+    half = ["T", "T", "R", "T", "T", "R", "T", "T", "R", "T", "T", "R", "T", "T", "D"]
+    st.row("n", array(kinds, mirrored(half, {}), nmos(w, 3, 1, "VSS", "VSS", "VSS")), tie="VSS")
+
+
+def steering_row(st):
+    unit = dict(w=100, l=1, nf=4, lvt=True)
+    st.row("n", [nmos(d="PN", g="VC", s="INUM", **unit), nmos(d="VDD", g="VREF", s="INUM", **unit),
+                 nmos(d="VDD", g="VREF", s="IDEN", **unit), nmos(d="PD", g="VC", s="IDEN", **unit)],
+           tie="VSS")
+
+
+def injection_row(st, w, l, straps=False):
+    """Injection and X-diode units interleaved, dummies at both ends."""
+    unit = dict(w=w, l=l, nf=2, s="VDD")
+    kinds = {"I": pmos(d="OUTP", g="X", **unit), "J": pmos(d="OUTN", g="X", **unit),
+             "X": pmos(d="X", g="X", **unit)}
+    sequence = mirrored(["I", "J", "X", "I", "J", "X", "I"], {"I": "J", "J": "I"})
+    st.row("p", array(kinds, sequence, pmos(w, l, 2, "VDD", "VDD", "VDD")), tie="VDD",
+           straps=straps)
+
+
+def scaler_row(st, copies, cascode_w, cascode_nf):
+    """Scaler diodes, their mirrors into DT and X, and the MPNO cascode."""
+    unit = dict(w=4.3, l=2, nf=1, s="VDD")
+    numerator = [pmos(d="PNC", g="PN", **unit)] * (copies // 2)
+    denominator = [pmos(d="X", g="PD", **unit)] * (copies // 2)
+    st.row("p", numerator + [pmos(d="PN", g="PN", **unit)] + numerator
+           + denominator + [pmos(d="PD", g="PD", **unit)] + denominator
+           + [pmos(cascode_w, 2, cascode_nf, "DT", "INUM", "PNC")], tie="VDD")
+
+
 def vga_gs1():
     st = Stack("vga_gs1")
 
     # tail, replica tail and tail diode in one row
-    unit = dict(w=11.5, l=3, nf=1, g="DT", s="VSS")
-    kinds = {"T": nmos(d="T", **unit), "R": nmos(d="TR", **unit), "D": nmos(d="DT", **unit)}
-    half = ["T", "T", "R", "T", "T", "R", "T", "T", "R", "T", "T", "R", "T", "T", "D"]
-    dummy = nmos(11.5, 3, 1, "VSS", "VSS", "VSS")
-    st.row("n", array(kinds, mirrored(half, {}), dummy), tie="VSS")
+    tail_row(st, 11.5)
 
     # input pair and replica pair: two cross-coupled rows
     unit = dict(w=40, l=4, nf=2, lvt=True)
@@ -499,10 +530,7 @@ def vga_gs1():
     st.row("n", array(kinds, [swap[k] for k in sequence], dummy), tie="VSS")
 
     # scaler steering pairs
-    unit = dict(w=100, l=1, nf=4, lvt=True)
-    st.row("n", [nmos(d="PN", g="VC", s="INUM", **unit), nmos(d="VDD", g="VREF", s="INUM", **unit),
-                 nmos(d="VDD", g="VREF", s="IDEN", **unit), nmos(d="PD", g="VC", s="IDEN", **unit)],
-           tie="VSS")
+    steering_row(st)
 
     # CM sense, interleaved, and the ILREF link
     st.resistors({"RCP": ("OUTP", "VCM", 20), "RCN": ("OUTN", "VCM", 20)}, ["RCP", "RCN"] * 20, 50.0)
@@ -514,19 +542,10 @@ def vga_gs1():
               ("VREF", [nmos(s="VREF", **load)])], tie="VDD")
 
     # injection and X diode interleaved
-    unit = dict(w=35.2, l=8, nf=2, s="VDD")
-    kinds = {"I": pmos(d="OUTP", g="X", **unit), "J": pmos(d="OUTN", g="X", **unit),
-             "X": pmos(d="X", g="X", **unit)}
-    sequence = mirrored(["I", "J", "X", "I", "J", "X", "I"], {"I": "J", "J": "I"})
-    st.row("p", array(kinds, sequence, pmos(35.2, 8, 2, "VDD", "VDD", "VDD")), tie="VDD")
+    injection_row(st, 35.2, 8)
 
     # scaler diodes, their 14x mirrors and the MPNO cascode
-    unit = dict(w=4.3, l=2, nf=1, s="VDD")
-    numerator = [pmos(d="PNC", g="PN", **unit)] * 7
-    denominator = [pmos(d="X", g="PD", **unit)] * 7
-    st.row("p", numerator + [pmos(d="PN", g="PN", **unit)] + numerator
-           + denominator + [pmos(d="PD", g="PD", **unit)] + denominator
-           + [pmos(68.8, 2, 8, "DT", "INUM", "PNC")], tie="VDD")
+    scaler_row(st, 14, 68.8, 8)
 
     return st.finish(PORTS)
 
@@ -535,11 +554,7 @@ def vga_gs2():
     st = Stack("vga_gs2")
 
     # tail, replica tail and tail diode in one row
-    unit = dict(w=23, l=3, nf=1, g="DT", s="VSS")
-    kinds = {"T": nmos(d="T", **unit), "R": nmos(d="TR", **unit), "D": nmos(d="DT", **unit)}
-    half = ["T", "T", "R", "T", "T", "R", "T", "T", "R", "T", "T", "R", "T", "T", "D"]
-    dummy = nmos(23, 3, 1, "VSS", "VSS", "VSS")
-    st.row("n", array(kinds, mirrored(half, {}), dummy), tie="VSS")
+    tail_row(st, 23)
 
     # input pair and replica pair as in vga_gs1, then their cascodes in the same pattern
     unit = dict(w=11.4, l=0.5, nf=1, lvt=True)
@@ -556,10 +571,7 @@ def vga_gs2():
         st.row("n", array(kinds, crossed, dummy), tie="VSS")
 
     # scaler steering pairs
-    unit = dict(w=100, l=1, nf=4, lvt=True)
-    st.row("n", [nmos(d="PN", g="VC", s="INUM", **unit), nmos(d="VDD", g="VREF", s="INUM", **unit),
-                 nmos(d="VDD", g="VREF", s="IDEN", **unit), nmos(d="PD", g="VC", s="IDEN", **unit)],
-           tie="VSS")
+    steering_row(st)
 
     # CM sense and the cascode divider, each pair interleaved; the ILREF link
     st.resistors({"RCP": ("OUTP", "VCM", 10), "RCN": ("OUTN", "VCM", 10)}, ["RCP", "RCN"] * 10, 50.0)
@@ -572,20 +584,10 @@ def vga_gs2():
               ("VREF", [nmos(8.4, 1, 1, "VDD", "VDD", "VREF")])], tie="VDD")
 
     # injection and X diode interleaved
-    unit = dict(w=56.8, l=6, nf=2, s="VDD")
-    kinds = {"I": pmos(d="OUTP", g="X", **unit), "J": pmos(d="OUTN", g="X", **unit),
-             "X": pmos(d="X", g="X", **unit)}
-    sequence = mirrored(["I", "J", "X", "I", "J", "X", "I"], {"I": "J", "J": "I"})
-    st.row("p", array(kinds, sequence, pmos(56.8, 6, 2, "VDD", "VDD", "VDD")), tie="VDD",
-           straps=True)
+    injection_row(st, 56.8, 6, straps=True)
 
     # scaler diodes, their 28x mirrors and the MPNO cascode
-    unit = dict(w=4.3, l=2, nf=1, s="VDD")
-    numerator = [pmos(d="PNC", g="PN", **unit)] * 14
-    denominator = [pmos(d="X", g="PD", **unit)] * 14
-    st.row("p", numerator + [pmos(d="PN", g="PN", **unit)] + numerator
-           + denominator + [pmos(d="PD", g="PD", **unit)] + denominator
-           + [pmos(137.6, 2, 16, "DT", "INUM", "PNC")], tie="VDD")
+    scaler_row(st, 28, 137.6, 16)
 
     # VCAS decoupling
     st.capacitor(22.0, "VCAS", "VDD")
