@@ -52,45 +52,45 @@ clean:
 # crossings of the specification's ranges, outside CI (doc/crossings.md)
 CROSSINGS := x_ss_cold_hv x_ff_hot_lv x_passive_lo x_passive_hi
 CROSSING_BENCHES := gain bw noise stab startup ctrl loops tran
-crossings: deps
-	@mkdir -p build/work_sims/crossings
+crossings: deps layout
+	@mkdir -p build/crossings
 	@for b in $(CROSSING_BENCHES); do for c in $(CROSSINGS); do echo $$b $$c; done; done | \
 	  xargs -P 2 -n 2 sh -c 'echo "== $$0 at $$1"; signoff sim benches/crossings.toml $$0 --corner $$1 \
-	    --samples 0 -j 1 --out build/work_sims/crossings/$$0_$$1 > build/work_sims/crossings/$$0_$$1.log 2>&1; \
-	    tail -n 1 build/work_sims/crossings/$$0_$$1.log'
-	$(PYTHON) benches/table.py build/work_sims/crossings/*.log
+	    --samples 0 -j 1 --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; \
+	    tail -n 1 build/crossings/$$0_$$1.log'
+	$(PYTHON) benches/table.py build/crossings/*.log
 .PHONY: crossings
 
 # output level at 1 % THD at three gains, four corners (doc/linearity.md)
 SPEC_CORNERS := tt ss_cold ss_hot ff_hot
-linearity: deps
-	@mkdir -p build/work_sims/linearity
+linearity: deps layout
+	@mkdir -p build/linearity
 	@for c in $(SPEC_CORNERS); do echo $$c; done | \
 	  xargs -P 2 -n 1 sh -c 'echo "== linearity at $$0"; signoff sim benches/characterise.toml linearity --corner $$0 \
-	    --samples 0 -j 1 --out build/work_sims/linearity/$$0 > build/work_sims/linearity/$$0.log 2>&1; \
-	    tail -n 1 build/work_sims/linearity/$$0.log'
-	$(PYTHON) benches/table.py build/work_sims/linearity/*.log
+	    --samples 0 -j 1 --out build/linearity/$$0 > build/linearity/$$0.log 2>&1; \
+	    tail -n 1 build/linearity/$$0.log'
+	$(PYTHON) benches/table.py build/linearity/*.log
 .PHONY: linearity
 
 # gain, bw and noise benches at IBIAS 8 to 12 uA, four corners (doc/ibias.md)
 IBIAS_VALUES := 8u,9u,10u,11u,12u
-ibias: deps
-	@mkdir -p build/work_sims/ibias
+ibias: deps layout
+	@mkdir -p build/ibias
 	@for c in $(SPEC_CORNERS); do echo $$c; done | \
 	  xargs -P 2 -n 1 sh -c 'echo "== gain, bw, noise at $$0, IBIAS $(IBIAS_VALUES)"; signoff sim benches/characterise.toml gain bw noise \
-	    --corner $$0 --at ibias=$(IBIAS_VALUES) --samples 0 -j 1 --out build/work_sims/ibias/$$0 \
-	    > build/work_sims/ibias/$$0.log 2>&1; tail -n 1 build/work_sims/ibias/$$0.log'
-	$(PYTHON) benches/table.py build/work_sims/ibias/*.log
+	    --corner $$0 --at ibias=$(IBIAS_VALUES) --samples 0 -j 1 --out build/ibias/$$0 \
+	    > build/ibias/$$0.log 2>&1; tail -n 1 build/ibias/$$0.log'
+	$(PYTHON) benches/table.py build/ibias/*.log
 .PHONY: ibias
 
 # input capacitance per side at maximum gain, four corners (doc/characterisation.md)
-cin: deps
-	@mkdir -p build/work_sims/cin
+cin: deps layout
+	@mkdir -p build/cin
 	@for c in $(SPEC_CORNERS); do echo $$c; done | \
 	  xargs -P 2 -n 1 sh -c 'echo "== cin at $$0"; signoff sim benches/characterise.toml cin --corner $$0 \
-	    --samples 0 -j 1 --out build/work_sims/cin/$$0 > build/work_sims/cin/$$0.log 2>&1; \
-	    tail -n 1 build/work_sims/cin/$$0.log'
-	$(PYTHON) benches/table.py build/work_sims/cin/*.log
+	    --samples 0 -j 1 --out build/cin/$$0 > build/cin/$$0.log 2>&1; \
+	    tail -n 1 build/cin/$$0.log'
+	$(PYTHON) benches/table.py build/cin/*.log
 .PHONY: cin
 
 # whole-VGA bandwidth at ss_hot with the load junction that extraction misses (design review R15)

@@ -5,7 +5,7 @@ Reads the logs of `signoff sim` runs (one run a log) and prints every figure lin
 table a bench, with the rows that signoff judged.  A log with no figure line is printed
 as NOT RUN with its last line, and the exit status is then 1.
 
-    python3 benches/table.py build/work_sims/crossings/*.log
+    python3 benches/table.py build/crossings/*.log
 """
 import re
 import sys
