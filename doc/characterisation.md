@@ -14,6 +14,9 @@ make cin
 The target runs the bench benches/cin.sp of the configuration benches/characterise.toml
 at the four corners of the specification, with
 `signoff sim benches/characterise.toml cin --corner C --samples 0 -j 1`, two at a time.
+The target draws the core first (`make layout`), so the runs use the extracted
+netlists of vga_gs1, vga_gs2 and vga_cmfb with the schematics of vga_bias and vga_ctrl.
+It takes about 20 seconds, and its runs are in build/cin/.
 The bench drives both inputs in antiphase through the 200 Ω sources (1 V differential
 AC at input CM 0.90 V) at maximum gain (VCTRL 1.5 V) and makes one .ac point at 1 MHz.
 The post script divides the current into each pin by that pin's voltage and prints the
@@ -23,18 +26,21 @@ device's gate-drain capacitance at stage 1's gain.
 
 ## Results
 
-Figures from the schematic at commit 20868fb, made by `make cin` in a clean export of
-that commit (`git archive`).
+Figures from the extracted core (vga_gs1, vga_gs2, vga_cmfb), schematic bias and
+generator, at commit a0d5102, made by `make cin` in a clean export of that commit
+(`git archive`).
 
 | corner | VINP (pF) | VINN (pF) |
 |---|---|---|
-| tt | 12.08 | 12.08 |
-| ss_cold | 12.56 | 12.56 |
-| ss_hot | 11.77 | 11.77 |
-| ff_hot | 11.71 | 11.71 |
+| tt | 12.72 | 12.64 |
+| ss_cold | 13.18 | 13.13 |
+| ss_hot | 12.45 | 12.30 |
+| ff_hot | 12.36 | 12.24 |
 
-The input capacitance is at most 12.6 pF per side over the corners, about 12.7 kΩ of
-reactance at 1 MHz. With the 200 Ω source of the benches it forms a pole near 63 MHz.
+The input capacitance is at most 13.2 pF per side over the corners, about 12.1 kΩ of
+reactance at 1 MHz. With the 200 Ω source of the benches it forms a pole near 60 MHz.
+The two sides differ by at most 1.3 % (ss_hot), from the extracted wiring of the two
+inputs.
 
 The bench was run at maximum gain only, where stage 1's gain, and so its Miller share,
 is highest. Other gains were not run.

@@ -23,8 +23,10 @@ make crossings
 The target runs the benches gain, bw, noise, stab, startup, ctrl, loops and tran of the
 configuration benches/crossings.toml, each once at each crossing, with
 `signoff sim benches/crossings.toml BENCH --corner C --samples 0 -j 1`, two at a time.
-It prints one table a bench and the rows that signoff judged. The logs and run folders
-are in build/work_sims/crossings/. The whole target takes about 6 minutes.
+It prints one table a bench and the rows that signoff judged. The target draws the core
+first (`make layout`), so the runs use the extracted netlists of vga_gs1, vga_gs2 and
+vga_cmfb with the schematics of vga_bias and vga_ctrl. The logs and run folders are in
+build/crossings/. The whole target takes about 10 minutes.
 
 The configuration lists the same cells and benches as signoff/vga.toml and the rows of
 the specification and of the project, typed in with their limits. The power row, the
@@ -35,20 +37,21 @@ it was not run.
 
 ## Results
 
-All figures are from the schematic (no layout keys in benches/crossings.toml) at commit
-20868fb, made by `make crossings` in a clean export of that commit (`git archive`).
+All figures are from the extracted core (vga_gs1, vga_gs2, vga_cmfb), schematic bias and
+generator, at commit a0d5102, made by `make crossings` in a clean export of that commit
+(`git archive`).
 
 | row | limit | x_ss_cold_hv | x_ff_hot_lv | x_passive_lo | x_passive_hi |
 |---|---|---|---|---|---|
-| dB-linear range (dB) | ≥ 30 | 38.70 | 33.18 | 35.23 | 32.93 |
-| stretch: 40 dB dB-linear range (dB) | ≥ 40 | 38.70 (missed) | 33.18 (missed) | 35.23 (missed) | 32.93 (missed) |
-| maximum gain (dB) | ≥ 30 | 43.68 | 42.66 | 42.06 | 42.06 |
-| −3 dB bandwidth (MHz) | ≥ 5 | 9.29 | 8.04 | 9.07 | 8.46 |
-| input-referred noise (nV/√Hz) | ≤ 12 | 6.45 | 9.72 | 6.76 | 9.79 |
-| function: transient gain span (dB) | ≥ 30 | 39.01 | 33.33 | 35.40 | 33.00 |
-| stage-1 CMFB phase margin (°) | ≥ 50 | 67.3 | 78.9 | 73.2 | 84.5 |
-| stage-2 CMFB phase margin (°) | ≥ 50 | 71.4 | 77.1 | 73.2 | 82.6 |
-| start-up settling (µs) | ≤ 100 | 28.8 | 34.6 | 36.6 | 25.7 |
+| dB-linear range (dB) | ≥ 30 | 38.71 | 33.17 | 35.23 | 32.92 |
+| stretch: 40 dB dB-linear range (dB) | ≥ 40 | 38.71 (missed) | 33.17 (missed) | 35.23 (missed) | 32.92 (missed) |
+| maximum gain (dB) | ≥ 30 | 43.67 | 42.64 | 42.05 | 42.04 |
+| −3 dB bandwidth (MHz) | ≥ 5 | 7.92 | 6.87 | 7.74 | 7.21 |
+| input-referred noise (nV/√Hz) | ≤ 12 | 6.47 | 9.71 | 6.77 | 9.78 |
+| function: transient gain span (dB) | ≥ 30 | 39.01 | 33.32 | 35.40 | 32.98 |
+| stage-1 CMFB phase margin (°) | ≥ 50 | 64.9 | 78.2 | 71.0 | 83.6 |
+| stage-2 CMFB phase margin (°) | ≥ 50 | 68.8 | 76.5 | 70.9 | 81.9 |
+| start-up settling (µs) | ≤ 100 | 29.5 | 36.8 | 37.6 | 27.1 |
 | project: r at VCTRL 0 V against 0.3 V (%) | ≤ 1 | 0 | 0.25 | **10.7 (missed)** | 0.019 |
 | project: r at VCTRL = VDD against 1.5 V (%) | ≤ 1 | 0 | 0.014 | 0 | **15.8 (missed)** |
 | project: generator outputs settle after a kick (%) | ≤ 0.1 | 0.00027 | 0.0022 | 0.00032 | 0.00056 |
@@ -59,21 +62,18 @@ All figures are from the schematic (no layout keys in benches/crossings.toml) at
 
 Every start reached the one operating point (not_settled = 0 at every crossing). The
 beta loops are positive-feedback loops whose return ratio stays near −0.5, so they have
-no crossing of |T| = 1 and the bench prints 180°.
+no crossing of |T| = 1 and the bench prints 180°. The ctrl and loops benches hold
+vga_bias and vga_ctrl alone, so their figures are those of the schematic.
 
 More figures of the same runs:
 
 | figure | x_ss_cold_hv | x_ff_hot_lv | x_passive_lo | x_passive_hi |
 |---|---|---|---|---|
-| gain at VCTRL 0.3 V (dB) | 4.89 | 9.40 | 6.83 | 9.13 |
+| gain at VCTRL 0.3 V (dB) | 4.87 | 9.39 | 6.81 | 9.12 |
 | ±1.5 dB window, VCTRL ends (V) | 0.32 to 1.32 | 0.30 to 1.18 | 0.30 to 0.98 | 0.36 to 1.50 |
 | r at VCTRL 0, 0.3, 1.5 V and VDD | 1.205, 1.205, 15.42, 15.42 | 1.244, 1.247, 13.28, 13.28 | 1.204, 1.349, 14.60, 14.60 | 1.210, 1.210, 12.19, 14.12 |
 | start-up settling of the generator's nodes, worst start (µs) | 15.0 | 17.9 | 34.4 | 14.9 |
 | window loop at VCTRL 0.3 V, real part of T at 1 Hz | 9e-8 | 0.15 | 36.2 | 0.0011 |
-
-The same target at commit aa52aba, before the bias and generator headroom changes of
-commit 0bcceab, gave the same verdicts, with every figure within 0.2 dB, 0.3 nV/√Hz,
-8° and 3.5 µs of these.
 
 ## Cases that miss a row
 
