@@ -16,62 +16,62 @@ IBIAS is the `.param ibias` of benches/fixture.sp (10 µA unless a run sets it).
 target runs the gain, bw and noise benches of benches/characterise.toml at the four
 corners of the specification and at IBIAS 8, 9, 10, 11 and 12 µA, with
 `signoff sim benches/characterise.toml gain bw noise --corner C --at ibias=8u,9u,10u,11u,12u --samples 0 -j 1`,
-two corners at a time. It takes about 9 minutes.
+two corners at a time. The target draws the core first (`make layout`), so the runs use
+the extracted netlists of vga_gs1, vga_gs2 and vga_cmfb with the schematics of vga_bias
+and vga_ctrl. Its runs are in build/ibias/. It takes about 15 minutes.
 
 ## Results
 
-Figures from the schematic at commit 20868fb, made by `make ibias` in a clean export of
-that commit (`git archive`). The window is the VCTRL span of the ±1.5 dB dB-linear
-range. The limits are those of the specification: dB-linear range and maximum gain at
-least 30 dB, bandwidth at least 5 MHz, input-referred noise at most 12 nV/√Hz.
+Figures from the extracted core (vga_gs1, vga_gs2, vga_cmfb), schematic bias and
+generator, at commit a0d5102, made by `make ibias` in a clean export of that commit
+(`git archive`). The window is the VCTRL span of the ±1.5 dB dB-linear range. The
+limits are those of the specification: dB-linear range and maximum gain at least 30 dB,
+bandwidth at least 5 MHz, input-referred noise at most 12 nV/√Hz.
 
 | corner | IBIAS (µA) | dB-linear range (dB) | maximum gain (dB) | window (V) | gain at 0.3 V (dB) | −3 dB bandwidth (MHz) | noise at 1 MHz (nV/√Hz) |
 |---|---|---|---|---|---|---|---|
-| tt | 8 | 33.98 | 42.87 | 0.30 to 1.00 | 8.86 | 7.25 | 8.73 |
-| tt | 9 | 35.69 | 43.06 | 0.30 to 1.12 | 7.27 | 8.04 | 8.30 |
-| tt | 10 | 36.06 | 43.23 | 0.30 to 1.26 | 7.15 | 8.79 | 7.94 |
-| tt | 11 | 36.19 | 43.40 | 0.32 to 1.38 | 7.16 | 9.52 | 7.64 |
-| tt | 12 | 36.23 | 43.42 | 0.34 to 1.50 | 7.19 | 10.22 | 7.39 |
-| ss_cold | 8 | 37.02 | 42.52 | 0.30 to 1.04 | 5.45 | 7.60 | 7.22 |
-| ss_cold | 9 | 38.20 | 42.85 | 0.30 to 1.18 | 4.63 | 8.42 | 6.84 |
-| ss_cold | 10 | 38.47 | 43.16 | 0.32 to 1.32 | 4.67 | 9.19 | 6.53 |
-| ss_cold | 11 | 38.53 | 43.45 | 0.36 to 1.44 | 4.80 | 9.94 | 6.25 |
-| ss_cold | 12 | 36.63 | 42.01 | 0.38 to 1.50 | 5.38 | 10.71 | 6.32 |
-| ss_hot | 8 | 35.70 | 43.22 | 0.30 to 1.16 | 7.47 | 5.99 | 10.94 |
-| ss_hot | 9 | 35.78 | 43.32 | 0.30 to 1.30 | 7.47 | 6.67 | 10.41 |
-| ss_hot | 10 | 35.73 | 43.40 | 0.34 to 1.44 | 7.56 | 7.32 | 9.97 |
-| ss_hot | 11 | 33.84 | 41.56 | 0.38 to 1.50 | 7.73 | 8.00 | 10.14 |
-| ss_hot | 12 | 30.11 | 38.12 | 0.42 to 1.50 | 8.01 | 8.73 | 10.85 |
-| ff_hot | 8 | **29.95 (missed)** | 42.69 | 0.30 to 0.94 | 12.58 | 6.68 | 10.62 |
-| ff_hot | 9 | 31.84 | 42.71 | 0.30 to 1.06 | 10.74 | 7.43 | 10.13 |
-| ff_hot | 10 | 32.95 | 42.77 | 0.30 to 1.18 | 9.71 | 8.15 | 9.71 |
-| ff_hot | 11 | 33.12 | 42.83 | 0.30 to 1.30 | 9.60 | 8.86 | 9.35 |
-| ff_hot | 12 | 33.23 | 42.87 | 0.32 to 1.42 | 9.56 | 9.53 | 9.04 |
+| tt | 8 | 33.97 | 42.85 | 0.30 to 1.00 | 8.84 | 6.19 | 8.73 |
+| tt | 9 | 35.68 | 43.04 | 0.30 to 1.12 | 7.26 | 6.86 | 8.30 |
+| tt | 10 | 36.06 | 43.22 | 0.30 to 1.26 | 7.15 | 7.51 | 7.94 |
+| tt | 11 | 36.18 | 43.38 | 0.32 to 1.38 | 7.15 | 8.13 | 7.63 |
+| tt | 12 | 36.22 | 43.41 | 0.34 to 1.50 | 7.18 | 8.73 | 7.39 |
+| ss_cold | 8 | 37.02 | 42.50 | 0.30 to 1.04 | 5.43 | 6.48 | 7.24 |
+| ss_cold | 9 | 38.20 | 42.84 | 0.30 to 1.18 | 4.62 | 7.17 | 6.86 |
+| ss_cold | 10 | 38.48 | 43.14 | 0.32 to 1.32 | 4.66 | 7.84 | 6.54 |
+| ss_cold | 11 | 38.53 | 43.44 | 0.36 to 1.44 | 4.78 | 8.48 | 6.27 |
+| ss_cold | 12 | 36.64 | 42.00 | 0.38 to 1.50 | 5.36 | 9.13 | 6.33 |
+| ss_hot | 8 | 35.69 | 43.18 | 0.30 to 1.16 | 7.45 | 5.11 | 10.95 |
+| ss_hot | 9 | 35.77 | 43.29 | 0.30 to 1.30 | 7.45 | 5.69 | 10.42 |
+| ss_hot | 10 | 35.73 | 43.38 | 0.34 to 1.44 | 7.55 | 6.24 | 9.97 |
+| ss_hot | 11 | 33.83 | 41.55 | 0.38 to 1.50 | 7.72 | 6.81 | 10.14 |
+| ss_hot | 12 | 30.10 | 38.11 | 0.42 to 1.50 | 8.00 | 7.42 | 10.85 |
+| ff_hot | 8 | **29.94 (missed)** | 42.67 | 0.30 to 0.94 | 12.57 | 5.70 | 10.61 |
+| ff_hot | 9 | 31.83 | 42.69 | 0.30 to 1.06 | 10.73 | 6.34 | 10.13 |
+| ff_hot | 10 | 32.94 | 42.75 | 0.30 to 1.18 | 9.70 | 6.96 | 9.71 |
+| ff_hot | 11 | 33.11 | 42.81 | 0.30 to 1.30 | 9.60 | 7.56 | 9.35 |
+| ff_hot | 12 | 33.22 | 42.85 | 0.32 to 1.42 | 9.55 | 8.14 | 9.03 |
 
 Every one of these four rows holds at every corner from 9 to 12 µA, that is from −10 %
 to +20 % of the nominal 10 µA. At 8 µA the window at ff_hot shrinks to 0.30 to 0.94 V,
-and the dB-linear range falls to 29.95 dB, just under the limit. The margin at 12 µA is
+and the dB-linear range falls to 29.94 dB, just under the limit. The margin at 12 µA is
 thin too. The window top at ss_hot then reaches past 1.5 V, so the gain at VCTRL 1.5 V
-falls to 38.1 dB and the range to 30.11 dB. The bandwidth and the noise follow the load
-currents, which scale with IBIAS. The lowest bandwidth is 5.99 MHz (ss_hot, 8 µA) and
-the highest noise 10.94 nV/√Hz (ss_hot, 8 µA).
+falls to 38.1 dB and the range to 30.10 dB. The bandwidth and the noise follow the load
+currents, which scale with IBIAS. The lowest bandwidth is 5.11 MHz (ss_hot, 8 µA), close
+to its 5 MHz limit, and the highest noise 10.95 nV/√Hz (ss_hot, 8 µA).
 
 You must therefore hold IBIAS within 9 to 12 µA over process, supply and temperature,
 or feed it from a reference that tracks 1/R of res_high_po. The other rows (power,
 stability, start-up, the transient function and the generator's project rows) were not
 run at other values of IBIAS.
 
-At commit aa52aba, before the bias and generator headroom changes of commit 0bcceab,
-the gain bench alone gave 30.07 dB at ff_hot and 8 µA, so every row of the gain bench
-held over the whole 8 to 12 µA there. The change moved that case by 0.12 dB across the
-limit.
-
 ## At the passive crossings
 
 The two crossings of doc/crossings.md that set the passives against the transistors
 were also run, by hand, with
 `signoff sim benches/crossings.toml gain --corner x_passive_lo,x_passive_hi --at ibias=8u,9u,10u,11u,12u --samples 0 -j 2`
-(schematic, commit 20868fb, clean export).
+(schematic, commit 20868fb, clean export). This sweep was not rerun on the extracted
+core. At 10 µA the extracted core gives the same windows at both crossings
+(doc/crossings.md).
 
 | crossing | IBIAS (µA) | dB-linear range (dB) | maximum gain (dB) | window (V) |
 |---|---|---|---|---|
