@@ -91,7 +91,8 @@ the specification holds at both.
 
 Both cases come from the window's placement. Its span is I·R with R from res_high_po,
 and at these two crossings R moves against the transistors. The circuit was not changed
-for them. They stand as listed cases.
+for them. They stand as listed cases. With an IBIAS that tracks 1/R of res_high_po, both
+clamp rows hold at both crossings (doc/ibias.md).
 
 The window loop is open below the window, where its current is zero. Its low-frequency
 return ratio at VCTRL 0.3 V therefore stays under 1 at three crossings (the loops bench

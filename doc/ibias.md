@@ -91,3 +91,51 @@ At x_passive_hi (ff, 1.98 V, 105 °C, res and cap high) the window already ends 
 dB-linear range then misses its limit from 11 µA up. Including this crossing, the gain
 rows hold only from 9 to 10 µA. A fixed IBIAS reference is therefore not enough for this
 crossing, and IBIAS must track 1/R of res_high_po.
+
+## With an IBIAS that tracks 1/R
+
+The window is IBIAS times R of res_high_po, so an IBIAS of 10 µA times R_tt/R_corner
+keeps it where it is at tt. The resistance of one res_high_po w=0.35 l=334.8 (the
+window resistor of vga_ctrl) was found from an operating point with 0.5 V across it and
+its body at VSS, through `signoff sim` of a one-resistor deck at each corner.
+
+| corner | res | temperature | R (kΩ) | R / R_tt | IBIAS (µA) |
+|---|---|---|---|---|---|
+| tt | nominal | 27 °C | 334.1 | 1 | 10 |
+| ss_cold, x_ss_cold_hv | high | −40 °C | 357.5 | 1.070 | 9.346 |
+| ss_hot | high | 105 °C | 385.2 | 1.153 | 8.673 |
+| ff_hot, x_ff_hot_lv | low | 105 °C | 308.5 | 0.923 | 10.829 |
+| x_passive_lo | low | −40 °C | 267.6 | 0.801 | 12.483 |
+| x_passive_hi | high | 105 °C | 412.1 | 1.233 | 8.108 |
+
+The gain bench was run at each corner with its own IBIAS, for example
+
+```
+signoff sim benches/characterise.toml gain --corner ss_hot --at ibias=8.673u --samples 0 -j 1
+signoff sim benches/crossings.toml gain --corner x_passive_hi --at ibias=8.108u --samples 0 -j 1
+```
+
+two runs at a time. The ctrl bench feeds IBIAS from a fixed 10 µA source, not from a
+`.param`, so `--at ibias` cannot reach it. It was run from a copy whose source reads
+`{ibias}` (with `.param ibias=10u`), in a configuration with the same cells, layout keys,
+corners and clamp rows. Figures are from the extracted core (vga_gs1, vga_gs2, vga_cmfb),
+schematic bias and generator, at commit a0d5102, in a clean export of that commit. The
+ctrl bench holds vga_bias and vga_ctrl alone, so its figures are those of the schematic.
+
+| corner | IBIAS (µA) | dB-linear range (dB) | maximum gain (dB) | window (V) | gain at 0.3 V (dB) | r at 0 V against 0.3 V (%) | r at VDD against 1.5 V (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 10 | 36.06 | 43.22 | 0.30 to 1.26 | 7.15 | 0.0009 | 0.0005 |
+| ss_cold | 9.346 | 38.25 | 42.95 | 0.30 to 1.22 | 4.62 | 0 | 0 |
+| ss_hot | 8.673 | 35.78 | 43.26 | 0.30 to 1.26 | 7.43 | 0.018 | 0.010 |
+| ff_hot | 10.829 | 33.09 | 42.80 | 0.30 to 1.28 | 9.61 | 0.059 | 0.052 |
+| x_passive_lo | 12.483 | 37.36 | 42.57 | 0.30 to 1.22 | 5.11 | 0 | 0 |
+| x_passive_hi | 8.108 | 34.03 | 43.44 | 0.30 to 1.28 | 9.28 | 0.063 | 0.059 |
+
+The window then lies between 0.30 and 1.22 to 1.28 V at every one of these corners, and
+every gain and clamp row holds. At x_passive_lo the bottom clamp row reads 0 % (10.7 %
+with a fixed 10 µA), and at x_passive_hi the top clamp row reads 0.059 % (15.8 % with a
+fixed 10 µA). The dB-linear range is at least 33.09 dB (ff_hot) and the maximum gain at
+least 42.57 dB (x_passive_lo). Both passive crossings therefore hold every row that was
+run once IBIAS tracks 1/R of res_high_po. The bw and noise benches and the other benches
+were not run at these currents.
+
