@@ -1,0 +1,210 @@
+Design review
+=============
+
+The plan of yelder-vga was reviewed twice by reviewers who had no part in it. The first
+round (R1 to R10) read the plan against the specification by hand calculation. The
+second round (R11 to R16) read the first circuit on transistors and the plans of the
+drawn core and the model. A second reading of the plan gave five more cases (S1 to S5).
+Every fault is listed below with its severity, the fix or the reason for none, and the
+test or run that covers it, with its figure now.
+
+Two kinds of run are cited:
+
+- **sign-off**: ``signoff run signoff/vga.toml`` (every bench at the four corners, 40
+  mismatch samples at ss_cold and ss_hot) and ``signoff run signoff/vga_core.toml`` (the
+  drawn core). Their figures are in the README.
+- **review C**: ``python3 tools/review.py --corner C`` (``make review`` runs it at tt),
+  which runs the sign-off benches through ``signoff sim`` at corner C and the hand benches
+  of single blocks through tools/spice.py. It was run at all four corners.
+
+The sign-off figures come from the run at commit 3f886d7, on the extracted core
+(vga_gs1, vga_gs2 and vga_cmfb as drawn) with the bias and the generator as schematic.
+Figures of hand runs say which netlist they used. r_min and r_max are the current ratio
+at VCTRL = 0.3 and 1.5 V. "Open" means that the budget of the plan for that
+fault is missed, and the fault is listed in signoff/pending with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, figure, status
+   * - R1
+     - The control window is I·R, so it scales with R: a 0.45 to 1.35 V window at tt
+       becomes 0.54 to 1.61 V at ss_hot, and the gain at 1.5 V falls to about 28 dB.
+     - high
+     - Window placed at 0.34 to 1.26 V at tt (V_MID about 0.80 V), so the R spread of
+       ×0.89 to ×1.19 keeps it inside 0.3 to 1.5 V.
+     - sign-off ``gain``: window 0.30 to 1.26 V and maximum gain 43.2 dB at tt; ss_cold
+       0.32 to 1.32 V, 43.1 dB; ss_hot 0.34 to 1.44 V, 43.4 dB; ff_hot 0.30 to 1.18 V,
+       42.8 dB. Held at the four corners. At the passive crossings with a fixed IBIAS the
+       window reaches past either end (see R12).
+   * - R2
+     - r keeps rising past the window and falls under 1 below it: power 1.58 mW at
+       ff_hot, injection cut off at 0.3 V, r unbounded with an AGC integrator at a rail.
+     - high
+     - Both control currents floored and capped before the square-law sources, so r stays
+       in [1.2, r_max]; power, noise, headroom, offset and margin budgeted at r_max.
+     - sign-off ``ctrl``: project rows clamp_bottom and clamp_top (at most 0.21 %, ff_hot);
+       r 1.204 to 14.36 at tt, 1.204 to 15.35 over the corners; ``power`` 0.975 mW. Clamps
+       held at the four corners. Open: r spreads with sigma 7 % under mismatch (r_min
+       0.99 to 1.36, ctrl bench, ss_cold, 40 samples, before the headroom change).
+   * - R3
+     - Stage 2's Miller capacitance loads stage 1's output: pole about 5.5 MHz, −3 dB
+       about 4 MHz.
+     - high
+     - Stage 2's pair cascoded (lvt); stage 1's output node listed device by device.
+     - sign-off ``bw`` (extracted): 7.51 MHz at tt, 6.24 MHz at ss_hot (least; 6.99 MHz
+       on the schematic). Stage 2's own bandwidth, driven by stage 1, from the core bench
+       ``gs2`` (extracted): 11.1 MHz at tt, 9.42 MHz at ss_hot. Held. Open: stage 1's own
+       pole, listed device by device, is not run yet.
+   * - R4
+     - Output conductance grows with r while the load's gm does not: the top of the curve
+       bends and the window shrinks by about 5 dB.
+     - medium
+     - Cascoded gs2 pair, injection L ≥ 2 µm, long gs1 pair; g_o ≤ 0.1·gm_L at r_max.
+     - review C, benches/blocks/stage_chain.sp: g_o/gm_L at r_max 0.080 (gs1) and 0.029
+       (gs2) at tt, 0.094 and 0.046 at ff_hot. Held.
+   * - R5
+     - DC offset at maximum gain starves a stage-2 load (imbalance x = G·(gm/ID)·V_os/2),
+       and the gain jumps several dB.
+     - high
+     - Offset sigma ≤ 0.25 mV by area (lvt pair ≥ 1500 µm² a side, injection L = 8 and 6),
+       tran tone ≤ 200 µV; the DC-offset canceller will relieve it.
+     - sign-off ``gain`` with mismatch (extracted): x up to 0.97 (ss_cold) and 0.85
+       (ss_hot) against 0.3 at 2 sigma budgeted, yet every sample keeps ±2 dB over 30 dB
+       (mismatch row 1.0 at both corners; dB-linear range at least 36.3 dB at ss_cold and
+       34.4 dB at ss_hot over the samples). Open.
+   * - R6
+     - The scaler leaks into the gain in moderate inversion: r −8 % at the bottom of the
+       window, a ±0.6 dB bow.
+     - medium
+     - Generator outputs mirrored down to 1 to 2 µA full scale; steering pairs at IC ≤ 0.02.
+     - review C, benches/blocks/stage_vcforce.sp (both VC pins forced 50 mV off): r_max
+       +7.3 % at tt, +8.1 % at ss_cold; r_min +7.0 % at ff_hot, against 1 % budgeted. Open:
+       the forced 50 mV moves s about twofold and with it the output CM, so tail and
+       injection see other drain voltages.
+   * - R7
+     - The CMFB loop gain grows r-fold at maximum gain: phase margin 25 to 30°.
+     - high
+     - s·I_DEN subtracted at the µA level, mirror paths of equal depth; crossover at most
+       p_slow/(3·r_max).
+     - sign-off ``stab`` (Tian probe at VCTRL 0.3 and 1.5 V, extracted): 74.8° and 76.1°
+       at tt, at least 66.2° over the corners (ss_cold). Held.
+   * - R8
+     - Injection sources lose headroom at ff_hot, where their Vsd is Vgs of the load.
+     - medium
+     - Injection Vdsat ≤ 0.35 V; Vds − Vdsat ≥ 50 mV for every current-defining device at
+       r_min and r_max.
+     - ``python3 tools/review.py --corner C --margins`` (benches/blocks/vga_margins.sp,
+       schematic, input CM 0.80 and 1.00 V) at the four corners and the four crossings:
+       least Vds − Vdsat 55 mV in the stages (gs2 at ss_cold, r_max), 64 mV in the bias
+       (ss_cold), 50.5 mV in the generator (ss, 1.98 V, −40 °C), 187 mV in the CMFBs. The
+       devices that leave saturation by design (diode-side cascodes of the wide-swing
+       masters, diodes that carry no current past the window) are listed with their
+       reasons in tools/review.py. Held.
+   * - R9
+     - The noise budget left out the source resistors and the hot corner; the 8 nV stretch
+       is missed.
+     - medium
+     - The figure is the VGA's own noise (noiseless source resistors, said in the deck);
+       the budget re-split.
+     - sign-off ``noise`` (extracted): 7.94 nV/√Hz at tt, 9.97 at ss_hot (largest); the
+       stretch is met at tt. The contribution list goes to the datasheet, which is not
+       written yet.
+   * - R10
+     - A starved tail flips the CMFB's sign and latches the stage at input CM 0.80 V,
+       ss_cold.
+     - high
+     - Headroom checked at input CM 0.80 V; uncascoded tails with Vdsat ≤ 0.15 V.
+     - sign-off ``startup``: supply ramp and starts from each VC rail, VCTRL 0.3 and 1.5 V,
+       input CM 0.80 and 1.00 V (12 starts): all settle, 38.5 µs at worst (ss_hot). Held.
+   * - R11
+     - The output is linear only to a few tens of mV: at tt and maximum gain, 1 mV in
+       gives 253 mV out with HD3 17 % and the gain 4.8 dB high, because each load's signal
+       current nears its bias current and a weak-inversion diode expands.
+     - medium
+     - The output level at 1 % THD is measured and stated at minimum, middle and maximum
+       gain, and the AGC target must stay under it. A high-swing mode is weighed after the
+       specification stands.
+     - ``make linearity`` (benches/linearity.sp, four corners; doc/linearity.md): output
+       at 1 % THD 32.6 to 51.3 (extracted, commit a0d5102) mV peak differential over the three gains and four corners,
+       almost all third harmonic. Stated in the README. Held.
+   * - R12
+     - The control window is I·R, so it follows IBIAS: 12 µA at ff, 1.98 V, 105 °C with
+       res and cap high leaves a 26.3 dB dB-linear range.
+     - medium
+     - The IBIAS the IP needs is stated: a reference that tracks 1/R of res_high_po, or a
+       fixed current held within the range over which every row holds.
+     - ``make ibias`` (gain, bw and noise benches at IBIAS 8 to 12 µA, four corners;
+       doc/ibias.md): with a fixed IBIAS every row of those benches holds from 9 to 12 µA at the four corners (8 µA at ff_hot gives 29.94 dB); with IBIAS scaled as 1/R of res_high_po the gain and clamp rows hold at the four corners and at both passive crossings (extracted, commit a0d5102). Held. Stated in the README.
+   * - R13
+     - The stage-1 pair loads the filter with about 12 pF per side.
+     - low
+     - Stated in the README, so that the filter's output stage is sized to drive it.
+     - ``make cin`` (benches/cin.sp, four corners; doc/characterisation.md): 12.2 to 13.2 pF per side at 1 MHz and maximum gain (extracted, commit a0d5102).
+       Held.
+   * - R14
+     - The generator's own loops (window, normaliser and the two beta loops) and its
+       start-up were shown only by a hand script; the start-up bench watched the output
+       CMs, which settle even with a dead beta loop.
+     - medium
+     - A loop-gain bench for each loop at both VCTRL ends and every corner, each a project
+       row at 50°; the start-up bench also watches the generator's output mirror gates and
+       the beta loops' nodes.
+     - sign-off ``loops`` (Tian probe in each loop): window 86.7° (ss_cold) to 96.1°,
+       normaliser 78.8° (ff_hot) to 80.2°; the beta loops are positive-feedback loops with
+       |T| at most −4.7 dB, so they have no crossing (printed as 180°, and the row fails
+       once |T| reaches 1). sign-off ``startup``: the generator settles in 14.3 to 16.9 µs
+       from the ramp. Held. Not run: a planted dead beta loop against the start-up bench.
+   * - R15
+     - Each stage schematic carried kit cap_p2ps for the load p-well junctions (33 fF on
+       each gs1 output) and for wiring. Magic has no device for cap_p2ps or pw2dn, so
+       netgen would find devices with no layout.
+     - high
+     - Every cap_p2ps is deleted from the three drawn cells (the pw2dn lines stay as
+       comments). Extraction carries the wiring, and the junction as overlap capacitance
+       at about a quarter of the kit diode. The rest (33 fF on each gs1 output, 30 fF on
+       each gs2 output, 24 and 22 fF on VREF1 and VREF2, from the drawn p-wells) is stated
+       in a 'tool:' row of signoff/pending.
+     - sign-off ``lvs`` of the drawn core: 3 of 3 cells match. ``make junction`` (the bw
+       deck with the missing amount added, extracted, ss_hot): 6.10 MHz against 6.24 MHz
+       without it (limit 5 MHz). Held.
+   * - S1
+     - The tail-to-injection error is multiplied by r (ratio r(1+e)/(1+e·r)), so the gain
+       law fails at the top.
+     - high
+     - Injection from a matched 1/2.5 replica of the actual tail (equal drain voltages)
+       minus s·I_DEN; units sized by area.
+     - benches/blocks/stage_unitmm.sp: e about 0.5 % (1 sigma) at r_max; sign-off
+       ``mismatch``: 40 of 40 at ss_cold and ss_hot (37 of 40 with the first 1/10
+       replica). Held.
+   * - S2
+     - A series current-source clamp limits one end of each source only.
+     - high
+     - Both control currents floored and capped before the two square-law sources.
+     - sign-off ``ctrl``: clamp_bottom and clamp_top at most 0.21 %. Held.
+   * - S3
+     - The CMFB can latch when powered up at maximum gain, and the start-up bench need not
+       test that.
+     - high
+     - The start-up bench starts from each VC rail at both VCTRL ends and both input CMs.
+     - sign-off ``startup``: 12 starts settle at every corner; benches/blocks/stage_vcrail.sp
+       (VC held at the rail, ss_cold, VCTRL 1.5 V): gs1 tail Vds 0.225 V against Vdsat
+       0.089 V. Held.
+   * - S4
+     - The range figures used the fitted line's rise, so 27 dB of gain could pass as 30 dB.
+     - high
+     - Both range figures use the measured gain difference between the window's end points.
+     - tests/test_measure.py, test_lin_range_clamped_ends_trap: the clamped 27 dB ramp reads
+       27 dB. Held.
+   * - S5
+     - The scaler equations could cancel the factor M.
+     - medium
+     - M = 4 applies to the numerator only; the I_NUM/I_DEN range 0.30 to 3.5 is stated at
+       the generator's ports.
+     - sign-off ``gain`` and ``ctrl``: r 1.196 to 14.35 and a dB-linear range of 36.2 dB at
+       tt. Held.

@@ -45,79 +45,149 @@ The generator sends each stage its own pair of current sinks, INUMk and IDENk.
 | `vga_cmfb` | ip/vga_cmfb.sp | five-transistor error amplifier with its compensation capacitor, one per stage |
 | `vga` | ip/vga.sp | top cell, wiring only |
 
-Ports of `vga`: VINP, VINN (input, CM 0.80 to 1.00 V), VOUTP, VOUTN (output, CM =
-VDD − Vgs of the load), VCTRL (0.3 to 1.5 V, gain rises with it, input current under
-1 µA), IBIAS (10 µA into the pin), VDD (1.62 to 1.98 V) and VSS. The temperature range
-is −40 to 105 °C.
+Ports of `vga`:
+
+| port | direction | level |
+|---|---|---|
+| VINP, VINN | input | from the LPF, CM 0.80 to 1.00 V, about 12 pF per side (see below) |
+| VOUTP, VOUTN | output | 2 pF each (the DC-offset canceller's gate), CM = VDD − Vgs of the load |
+| VCTRL | input | 0.3 to 1.5 V, gain rises with it, input current under 1 µA |
+| IBIAS | input | 10 µA into the pin, from a reference that tracks 1/R of res_high_po (see below) |
+| VDD, VSS | supply | 1.62 to 1.98 V; −40 to 105 °C |
+
+## What the IP needs from you
+
+- **IBIAS.** The control window is IBIAS times R of res_high_po. Feed IBIAS from a
+  reference that tracks 1/R of res_high_po. With a fixed 10 µA the window reaches past
+  0.3 V or 1.5 V where the resistor moves against the transistors (doc/crossings.md).
+  A fixed reference must hold IBIAS within 9 to 12 µA at the four corners, and only 9 to 10 µA at the passive crossings, over process, supply and temperature
+  (doc/ibias.md).
+- **Input drive.** The stage-1 pair and its replica load each input with 12.2 to 13.2 pF
+  per side at 1 MHz (doc/characterisation.md), so the filter's output stage must drive it.
+- **Output level.** The output is linear only while each load's signal current stays
+  well under its bias current. The output at 1 % THD is 32.6 to 51.3 mV peak differential
+  over the three gains and four corners (doc/linearity.md). Keep the AGC target under
+  30 mV peak differential.
 
 ## Results
 
-Schematic figures (no layout is drawn yet) from `signoff run signoff/vga.toml` at the
-commit that changed the generator last ("vga_ctrl: normalise the PMOS denominator source
-..."); verdict SIGNOFF OPEN, with only the model row open. The four corners are tt
-(1.80 V, 27 °C), ss_cold and ss_hot (ss, 1.62 V, −40 and 105 °C, res and cap high) and
-ff_hot (ff, 1.98 V, 105 °C, res and cap low).
+Figures from `signoff run signoff/vga.toml` at commit 3f886d7, on the extracted core
+(vga_gs1, vga_gs2 and vga_cmfb as drawn, capacitance extracted by Magic) with vga_bias
+and vga_ctrl as schematic. The verdict is SIGNOFF OPEN, with only the model row open.
+The four corners are tt (1.80 V, 27 °C), ss_cold and ss_hot (ss, 1.62 V, −40 and 105 °C,
+res and cap high) and ff_hot (ff, 1.98 V, 105 °C, res and cap low).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| dB-linear range (±1.5 dB, 1 MHz, VCTRL 0.3–1.5 V) | ≥ 30 dB | 36.2 | 38.5 | 35.9 | 33.0 | met |
-| stretch: 40 dB dB-linear range | ≥ 40 dB | 36.2 | 38.5 | 35.9 | 33.0 | missed (stretch) |
-| maximum gain (1 MHz, VCTRL 1.5 V) | ≥ 30 dB | 43.2 | 43.1 | 43.4 | 42.8 | met |
-| −3 dB bandwidth at maximum gain, 2 pF per output | ≥ 5 MHz | 8.46 | 8.79 | 6.99 | 7.89 | met |
-| input-referred noise, 1 MHz, maximum gain | ≤ 12 nV/√Hz | 7.95 | 6.53 | 9.98 | 9.71 | met |
-| stretch: noise at typical | ≤ 8 nV/√Hz | 7.95 | | | | met (stretch) |
-| supply power at maximum gain | ≤ 1.5 mW | 0.974 | | | | met |
+| dB-linear range (±1.5 dB, 1 MHz, VCTRL 0.3–1.5 V) | ≥ 30 dB | 36.06 | 38.48 | 35.73 | 32.94 | met |
+| stretch: 40 dB dB-linear range | ≥ 40 dB | 36.06 | 38.48 | 35.73 | 32.94 | missed (stretch) |
+| maximum gain (1 MHz, VCTRL 1.5 V) | ≥ 30 dB | 43.22 | 43.14 | 43.38 | 42.75 | met |
+| −3 dB bandwidth at maximum gain, 2 pF per output | ≥ 5 MHz | 7.51 | 7.84 | 6.24 | 6.96 | met |
+| input-referred noise, 1 MHz, maximum gain | ≤ 12 nV/√Hz | 7.94 | 6.54 | 9.97 | 9.71 | met |
+| stretch: noise at typical | ≤ 8 nV/√Hz | 7.94 | | | | met (stretch) |
+| supply power at maximum gain | ≤ 1.5 mW | 0.975 | | | | met |
 | mismatch: share of 40 samples within ±2 dB of their own line over 30 dB | ≥ 0.95 | | 1.0 | 1.0 | | met (40 of 40 at both) |
-| function: transient gain span, VCTRL 0.3 → 1.5 V | ≥ 30 dB | 36.3 | 38.7 | 36.1 | 33.2 | met |
-| stage-1 CMFB phase margin (worse VCTRL end) | ≥ 50° | 75.6 | 69.4 | 81.8 | 77.2 | met |
-| stage-2 CMFB phase margin (worse VCTRL end) | ≥ 50° | 77.0 | 68.2 | 81.7 | 76.4 | met |
-| start-up: settle after a 10 µs ramp and from each VC rail | ≤ 100 µs | 29.2 | 32.2 | 34.9 | 26.8 | met |
+| function: transient gain span, VCTRL 0.3 → 1.5 V | ≥ 30 dB | 36.21 | 38.68 | 35.91 | 33.13 | met |
+| stage-1 CMFB phase margin (worse VCTRL end) | ≥ 50° | 74.8 | 67.6 | 81.2 | 76.5 | met |
+| stage-2 CMFB phase margin (worse VCTRL end) | ≥ 50° | 76.1 | 66.2 | 81.0 | 75.7 | met |
+| start-up: settle after a 10 µs ramp and from each VC rail | ≤ 100 µs | 32.8 | 34.5 | 38.5 | 31.0 | met |
 | model agreement | ≤ 0.5 dB | | | | | open: the model is not built yet |
-| project: r at VCTRL 0 V against 0.3 V | ≤ 1 % | 0.0009 | 0 | 0.0074 | 0.21 | met |
-| project: r at VCTRL = VDD against 1.5 V | ≤ 1 % | 0.0005 | 0 | 0.078 | 0.032 | met |
-| project: generator outputs settle after a kick | ≤ 0.1 % | 0.0001 | 0.0002 | 0.010 | 0.0015 | met |
+| project: r at VCTRL 0 V against 0.3 V | ≤ 1 % | 0.0009 | 0 | 0.0068 | 0.21 | met |
+| project: r at VCTRL = VDD against 1.5 V | ≤ 1 % | 0.0005 | 0 | 0.078 | 0.033 | met |
+| project: generator outputs settle after a kick | ≤ 0.1 % | 0.0001 | 0.0002 | 0.011 | 0.0015 | met |
+| project: window loop phase margin | ≥ 50° | 92.9 | 86.7 | 95.9 | 96.1 | met |
+| project: normaliser loop phase margin | ≥ 50° | 79.1 | 80.2 | 79.9 | 78.8 | met |
+| project: NMOS and PMOS beta loops | ≥ 50° | no crossing | no crossing | no crossing | no crossing | met (peak loop gain −4.7 dB or less) |
 
-Over the 80 mismatch samples the dB-linear range is at least 33.9 dB and the maximum gain
-at least 40.6 dB. Everything still open, with its reason, is in signoff/pending: the
-model, the drawn core, the planted faults, the datasheet, the DC-offset canceller, and
-the plan budgets of doc/review.md that are not met yet.
+Over the 80 mismatch samples the dB-linear range is at least 34.4 dB. The generator's
+beta loops are positive-feedback loops whose loop gain stays under 1, so they have no
+unity crossing, and the bench prints 180° for them.
+
+### The drawn core
+
+`layout/core.py` draws vga_gs1, vga_gs2 and vga_cmfb with gdstk (`make layout` writes
+build/gds/). Each input pair sits with its replica in one common-centroid array with
+dummies at both ends. Tail, replica tail and tail diode units share one row, and so do
+the injection and X-diode units. The two CM-sense resistors are interleaved segment by
+segment. Each diode load has its own isolated p-well, tied to its source, inside one
+deep n-well. Figures from `signoff run signoff/vga_core.toml` at commit 3f886d7
+(extracted; DRC clean in Magic and KLayout, LVS matched by netgen):
+
+| cell | area | row | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|---|
+| vga_gs1 | 96 404 µm² | stage-1 input-referred noise, 1 MHz, loaded by stage 2 | ≤ 12 nV/√Hz | 7.93 | 6.53 | 9.96 | 9.69 |
+| vga_gs2 | 133 913 µm² | stage-2 −3 dB bandwidth, driven by stage 1, into 2 pF | ≥ 5 MHz | 11.1 | 11.6 | 9.42 | 10.3 |
+| vga_cmfb | 12 754 µm² | CMFB phase margin, worst of both stages and ends | ≥ 50° | 74.8 | 66.2 | 81.0 | 75.7 |
+| vga_cmfb | | project: static CM error, worst of both stages and ends | ≤ 20 mV | 4.3 | 2.7 | 5.5 | 9.5 |
+
+Three planted faults are patches in tests/faults/, applied to a copy by signoff. A load
+p-well tied to VSS in the layout fails LVS. The CMFB's compensation MIM at half its side
+fails the phase-margin row. The CMFB's inputs swapped latch both loops, which the
+static-error row catches. The phase-margin row cannot measure that case (no crossing),
+which stays listed as a miss in signoff/pending.
+
+Magic carries each load's p-well to deep n-well junction at about a quarter of the kit
+diode's value. `make junction` adds the rest (33 fF on each stage-1 output, 30 fF on
+each stage-2 output) and gives 6.10 MHz at ss_hot against 6.24 MHz without it.
 
 ![gain against VCTRL](doc/gain_vs_vctrl.png)
 ![response at maximum gain](doc/response.png)
+![vga_gs1 as drawn](doc/layout_vga_gs1.png)
 
-The plots are made by tools/plots.py from the same run.
+The plots are made by tools/plots.py from the same run (`python3 tools/plots.py
+RUN_FOLDER`) and by `python3 layout/core.py --png`. doc/layout_vga_gs2.png and
+doc/layout_vga_cmfb.png show the other two cells.
+
+Everything still open, with its reason and best figure, is in signoff/pending: the
+model, the datasheet, the DC-offset canceller, the swapped-input fault's miss, the
+junction that extraction misses, the passive crossings, and the plan budgets of the
+review table that are not met yet.
 
 ## Use
 
 Two commands, each of which does its own set-up on a fresh machine (it installs the
 Python packages that the project imports, listed in requirements.txt):
 
-- `make`: builds what is needed, runs every bench on the whole VGA at the typical corner
+- `make`: builds the layout, runs every bench on the whole VGA at the typical corner
   through `signoff sim`, and prints the results table.
 - `make test`: runs the measurement code's pytest cases, then `signoff run` on each
-  configuration in signoff/.
+  configuration in signoff/ (vga.toml, the whole VGA; vga_core.toml, the drawn core).
 
-More targets: `make sizes` prints every device's W/L with its reason from the gm/ID
-tables, and `make review` runs the design-review runs of doc/review.md at the typical
-corner.
+More targets, none of them part of CI:
+
+| target | what it runs | record |
+|---|---|---|
+| `make layout` | layout/core.py: build/gds/vga_gs1.gds, vga_gs2.gds, vga_cmfb.gds | |
+| `make sizes` | every device's W/L with its reason, from the gm/ID tables | |
+| `make review` | the runs of the review table at the typical corner | doc/design_review.rst |
+| `make crossings` | each bench once at the four crossings of the ranges | doc/crossings.md |
+| `make linearity` | output level at 1 % THD at three gains, four corners | doc/linearity.md |
+| `make ibias` | gain, bandwidth and noise at IBIAS 8 to 12 µA, four corners | doc/ibias.md |
+| `make cin` | input capacitance per side, four corners | doc/characterisation.md |
+| `make junction` | bandwidth at ss_hot with the missing load junction added | signoff/pending |
 
 The project needs `signoff`, the sign-off tool installed on this kind of machine, with
-ngspice 45 and the sky130A kit under $PDK_ROOT. `signoff run signoff/vga.toml` judges
-every locked row of the specification at the four corners (tt; ss at 1.62 V and −40 °C
-and 105 °C; ff at 1.98 V and 105 °C), with a 40-sample mismatch run at both slow
-corners. Its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is on the list of open items, signoff/pending, which
-CI prints. That list also names every part of the specification that is not built yet.
+ngspice 45, Magic, Netgen, KLayout and the sky130A kit under $PDK_ROOT. `signoff run
+signoff/vga.toml` judges every locked row of the specification at the four corners,
+with a 40-sample mismatch run at both slow corners, on the extracted core.
+`signoff run signoff/vga_core.toml` adds DRC, LVS and extraction of the three drawn
+cells, one row on each, and the planted faults. The last line of each is the verdict.
+Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the list of open items, signoff/pending, which CI prints. That list also names every
+part of the specification that is not built yet.
 
 ## Layout of the repository
 
 - ip/: the cells, as hand-written SPICE, with the reason for each size beside the device.
+- layout/: the gdstk script of the drawn core.
 - benches/: the sign-off benches (plain ngspice decks around the whole `vga`) and their
-  post scripts. benches/blocks/ holds the hand benches of single blocks.
+  post scripts, and configurations outside signoff/ for the runs that CI does not make.
+  benches/blocks/ holds the hand benches of single blocks.
 - tools/: gm/ID tables (gmid.py), sizing (size*.py), the measurement code (measure.py),
-  a hand runner for one deck at one corner (spice.py), and review and results scripts.
-- tests/: pytest cases of the measurement code. Their inputs are in tests/cases/.
-- signoff/: the configuration (vga.toml), the locked limits (vga.limits.toml, a copy
-  that is never edited) and the open items (pending).
-- doc/: the review table (review.md) and the design failures with cause and fix
-  (failures.md).
+  a hand runner for one deck at one corner (spice.py), and review and plot scripts.
+- tests/: pytest cases of the measurement code (inputs in tests/cases/) and the planted
+  faults (tests/faults/).
+- signoff/: the configurations (vga.toml, vga_core.toml), the locked limits (the
+  *.limits.toml copies, never edited) and the open items (pending).
+- doc/: the review table (design_review.rst), the design failures with cause and fix
+  (failures.md), the records of the runs outside CI, and the plots.
