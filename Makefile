@@ -61,36 +61,31 @@ crossings: deps layout
 	$(PYTHON) benches/table.py build/crossings/*.log
 .PHONY: crossings
 
-# output level at 1 % THD at three gains, four corners (doc/linearity.md)
+# one bench configuration at the four corners, two runs at a time: folder, benches, extra flags
 SPEC_CORNERS := tt ss_cold ss_hot ff_hot
-linearity: deps layout
-	@mkdir -p build/linearity
+define corner_runs
+	@mkdir -p build/$(1)
 	@for c in $(SPEC_CORNERS); do echo $$c; done | \
-	  xargs -P 2 -n 1 sh -c 'echo "== linearity at $$0"; signoff sim benches/characterise.toml linearity --corner $$0 \
-	    --samples 0 -j 1 --out build/linearity/$$0 > build/linearity/$$0.log 2>&1; \
-	    tail -n 1 build/linearity/$$0.log'
-	$(PYTHON) benches/table.py build/linearity/*.log
+	  xargs -P 2 -n 1 sh -c 'echo "== $(2) at $$0"; signoff sim benches/characterise.toml $(2) \
+	    --corner $$0 $(3) --samples 0 -j 1 --out build/$(1)/$$0 > build/$(1)/$$0.log 2>&1; \
+	    tail -n 1 build/$(1)/$$0.log'
+	$(PYTHON) benches/table.py build/$(1)/*.log
+endef
+
+# output level at 1 % THD at three gains, four corners (doc/linearity.md)
+linearity: deps layout
+	$(call corner_runs,linearity,linearity)
 .PHONY: linearity
 
 # gain, bw and noise benches at IBIAS 8 to 12 uA, four corners (doc/ibias.md)
 IBIAS_VALUES := 8u,9u,10u,11u,12u
 ibias: deps layout
-	@mkdir -p build/ibias
-	@for c in $(SPEC_CORNERS); do echo $$c; done | \
-	  xargs -P 2 -n 1 sh -c 'echo "== gain, bw, noise at $$0, IBIAS $(IBIAS_VALUES)"; signoff sim benches/characterise.toml gain bw noise \
-	    --corner $$0 --at ibias=$(IBIAS_VALUES) --samples 0 -j 1 --out build/ibias/$$0 \
-	    > build/ibias/$$0.log 2>&1; tail -n 1 build/ibias/$$0.log'
-	$(PYTHON) benches/table.py build/ibias/*.log
+	$(call corner_runs,ibias,gain bw noise,--at ibias=$(IBIAS_VALUES))
 .PHONY: ibias
 
 # input capacitance per side at maximum gain, four corners (doc/characterisation.md)
 cin: deps layout
-	@mkdir -p build/cin
-	@for c in $(SPEC_CORNERS); do echo $$c; done | \
-	  xargs -P 2 -n 1 sh -c 'echo "== cin at $$0"; signoff sim benches/characterise.toml cin --corner $$0 \
-	    --samples 0 -j 1 --out build/cin/$$0 > build/cin/$$0.log 2>&1; \
-	    tail -n 1 build/cin/$$0.log'
-	$(PYTHON) benches/table.py build/cin/*.log
+	$(call corner_runs,cin,cin)
 .PHONY: cin
 
 # whole-VGA bandwidth at ss_hot with the load junction that extraction misses (design review R15)
