@@ -476,3 +476,160 @@ def test_worst(values):
 def test_worst_bad_input(values, kind):
     with pytest.raises(m.MeasureError):
         m.worst(values, kind)
+
+
+# --- AGC step ------------------------------------------------------------------------------
+
+AGC_TARGET = 0.02
+AGC_TAU = 10e-6
+AGC_SETTLE = AGC_TAU * np.log(20.0)  # 20 dB exp(-t/tau) falls to 1 dB
+
+
+def agc_tone(t, t_step, envelope_db):
+    """A 1 MHz tone at AGC_TARGET before t_step and envelope_db(t - t_step) dB from it."""
+    x = np.maximum(t - t_step, 0.0)
+    db = np.where(t > t_step, envelope_db(x), 0.0)
+    return AGC_TARGET * 10 ** (db / 20) * np.sin(2 * np.pi * F0 * t + 0.3)
+
+
+def agc_time(t_end, points=100):
+    return np.arange(round(t_end * F0 * points) + 1) / (F0 * points)
+
+
+def test_period_peaks_tone_with_offset():
+    t = agc_time(10e-6)
+    times, amplitudes = m.period_peaks(t, 0.3 + 0.02 * np.sin(2 * np.pi * F0 * t + 0.3), F0, 0, 10e-6)
+    assert times == pytest.approx(np.arange(10) * 1e-6 + 0.5e-6, abs=1e-12)
+    assert amplitudes == pytest.approx(np.full(10, 0.02), rel=1e-3)
+    # twice the amplitude, either sign
+    _, doubled = m.period_peaks(t, -0.04 * np.sin(2 * np.pi * F0 * t), F0, 2e-6, 7e-6)
+    assert doubled == pytest.approx(np.full(5, 0.04), rel=1e-3)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])  # level falling from +20 dB, rising from -20 dB
+def test_step_settle_exponential(sign):
+    t = agc_time(120e-6)
+    y = agc_tone(t, 20e-6, lambda x: sign * 20 * np.exp(-x / AGC_TAU))
+    assert m.step_settle_time(t, y, F0, 20e-6, 120e-6, AGC_TARGET) == pytest.approx(AGC_SETTLE, abs=0.15e-6)
+    # a band of 2 dB is reached tau ln 2 sooner
+    settle_2db = m.step_settle_time(t, y, F0, 20e-6, 120e-6, AGC_TARGET, tol_db=2.0)
+    assert settle_2db == pytest.approx(AGC_TAU * np.log(10.0), abs=0.15e-6)
+
+
+def test_step_settle_counts_the_undershoot():
+    # +20 dB for 10 us, -2 dB for the next 10 us, then on target: settled at 20 us, not 10 us
+    t = agc_time(60e-6)
+    y = agc_tone(t, 0.0, lambda x: np.select([x < 10e-6, x < 20e-6], [20.0, -2.0], 0.0))
+    assert m.step_settle_time(t, y, F0, 0.0, 60e-6, AGC_TARGET) == pytest.approx(20e-6, abs=0.02e-6)
+
+
+def test_step_settle_never_left():
+    t = agc_time(20e-6)
+    y = agc_tone(t, 5e-6, lambda x: 0.5 * np.ones_like(x))
+    assert m.step_settle_time(t, y, F0, 5e-6, 20e-6, AGC_TARGET) == 0.0
+
+
+@pytest.mark.parametrize("final_db", [20 * np.log10(2.0), -20 * np.log10(2.0)])
+def test_step_settle_wrong_level(final_db):
+    # a loop that settles at twice or half the target has not settled to it
+    t = agc_time(100e-6)
+    y = agc_tone(t, 0.0, lambda x: final_db + 20 * np.exp(-x / AGC_TAU))
+    with pytest.raises(m.MeasureError, match="not settled"):
+        m.step_settle_time(t, y, F0, 0.0, 100e-6, AGC_TARGET)
+
+
+def test_settled_level():
+    t = agc_time(20e-6)
+    assert m.settled_level(t, 0.9 + 0.0213 * np.sin(2 * np.pi * F0 * t), F0, 10e-6, 20e-6) == pytest.approx(0.0213, rel=1e-3)
+    assert m.settled_level(t, agc_tone(t, 0.0, lambda x: 6.0 + 0 * x), F0, 5e-6, 20e-6) == pytest.approx(
+        AGC_TARGET * 10 ** 0.3, rel=1e-3)
+
+
+@pytest.mark.parametrize("points, t_end, message", [
+    (100, 30e-6, "span"),    # record ends before t_end
+    (20, 60e-6, "1/40"),     # too few samples a period to read a peak
+])
+def test_step_settle_short_or_sparse(points, t_end, message):
+    t = agc_time(t_end, points)
+    y = agc_tone(t, 0.0, lambda x: 20 * np.exp(-x / AGC_TAU))
+    with pytest.raises(m.MeasureError, match=message):
+        m.step_settle_time(t, y, F0, 0.0, 60e-6, AGC_TARGET)
+
+
+def test_step_settle_bad_input():
+    t = agc_time(60e-6)
+    y = agc_tone(t, 0.0, lambda x: 20 * np.exp(-x / AGC_TAU))
+    broken = y.copy()
+    broken[1234] = np.nan
+    with pytest.raises(m.MeasureError, match="NaN"):
+        m.step_settle_time(t, broken, F0, 0.0, 60e-6, AGC_TARGET)
+    with pytest.raises(m.MeasureError, match="positive"):
+        m.step_settle_time(t, np.zeros_like(t), F0, 0.0, 60e-6, AGC_TARGET)
+    with pytest.raises(m.MeasureError, match="target"):
+        m.step_settle_time(t, y, F0, 0.0, 60e-6, -AGC_TARGET)
+    with pytest.raises(m.MeasureError, match="need more than"):
+        m.step_settle_time(t, y, F0, 57e-6, 60e-6, AGC_TARGET)
+    with pytest.raises(m.MeasureError, match="not strictly increasing"):
+        m.step_settle_time(t[::-1], y, F0, 0.0, 60e-6, AGC_TARGET)
+
+
+def agc_run(folder, name, t_end, columns):
+    """A run folder holding a waveform of the +20 dB step at 40 us with a known settling,
+    VCTRL 1.17 V before the step and 0.66 V after it."""
+    t = agc_time(t_end)
+    vd = agc_tone(t, 40e-6, lambda x: 20 * np.exp(-x / AGC_TAU))
+    vctrl = np.where(t < 40e-6, 1.17, 0.66)
+    table = np.column_stack([t, vd, vctrl, np.full_like(t, 0.0127)][:columns])
+    folder.mkdir(exist_ok=True)
+    np.savetxt(folder / name, table, fmt="%.10e")
+    return folder
+
+
+def run_script(script, *arguments, folder=None):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder)) if folder else None
+    return subprocess.run([sys.executable, str(ROOT / "benches" / script), *map(str, arguments)],
+                          capture_output=True, text=True, env=env, cwd=ROOT)
+
+
+def test_agc_schedule_defaults():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import post_agc_tran
+    plan = post_agc_tran.schedule()
+    assert (plan["t1"], plan["t2"], plan["f0"], plan["target"]) == pytest.approx((40e-6, 140e-6, 1e6, 0.02))
+
+
+def test_agc_post_script_figures(tmp_path):
+    result = run_script("post_agc_tran.py", folder=agc_run(tmp_path, "agc_tran.txt", 140e-6, 4))
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert figures["agc_up20_settle_us"] == pytest.approx(AGC_SETTLE * 1e6, abs=0.15)
+    assert figures["agc_up20_level_mv"] == pytest.approx(20.0, rel=2e-3)
+    assert figures["agc_a0_level_mv"] == pytest.approx(20.0, rel=2e-3)
+    # the first period's level: the mean of its two peaks, at phases pi/2 and 3 pi/2
+    peaks = 10 ** (np.exp(-(np.array([0.5, 1.5]) * np.pi - 0.3) / (2 * np.pi * F0 * AGC_TAU)))
+    assert figures["agc_up20_peak_db"] == pytest.approx(20 * np.log10(peaks.mean()), abs=0.01)
+    assert figures["agc_a0_vctrl_v"] == pytest.approx(1.17) and figures["agc_up20_vctrl_v"] == pytest.approx(0.66)
+
+
+@pytest.mark.parametrize("folder", [CASES / "agc_garbled", CASES / "cin_a"])  # garbled, missing
+def test_agc_post_script_bad_record(folder):
+    result = run_script("post_agc_tran.py", folder=folder)
+    assert result.returncode != 0 and "agc_up20_settle_us" not in result.stdout
+
+
+def test_agc_compare_fails_without_model(tmp_path):
+    transistors = agc_run(tmp_path / "tran", "agc_tran.txt", 140e-6, 4)
+    result = run_script("agc_compare.py", transistors, tmp_path / "model")
+    assert result.returncode == 1 and "FAIL" in result.stderr and "agc_model.txt" in result.stderr
+
+
+def test_agc_compare_side_by_side(tmp_path):
+    transistors = agc_run(tmp_path / "tran", "agc_tran.txt", 140e-6, 4)
+    model = agc_run(tmp_path / "model", "agc_model.txt", 340e-6, 3)
+    result = run_script("agc_compare.py", transistors, model)
+    assert result.returncode == 0, result.stderr
+    row = next(line.split() for line in result.stdout.splitlines() if line.startswith("agc_up20_settle_us"))
+    assert float(row[1]) == pytest.approx(AGC_SETTLE * 1e6, abs=0.15)
+    assert float(row[2]) == pytest.approx(float(row[1]), abs=1e-3) and float(row[3]) == pytest.approx(0.0, abs=1e-3)
+    # a model record cut before t2 fails
+    agc_run(tmp_path / "model", "agc_model.txt", 120e-6, 3)
+    assert run_script("agc_compare.py", transistors, model).returncode == 1

@@ -388,3 +388,77 @@ def worst(values, kind):
     if not np.all(np.isfinite(v)):
         raise MeasureError(f"NaN or infinite value among {v.tolist()}")
     return float(v.min() if kind == "min" else v.max())
+
+
+# --- AGC step ----------------------------------------------------------------------------
+
+def period_peaks(t, y, f0, t_from, t_to):
+    """Peak amplitude of a tone y in each whole period of f0 from t_from on, up to t_to.
+
+    The level of a period is half the difference between its largest and smallest sample,
+    so an offset of y does not count, and it is timed at the period's middle.  The data
+    must cover every period with steps of at most 1/40 period, so that a sampled peak reads
+    low by less than 0.3 %.  Returns (times, amplitudes).
+    """
+    t, y = _vectors(t, y)
+    if not f0 > 0:
+        raise MeasureError(f"f0 must be positive, got {f0}")
+    period = 1.0 / f0
+    count = int(np.floor((t_to - t_from) * f0 + 1e-6))
+    if count < 1:
+        raise MeasureError(f"no whole period of {f0:.4g} Hz between {t_from:.4g} and {t_to:.4g} s")
+    edges = t_from + period * np.arange(count + 1)
+    slack = 1e-6 * period
+    if t[0] > edges[0] + slack or t[-1] < edges[-1] - slack:
+        raise MeasureError(f"the data span {t[0]:.4g} to {t[-1]:.4g} s, not {edges[0]:.4g} to {edges[-1]:.4g} s")
+    lo, hi = np.searchsorted(t, edges[0] - slack), np.searchsorted(t, edges[-1] + slack, side="right")
+    steps = np.diff(t[max(lo - 1, 0):min(hi + 1, t.size)])
+    if steps.max() > period / 40 * (1 + 1e-6):
+        raise MeasureError(f"a step of {steps.max():.4g} s is longer than 1/40 of the period {period:.4g} s")
+    amplitudes = np.empty(count)
+    for k in range(count):
+        sel = (t >= edges[k] - slack) & (t <= edges[k + 1] + slack)
+        amplitudes[k] = (y[sel].max() - y[sel].min()) / 2
+    return edges[:-1] + period / 2, amplitudes
+
+
+def level_db(amplitudes, target):
+    """Levels in dB against target (both peak amplitudes, in V)."""
+    try:
+        a = np.asarray(amplitudes, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise MeasureError(f"not numeric amplitudes: {exc}") from None
+    if not (np.isfinite(target) and target > 0):
+        raise MeasureError(f"target must be positive, got {target}")
+    if a.size == 0 or not np.all(np.isfinite(a)) or np.any(a <= 0):
+        raise MeasureError("amplitudes must be positive and finite (no tone in the data?)")
+    return 20 * np.log10(a / target)
+
+
+def step_settle_time(t, y, f0, t_step, t_end, target, tol_db=1.0, hold=5):
+    """Settling time of a tone's level after an amplitude step at t_step, in s after t_step.
+
+    The level is the peak amplitude of each whole period from t_step to t_end
+    (period_peaks), in dB against target.  The figure is the last time at which the level
+    is outside +-tol_db of the target, interpolated in dB between the middles of the last
+    period outside and the next one.  The last `hold` periods must be inside, or the tone
+    has not settled; 0 if no period leaves the band.
+    """
+    if not tol_db > 0:
+        raise MeasureError(f"tol_db must be positive, got {tol_db}")
+    times, amplitudes = period_peaks(t, y, f0, t_step, t_end)
+    if times.size <= hold:
+        raise MeasureError(f"{times.size} periods after the step; need more than {hold}")
+    level = level_db(amplitudes, target)
+    if np.any(np.abs(level[-hold:]) > tol_db):
+        raise MeasureError(f"not settled: the last {hold} periods read {level[-hold:].min():+.3f} to "
+                           f"{level[-hold:].max():+.3f} dB against {target:.4g}")
+    if np.all(np.abs(level) <= tol_db):
+        return 0.0
+    return settle_time(times, level, 0.0, tol_db) - t_step
+
+
+def settled_level(t, y, f0, t_from, t_to):
+    """Mean peak amplitude per period (period_peaks) of y over the whole periods from t_from
+    to t_to."""
+    return float(period_peaks(t, y, f0, t_from, t_to)[1].mean())
