@@ -55,8 +55,14 @@ def step_figures(t, vd, vctrl, plan):
     level = measure.level_db(amplitudes, target)
     before = (t >= t1 - TAIL) & (t < t1)
     after = (t >= end - TAIL) & (t <= end)
+
+    # check the loop had settled at a0 before the step
+    start = measure.settled_level(t, vd, f0, t1 - TAIL, t1)
+    if abs(measure.level_db(start, target)) > TOL_DB:
+        raise measure.MeasureError(f"the level before the step is {start * 1e3:.3f} mV, not within "
+                                   f"{TOL_DB} dB of {target * 1e3:g} mV: the loop has not settled at a0")
     return {
-        "agc_a0_level_mv": 1e3 * measure.settled_level(t, vd, f0, t1 - TAIL, t1),
+        "agc_a0_level_mv": 1e3 * start,
         "agc_up20_settle_us": 1e6 * measure.step_settle_time(t, vd, f0, t1, end, target, TOL_DB),
         "agc_up20_level_mv": 1e3 * measure.settled_level(t, vd, f0, end - TAIL, end),
         "agc_up20_peak_db": float(level.max()),

@@ -540,9 +540,11 @@ def test_step_settle_wrong_level(final_db):
 
 def test_settled_level():
     t = agc_time(20e-6)
-    assert m.settled_level(t, 0.9 + 0.0213 * np.sin(2 * np.pi * F0 * t), F0, 10e-6, 20e-6) == pytest.approx(0.0213, rel=1e-3)
-    assert m.settled_level(t, agc_tone(t, 0.0, lambda x: 6.0 + 0 * x), F0, 5e-6, 20e-6) == pytest.approx(
-        AGC_TARGET * 10 ** 0.3, rel=1e-3)
+    tone = 0.9 + 0.0213 * np.sin(2 * np.pi * F0 * t)
+    assert m.settled_level(t, tone, F0, 10e-6, 20e-6) == pytest.approx(0.0213, rel=1e-3)
+    # 6 dB over the target is twice the target
+    doubled = agc_tone(t, 0.0, lambda x: np.full_like(x, 20 * np.log10(2.0)))
+    assert m.settled_level(t, doubled, F0, 5e-6, 20e-6) == pytest.approx(2 * AGC_TARGET, rel=1e-3)
 
 
 @pytest.mark.parametrize("points, t_end, message", [
@@ -633,3 +635,15 @@ def test_agc_compare_side_by_side(tmp_path):
     # a model record cut before t2 fails
     agc_run(tmp_path / "model", "agc_model.txt", 120e-6, 3)
     assert run_script("agc_compare.py", transistors, model).returncode == 1
+
+
+def test_agc_compare_needs_a_settled_start(tmp_path):
+    # a model loop still 2 dB high at the step did not start from a0 settled
+    transistors = agc_run(tmp_path / "tran", "agc_tran.txt", 140e-6, 4)
+    t = agc_time(340e-6)
+    db = np.where(t < 40e-6, 2.0, 20 * np.exp(-(t - 40e-6) / AGC_TAU))
+    vd = AGC_TARGET * 10 ** (db / 20) * np.sin(2 * np.pi * F0 * t)
+    (tmp_path / "model").mkdir()
+    np.savetxt(tmp_path / "model" / "agc_model.txt", np.column_stack([t, vd, np.ones_like(t)]), fmt="%.10e")
+    result = run_script("agc_compare.py", transistors, tmp_path / "model")
+    assert result.returncode == 1 and "has not settled at a0" in result.stderr
