@@ -1,10 +1,4 @@
-* vga: top cell of yelder-vga, wiring only (no devices).  Benches include it; it is not a
-* sign-off cell of its own: its leaves vga_bias, vga_ctrl, vga_gs1, vga_gs2 and vga_cmfb are.
-*
-*   VINP/VINN  input from the LPF, CM 0.80 to 1.00 V
-*   VOUTP/VOUTN output to the DC-offset canceller (2 pF each), CM = VDD - Vgs(load)
-*   VCTRL      0.3 to 1.5 V, gain rises with it (dB-linear)
-*   IBIAS      10 uA into the pin
+* vga: top cell, wiring only
 .subckt vga VINP VINN VOUTP VOUTN VCTRL IBIAS VDD VSS
 xbias IBIAS IBN IBP ILREF1 ILREF2 IB1 IB2 VDD VSS vga_bias
 xctrl VCTRL IBN IBP INUM1 IDEN1 INUM2 IDEN2 VDD VSS vga_ctrl
