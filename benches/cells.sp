@@ -1,5 +1,5 @@
-* The IP's cells, for every bench.  Under `signoff` the listed leaf cells are replaced by the
-* netlists it simulates; by hand (tools/spice.py) these files are read as they are.
+* cells of the IP
+* signoff replaces the listed leaf cells by the netlists it simulates.
 .include $ROOT/ip/vga_bias.sp
 .include $ROOT/ip/vga_ctrl.sp
 .include $ROOT/ip/vga_gs1.sp

@@ -1,6 +1,7 @@
-* cin: input capacitance per side at 1 MHz and maximum gain
+* cin: input capacitance per side
 .include $ROOT/benches/fixture.sp
 vctl vctrl_src 0 dc 1.5
+* differential drive, 200 ohm a side
 vip vinp_src 0 dc 0.9 ac 0.5
 vin vinn_src 0 dc 0.9 ac 0.5 180
 rsp vinp_src vinp 200
@@ -9,7 +10,7 @@ rsn vinn_src vinn 200
 save vinp vinn vip#branch vin#branch
 ac lin 1 1meg 1meg
 
-* current into each pin: the source's branch current runs from its + node into it
+* current into each pin
 let ip = -i(vip)
 let in = -i(vin)
 wrdata cin.txt v(vinp) ip v(vinn) in

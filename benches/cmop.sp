@@ -1,6 +1,4 @@
-* cmop: each CMFB loop's static error, the output CM sense (VCMk) less its reference (VREFk),
-* from the operating point of the whole VGA at VCTRL = 0.3 and 1.5 V.  Fixture as in
-* benches/fixture.sp, inputs at CM 0.90 V through 200 ohm.
+* cmop: static error of the CMFB loops
 .include $ROOT/benches/fixture.sp
 vctl vctrl_src 0 dc 0.3
 vip vinp_src 0 dc 0.9
@@ -8,6 +6,7 @@ vin vinn_src 0 dc 0.9
 rsp vinp_src vinp 200
 rsn vinn_src vinn 200
 .control
+* VCM less VREF of each loop at both VCTRL ends
 foreach vset 0.3 1.5
   alter vctl dc = $vset
   op

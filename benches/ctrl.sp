@@ -1,13 +1,4 @@
-* ctrl: the generator's current ratio at and beyond the ends of the control range
-* vga_bias feeds vga_ctrl as in the top cell; each output sink pulls from a 0.7 V source
-* (about where a stage's steering pair holds its pin).  VCTRL through 10 kohm at 0, 0.3,
-* 1.5 V and VDD (an AGC integrator at either rail; 9 in the loop stands for VDD).  The post script prints r = 4 I_NUM/I_DEN
-* (M = 4 in the stages) for each stage, and how far r moves beyond the control range:
-* clamps at both ends keep r at its window-edge value (design review R2).
-* Then 100 us transients at VCTRL = 0.3, 0.4 and 1.5 V, each kicked by a 5 mV, 1 us pulse on
-* VCTRL at 2 us: the worst peak-to-peak of the four output currents from 20 to 100 us, in %
-* of their mean, shows that the loop holding the window's node B settles (it once oscillated
-* in the lower part of the window; see doc/failures.md).
+* ctrl: generator ratio and clamps
 .include $ROOT/benches/cells.sp
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -18,6 +9,7 @@ vk vctrl_k vctrl_src pulse(0 5m 2u 10n 10n 1u)
 rctl vctrl_k vctrl 10k
 xbias ibias ibn ibp il1 il2 ib1 ib2 vdd vss vga_bias
 xctrl vctrl ibn ibp inum1 iden1 inum2 iden2 vdd vss vga_ctrl
+* other bias outputs held at fixed voltages
 vil1 il1 vss 1.0
 vil2 il2 vss 1.0
 vib1 ib1 vss 0.6
@@ -26,11 +18,13 @@ vn1 vpin inum1 0
 vd1 vpin iden1 0
 vn2 vpin inum2 0
 vd2 vpin iden2 0
+* output sinks at 0.7 V, about where a steering pair holds its pin
 vpin vpin vss 0.7
-* weak-inversion copies need a tight relative tolerance for a 0.01 % figure; Gear keeps the
-* meter currents free of the trapezoidal rule's two-point ringing
+* Keep reltol tight for the weak-inversion copies, and use Gear: the trapezoidal rule
+* leaves the meter currents ringing with every node flat.
 .option reltol=1e-4 method=gear
 .control
+* ratio at 0, 0.3, 1.5 V and VDD (9 stands for VDD)
 echo "vctrl inum1 iden1 inum2 iden2" > ctrl.txt
 echo "vctrl worst_pp_pct" > steady.txt
 op
@@ -52,6 +46,7 @@ foreach vset 0 0.3 1.5 9
   echo "$&vc $&n1 $&d1 $&n2 $&d2" >> ctrl.txt
   destroy all
 end
+* settling after a 5 mV kick on VCTRL
 foreach vset 0.3 0.4 1.5
   alter vctl dc = $vset
   tran 50n 100u 0 100n

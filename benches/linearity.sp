@@ -1,4 +1,4 @@
-* linearity: output level at 1 % THD at minimum, middle and maximum gain
+* linearity: output level at 1 % THD
 .include $ROOT/benches/fixture.sp
 .param vct=1.5 amp=100u
 vctl vctrl_src 0 dc {vct}

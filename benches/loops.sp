@@ -1,10 +1,4 @@
-* loops: return ratio of each feedback loop of vga_ctrl at VCTRL = 0.3 and 1.5 V
-* The four loops are the window loop (OTA_B), the DEN normaliser and the NMOS and PMOS
-* beta references.  Each passes a zero-volt source of the cell (VLOOPW, VLOOPN, VLOOPA,
-* VLOOPP, a wire at DC) from its driving side x to the rest of the loop.  For each loop
-* two .ac runs inject 1 V through that source and then 1 A into x from a source here;
-* tools/measure.py (tian_return_ratio) combines them in the post script.  Bias and output
-* pins as in the ctrl bench.
+* loops: return ratio of the generator loops
 .include $ROOT/benches/cells.sp
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -14,6 +8,7 @@ vctl vctrl_src 0 dc 0.3
 rctl vctrl_src vctrl 10k
 xbias ibias ibn ibp il1 il2 ib1 ib2 vdd vss vga_bias
 xctrl vctrl ibn ibp inum1 iden1 inum2 iden2 vdd vss vga_ctrl
+* bias and output pins as in the ctrl bench
 vil1 il1 vss 1.0
 vil2 il2 vss 1.0
 vib1 ib1 vss 0.6
@@ -28,6 +23,7 @@ iw 0 xctrl.gbo dc 0 ac 0
 in 0 xctrl.d3 dc 0 ac 0
 ia 0 xctrl.gam dc 0 ac 0
 ip 0 xctrl.gpam dc 0 ac 0
+* Tian probes: 1 V through the cell's probe source, then 1 A into its driving side
 .control
 set nodes = ( gbo d3 gam gpam )
 foreach vset 0.3 1.5

@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the bw bench: reads bw.txt (frequency, gain in dB, stage 2's gain in dB)
-and prints f3db_mhz, the -3 dB frequency against the gain at the lowest frequency, and the
-gain there.  With --stage2 it prints stage 2's own -3 dB frequency (driven by stage 1, into
-2 pF) as f3db_mhz, and the whole VGA's as vga_f3db_mhz."""
+"""Post script of the bw bench"""
 import os
 import sys
 from pathlib import Path
@@ -10,11 +7,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import measure  # noqa: E402
 
+# read the whole VGA's gain and stage 2's, -3 dB against the lowest frequency
 data = measure.read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "bw.txt", 4)
 f, gdb, g2db = data[:, 0], data[:, 1], data[:, 3]
 whole, stage2 = measure.f3db(f, gdb) / 1e6, measure.f3db(f, g2db) / 1e6
 
-# name the judged figure
+# name the judged figure: --stage2 judges stage 2 alone, driven by stage 1
 if "--stage2" in sys.argv[1:]:
     print(f"f3db_mhz = {stage2:.4f}")
     print(f"vga_f3db_mhz = {whole:.4f}")

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the cmop bench: each CMFB loop's static error VCM - VREF at VCTRL = 0.3
-and 1.5 V, in mV, and the largest magnitude (cm_err_mv)."""
+"""Post script of the cmop bench"""
 import os
 import sys
 from pathlib import Path
@@ -8,6 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import measure  # noqa: E402
 
+# static error VCM - VREF of each loop at both VCTRL ends, in mV, and the largest
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 errors = []
 for vset, name in (("0.3", "lo"), ("1.5", "hi")):

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the linearity bench
-
-For each gain (VCTRL 0.3, 0.9, 1.5 V as lo, mid, hi) and each input amplitude, the THD
-and fundamental of the differential output over the last 10 periods (tools/measure.py
-harmonics, thd).  Per gain it prints the output level at 1 % THD (peak differential, mV),
-the input level there, and the gain change at that level against the small-signal gain of
-the .ac run, all relative to the sources' peak differential amplitude.
-"""
+"""Post script of the linearity bench"""
 import math
 import os
 import sys
@@ -30,6 +23,7 @@ def spice_number(text):
     return float(text[:-1] if text[-1] in SUFFIX else text) * scale
 
 
+# read the small-signal gains and the list of transients
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 ac_lines = (run / "lin_ac.txt").read_text().split("\n")[1:]
 gain_ac = {fields[0]: float(fields[1]) for fields in (line.split() for line in ac_lines) if fields}
@@ -55,9 +49,9 @@ for vset, label in GAINS.items():
     amps, levels = np.array(amps), np.array(levels)
     gains = 20 * np.log10(levels / amps)
 
-    # level at 1 % THD, and the gain there by the same interpolation
-    # Runs past the first one at 1 % are dropped, because the output clips there and its
-    # level may fall.
+    # level at 1 % THD, and the input level and gain change there
+    # Drop the runs past the first one at 1 %, because the output clips there and its level
+    # may fall.
     over = [n for n, value in enumerate(distortion) if value >= TARGET]
     last = over[0] + 1 if over else len(levels)
     level, k = measure.level_at(levels[:last], distortion[:last], TARGET)

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the stab bench: each CMFB loop's return ratio from the two Tian-probe
-runs (tools/measure.py tian_return_ratio) at VCTRL = 0.3 and 1.5 V, its phase margin,
-and the worse end of each loop:
-
-  cmfb1_pm_deg, cmfb2_pm_deg        worst of the two VCTRL ends
-  cmfbN_pm_lo_deg, cmfbN_pm_hi_deg  at VCTRL = 0.3 and 1.5 V
-  cmfbN_fc_lo_khz, cmfbN_fc_hi_khz  unity-gain frequency there
-  pm_deg                            worst of both loops and both ends (the CMFB cell's row)
-"""
+"""Post script of the stab bench"""
 import os
 import sys
 from pathlib import Path
@@ -17,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import measure  # noqa: E402
 
+# margin of each loop at both VCTRL ends; pm_deg is the worst, the CMFB cell's row
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 worst_loop = []
 for loop in (1, 2):

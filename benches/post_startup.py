@@ -1,18 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the startup bench.  For each of the twelve starts: the time after which
-every watched node stays within its band of the operating point that a plain .op gives
-for that condition (VCTRL, input CM), counted from t = 0 (the start of the supply ramp, or
-the release of VC).  Watched, with their bands: the stage output common modes v(vcm1),
-v(vcm2) and the bias pin v(ibn), 5 mV; the generator's output mirror gates NM and DMC,
-1 mV (about 1.5 % of I_NUM or I_DEN at the sinks' gm/ID of 15); the beta-loop diode nodes
-GA and GPA, 5 mV.  A node whose last 10 us lie outside its band has settled elsewhere, or
-not at all: its start counts as NOT_SETTLED_US, beyond the 150 us record, so that no second
-operating point (a dead beta loop among them) can pass.
-
-  settle_us        worst settle time over all starts and watched nodes (us)
-  settle_ctrl_us   the same over the generator's nodes alone (us)
-  not_settled      how many node records never came within their band
-"""
+"""Post script of the startup bench"""
 import os
 import sys
 from pathlib import Path
@@ -23,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import measure  # noqa: E402
 
 # watched node: (column of its values, band in V, a node of the generator)
+# NM and DMC get 1 mV, about 1.5 % of I_NUM or I_DEN at the sinks' gm/ID of 15.
 NODES = {
     "vcm1": (1, 5e-3, False),
     "vcm2": (3, 5e-3, False),
@@ -32,11 +20,14 @@ NODES = {
     "ga": (11, 5e-3, True),
     "gpa": (13, 5e-3, True),
 }
+# A node whose last 10 us lie outside its band has settled elsewhere or not at all.  Count
+# it beyond the 150 us record, so that no second operating point can pass.
 NOT_SETTLED_US = 1000.0
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 worst, worst_ctrl, missed = [], [], 0
 for vset in ("0.3", "1.5"):
     for cm in ("0.8", "1.0"):
+        # settle time of each start against the plain operating point
         ref = np.loadtxt(run / f"startup_{vset}_{cm}_op.txt", ndmin=1)
         if ref.shape != (len(NODES),) or not np.all(np.isfinite(ref)):
             raise SystemExit(f"startup_{vset}_{cm}_op.txt does not hold {len(NODES)} numbers")

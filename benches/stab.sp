@@ -1,9 +1,5 @@
-* stab: phase margin of each CMFB loop, broken at VC by a Tian probe, at VCTRL = 0.3 and
-* 1.5 V.  The cells are wired as in the top cell `vga` (ip/vga.sp) except that each VC net
-* passes through a probe: a zero-volt source from the CMFB output (driving side, vcNx) to
-* the stage's VC pin (vcNy) and a zero-amp source into vcNx.  At DC both are zero, so
-* they move no operating point; in .ac, one run injects 1 V and one run 1 A, and
-* tools/measure.py (tian_return_ratio) combines them.  Fixture as in benches/fixture.sp.
+* stab: phase margin of the CMFB loops
+* top cell wiring, each VC net through a Tian probe
 .include $ROOT/benches/cells.sp
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -21,6 +17,7 @@ xgs1 vinp vinn o1p o1n inum1 iden1 ilref1 vc1y vcm1 vref1 vdd vss vga_gs1
 xcm1 vcm1 vref1 vc1x ib1 vdd vss vga_cmfb
 xgs2 o1p o1n voutp voutn inum2 iden2 ilref2 vc2y vcm2 vref2 vdd vss vga_gs2
 xcm2 vcm2 vref2 vc2x ib2 vdd vss vga_cmfb
+* probes, zero at DC
 vp1 vc1x vc1y dc 0 ac 0
 ip1 0 vc1x dc 0 ac 0
 vp2 vc2x vc2y dc 0 ac 0

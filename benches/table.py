@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Figures table of outside-CI runs
-
-Reads the logs of `signoff sim` runs (one run a log) and prints every figure line, one
-table a bench, with the rows that signoff judged.  A log with no figure line is printed
-as NOT RUN with its last line, and the exit status is then 1.
-
-    python3 benches/table.py build/crossings/*.log
-"""
+"""Figures table of outside-CI runs"""
 import re
 import sys
 from collections import defaultdict
@@ -45,6 +38,7 @@ def post_figures(log, bench, where):
 
 
 def main(paths):
+    """Print one table a bench from signoff sim logs; a log without figures is NOT RUN."""
     tables = defaultdict(dict)
     verdicts, missing = [], []
     for path in map(Path, paths):

@@ -1,10 +1,7 @@
-* tran: the whole VGA doing its job in a transient.  A 1 MHz tone of 200 uV peak
-* (differential; +-100 uV on each side around CM 0.90 V, 200 ohm per side) while VCTRL
-* steps from 0.3 to 1.5 V at 20 us with a 100 ns edge through the 10 kohm pin resistor.
-* The post script fits the tone's amplitude at the output over 10-18 us (VCTRL 0.3 V)
-* and 40-48 us (1.5 V) and prints span_db, their ratio, and the gain at each end.
+* tran: gain span with a VCTRL step
 .include $ROOT/benches/fixture.sp
 .options reltol=1e-4 vntol=1e-8
+* VCTRL step at 20 us, tone of 200 uV peak differential
 vctl vctrl_src 0 pwl 0 0.3 20u 0.3 20.1u 1.5
 vip vinp_src 0 dc 0.9 sin(0.9 100u 1meg)
 vin vinn_src 0 dc 0.9 sin(0.9 -100u 1meg)

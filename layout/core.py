@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Drawn core: vga_cmfb, vga_gs1 and vga_gs2.
-
-Devices are drawn with gdstk directly, not read back from Magic's generator, so every
-unit has its terminals where the channels expect them.
-"""
+"""Drawn core of vga_cmfb, vga_gs1 and vga_gs2"""
 import os
 import subprocess
 import sys
@@ -88,6 +84,8 @@ class Canvas:
 
 # ---------------------------------------------------------------- primitives
 
+# Draw each unit here rather than read it back from Magic's generator, so that its
+# terminals land where the channels expect them.
 def mos(cv, x, y, unit, top, bottom):
     """Draw one MOS unit with its diffusion's lower left at (x, y).
 

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID tables of the sky130A devices this IP uses, made with ngspice from the kit.
-
-For each device and channel length, one .dc sweep of |Vgs| at a fixed |Vds| with the
-bulk on the source writes, per micrometre of width: ID/W, gm/ID, gds/ID, Vth, Vdsat
-and Cgg/W.  The tables go to build/gmid/DEVICE_CORNER.npz (never committed) and are
-read back with `load()` / `at_gmid()` by the sizing script.
-
-    python3 tools/gmid.py [--corner tt] [--temp 27]
-"""
+"""gm/ID tables of the kit's devices"""
 import argparse
 import os
 import subprocess
@@ -31,6 +23,7 @@ QUANTITIES = ["id", "gm", "gds", "vth", "vdsat", "cgg"]
 
 
 def deck(device, polarity, lengths, corner, temp, data):
+    """One .dc sweep of |Vgs| at a fixed |Vds|, bulk on source, one device a length."""
     model = f"sky130_fd_pr__{device}"
     s = 1.8 if polarity < 0 else 0.0  # source and bulk: a PMOS sits at the top rail
     lines = [f"* gm/ID sweep of {device}", f".lib {LIB} {corner}", f".temp {temp}",
@@ -46,8 +39,10 @@ def deck(device, polarity, lengths, corner, temp, data):
 
 
 def make(corner, temp):
+    """Write build/gmid/DEVICE_CORNER_TEMP.npz for every device, figures per um of width."""
     OUT.mkdir(parents=True, exist_ok=True)
     for device, (polarity, lengths) in DEVICES.items():
+        # run the sweep in a scratch folder
         with tempfile.TemporaryDirectory() as work:
             work = Path(work)
             (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
@@ -56,6 +51,8 @@ def make(corner, temp):
             if run.returncode or not (work / "data.txt").exists():
                 raise SystemExit(f"ngspice failed on {device}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
             data = np.loadtxt(work / "data.txt", skiprows=1)
+
+        # reshape to [length, vgs] and scale to one um of width
         vgs = np.abs(data[:, 0] - (1.8 if polarity < 0 else 0.0))
         table = {"vgs": vgs, "l": np.array(lengths), "w": W, "vds": VDS}
         cols = data[:, 1:].reshape(len(vgs), len(lengths), len(QUANTITIES))

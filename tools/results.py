@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""The results table of a typical-corner run (`make`): the row lines and figures that
-`signoff sim` printed for each bench, gathered into one Markdown table.
-
-    python3 tools/results.py build/typical_*.log
-"""
+"""Results table of a typical-corner run"""
 import re
 import sys
 from pathlib import Path
@@ -13,6 +9,7 @@ FIGS = re.compile(r"^(\w+) (\S+): (.+)$")
 
 
 def main(paths):
+    """Gather the judged rows and figures of each bench log into one Markdown table."""
     rows, figures, broken = [], [], []
     for path in map(Path, paths):
         text = path.read_text(errors="replace").splitlines()
@@ -26,6 +23,8 @@ def main(paths):
                 figures.append((bench, m[2], m[3]))
         if not found:
             broken.append(f"{path}: no row was judged ({text[-1] if text else 'empty log'})")
+
+    # print the rows, then every figure
     print("| row | status | figure | corner |\n|---|---|---|---|")
     for name, status, figure, corner in rows:
         print(f"| {name} | {status} | {figure} | {corner} |")

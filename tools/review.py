@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""The runs of the design-review table (doc/design_review.rst) at one corner.
-
-    python3 tools/review.py [--corner tt] [--margins] [--out build/review]
-
-Runs, two at a time: the sign-off benches gain, bw, noise, stab, startup, power, ctrl and loops on
-the whole VGA through `signoff sim` (schematic), and by hand (tools/spice.py) the
-whole-VGA headroom run benches/blocks/vga_margins.sp and the stage benches
-benches/blocks/stage_chain.sp and stage_vcforce.sp.  Prints the figures that each
-finding R1 to R10 cites.  A run that fails is printed as failed; nothing is skipped.
-With --margins only the headroom run is made (any corner of tools/spice.py, the crossings
-too).
-"""
+"""Runs of the design-review table at one corner"""
 import argparse
 import re
 import subprocess
@@ -22,11 +11,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import spice  # noqa: E402
 
+# sign-off benches through `signoff sim`, then hand decks through tools/spice.py
 SIGNOFF_BENCHES = ["gain", "bw", "noise", "stab", "startup", "power", "ctrl", "loops"]
 HAND = ["benches/blocks/vga_margins.sp", "benches/blocks/stage_chain.sp", "benches/blocks/stage_vcforce.sp"]
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-# Devices of vga_ctrl that leave saturation by design; their margins are printed apart from
-# each block's least margin.
+# devices of vga_ctrl out of saturation by design, printed apart
 BY_DESIGN = {
     "xmf1a": "lower of the two PU in series that make I_F1 = I_PA / 2: a triode degeneration",
     "xmsc": "window cap M_SC: in triode above the window top, which is the top clamp",
@@ -44,6 +33,7 @@ BY_DESIGN = {
 
 
 def signoff_sim(bench, corner):
+    """The figure line of one bench at one corner, or a FAILED line."""
     run = subprocess.run(["signoff", "sim", "signoff/vga.toml", bench, "--corner", corner, "--samples", "0"],
                          cwd=ROOT, capture_output=True, text=True)
     line = next((l for l in run.stdout.splitlines() if l.startswith(f"{bench} {corner}:")), None)
@@ -51,12 +41,14 @@ def signoff_sim(bench, corner):
 
 
 def hand(deck, corner, folder):
+    """Run one hand deck; a failed run is reported by its exit code."""
     out = folder / f"{Path(deck).stem}_{corner}"
     result, folder = spice.run(ROOT / deck, corner, None, out)
     return deck, result.returncode, folder
 
 
 def by_design(name):
+    """The reason a device may leave saturation, or None."""
     leaf = name.split(".")[-1]
     return next((why for key, why in BY_DESIGN.items() if leaf.startswith(key)), None)
 
@@ -92,10 +84,14 @@ def main():
     p.add_argument("--margins", action="store_true", help="the headroom run alone")
     p.add_argument("--out", default=str(ROOT / "build" / "review"), help="folder of the hand runs")
     a = p.parse_args()
+
+    # run two at a time; --margins makes the headroom run alone
     with ThreadPoolExecutor(max_workers=2) as pool:
         sims = [] if a.margins else [pool.submit(signoff_sim, b, a.corner) for b in SIGNOFF_BENCHES]
         hands = [pool.submit(hand, d, a.corner, Path(a.out).resolve()) for d in (HAND[:1] if a.margins else HAND)]
         sims, hands = [f.result() for f in sims], [f.result() for f in hands]
+
+    # print every figure that the findings cite; count what failed
     failed = 0
     print(f"== signoff sim, schematic, {a.corner}")
     for bench, line in sims:

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Every device's W/L with its reason, block by block, from the gm/ID tables
-(tools/gmid.py).  The same reasons stand as comments beside the devices in ip/*.sp."""
+"""Device sizes of every block"""
 import importlib
 import sys
 from pathlib import Path

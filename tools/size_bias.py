@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Sizes of vga_bias from the gm/ID tables: every device's W/L with its reason.
-
-NMOS mirror: nfet_01v8, L = 2 um (output resistance), one 1.2 um finger per uA, so that
-every output is a whole number of the master's fingers; its self-bias resistor drops
-I*R = 0.3 V, which leaves the main device about 0.25 V of Vds (Vdsat 0.12 V).  PMOS mirror:
-regular-Vt pfet_01v8 main devices, one 10.24 um finger per uA, under pfet_01v8_lvt cascodes,
-one 2.56 um finger per uA, with every gate on one node: each main device keeps the two
-devices' Vsg difference, 0.30 to 0.42 V, against a Vdsat of 0.07 to 0.10 V.
-"""
+"""vga_bias sizes from the gm/ID tables"""
 import sys
 from pathlib import Path
 
@@ -22,17 +14,23 @@ P_MAIN_UM = 10.24  # um of regular-Vt main width per uA
 
 
 def rows():
+    """(device, type, W, L, reason) of every device of vga_bias."""
+    # densities of one finger per uA
     n_density = 1e-6 / N_FINGER_UM  # A per um of width
     p_density = 1e-6 / P_FINGER_UM
     n_gmid = gmid.gmid_at_density("nfet_01v8", 2, n_density)
     p_gmid = gmid.gmid_at_density("pfet_01v8_lvt", 2, p_density)
     n = gmid.at_gmid("nfet_01v8", 2, n_gmid)
     p = gmid.at_gmid("pfet_01v8_lvt", 2, p_gmid)
+
+    # NMOS master and sinks
     out = [("xmn0/xmn0c", "nfet_01v8", 10 * N_FINGER_UM, 2,
             f"10 uA master, 10 fingers at {n_density * 1e6:.3f} uA/um: gm/ID {n_gmid:.1f}, "
             f"Vdsat {n['vdsat']:.3f} V")]
     out += [(f"NMOS out {k}", "nfet_01v8", v * N_FINGER_UM, 2, f"{v} uA sink, {v} fingers, cascoded")
             for k, v in NMOS_OUT.items()]
+
+    # PMOS master, cascode and sources
     m_gmid = gmid.gmid_at_density("pfet_01v8", 2, 1e-6 / P_MAIN_UM)
     m = gmid.at_gmid("pfet_01v8", 2, m_gmid)
     out += [("xmp0", "pfet_01v8", 5 * P_MAIN_UM, 2,
@@ -43,6 +41,8 @@ def rows():
              f"Vsg {p['vgs']:.2f} V, one threshold below the main device's")]
     out += [(f"PMOS out {k}", "pfet_01v8 / pfet_01v8_lvt", v * P_MAIN_UM, 2,
              f"{v} uA source, {v} fingers, cascode {v * P_FINGER_UM:.2f} um") for k, v in PMOS_OUT.items()]
+
+    # wide-swing resistor
     out += [("xrn", "res_high_po", 1, round(0.3 / 10e-6 / RSH_HIGH_PO),
              "0.3 V at 10 uA: cascode gate above the main gate (wide swing)"),
 ]

@@ -1,27 +1,5 @@
 #!/usr/bin/env python3
-"""Sizes of vga_ctrl, the pseudo-exponential control generator, from the gm/ID tables.
-
-    python3 tools/size_ctrl.py
-    python3 tools/size_ctrl.py --loop CORNER    OTA_B loop gain and phase margin over VCTRL
-    python3 tools/size_ctrl.py --norm CORNER    the same for the DEN normaliser's loop (M_TT)
-
-Prints every device unit of ip/vga_ctrl.sp with its W/L and the reason, and the resistor
-lengths.  `rows()` returns (device, type, W, L, reason) tuples; the comments in the netlist
-repeat these figures.  Devices are unit instances repeated in the netlist (no m=).
-
-The law (see ip/vga_ctrl.sp for the circuit):
-    I_NUM = I_F2 + beta_n (V_REF + I_CN R_S)^2      I_DEN = I_F1 + beta_p (V_REF + I_CD R_P)^2
-    I_CN = I_C u, I_CD = I_C (1 - u), u = clamp(1.2 (VCTRL - V_BOT) / (R_W I_T), 0, 1)
-so with y = ymax (2u - 1) and V_0 = V_REF / (1 - ymax):
-    I_NUM / I_DENP = (k_num + (1 + y)^2) / (k_den + (1 - y)^2) x beta_n / beta_p
-I_DENP is the PMOS square-law current; the DEN normaliser, a weak-inversion translinear loop,
-gives I_DEN = I_DENP x 8 I_A / I_PY with I_A = beta_n V_REF^2 and I_PY = beta_p (V_REF + F_PY
-V_SPAN)^2, so beta_n / beta_p drops out of I_NUM / I_DEN (see ip/vga_ctrl.sp, NORMALISER).
-The ideal law is most dB-linear at k_num = k_den = 0.34 (0.025 dB for a 3.42 end ratio);
-on the kit's devices the simulated ratio (benches/blocks/ctrl_sweep.sp) was most linear
-with I_F2 = 2 I_A (k_num 0.67) and I_F1 = I_PA / 2 (k_den 0.17), and the unit widths
-below balance the two sides at the window centre with those constants.
-"""
+"""vga_ctrl sizes from the gm/ID tables"""
 import sys
 from pathlib import Path
 
@@ -30,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gmid  # noqa: E402
 
-# ---- the law -------------------------------------------------------------------------
+# ---- law -------------------------------------------------------------------------------
 V_REF = 0.19      # V, overdrive of the beta references = overdrive at the window floor
 V_SPAN = 0.279    # V, I_C R_S = I_C R_P: overdrive added over the window
 YMAX = V_SPAN / (2 * V_REF + V_SPAN)  # 0.42
@@ -51,11 +29,7 @@ I_C = 2 * I_T                     # A, control full scale into the gate generato
 I_B = 0.5e-6                      # A, through R_F and R_FP: V_REF = I_B R_F
 
 # ---- DEN normaliser ------------------------------------------------------------------
-# PMOS reference at F_PY of the span: I_PY = beta_p (V_REF + F_PY V_SPAN)^2.  F_PY sets the
-# tt scale of I_DEN and where the PMOS large-overdrive error lands (ctrl sign-off bench,
-# schematic, four corners: 0.887 gave r 1.226 / 14.75 at tt and 15.8 at the ss_cold top;
-# 0.867 gives 1.196 / 14.35 at tt and every corner inside 1.15..1.30 / 12.5..15.5).
-F_PY = 0.8674
+F_PY = 0.8674                     # PMOS reference at this share of the span
 I_Y = 1.0e-6                      # A, 2 PB into HP, 2 NB out of GPY, through R_PY
 N_IA = 8                          # 8 I_A into the reference pair (two PL copies)
 
@@ -63,8 +37,8 @@ N_IA = 8                          # 8 I_A into the reference pair (two PL copies
 RSH, W_RES = 325.0, 0.35
 WEFF = W_RES - 0.001 - 0.0672 * (0.69 - W_RES)
 R_HEAD = 345.8312 / (WEFF + 0.1558)
-# measured trims at tt (ctrl_sweep): R_W -3.4 %, R_X -1.4 % for the PB copies' output
-# conductance and the 6/5 copy, so the tt window lands on 0.34..1.26 V
+# Trim R_W and R_X at tt for the PB copies' output conductance and the 6/5 copy, so that
+# the window lands on 0.34 to 1.26 V.
 TRIM = {"RX": 0.986, "RW": 0.966}
 
 
@@ -87,6 +61,7 @@ RESISTORS = {  # name: (ohm, reason)
 
 
 def width_for(device, l, gm_id, current):
+    """Width (um) that puts CURRENT at gm/ID = GM_ID at length L, and the table's figures."""
     r = gmid.at_gmid(device, l, gm_id)
     return current / r["id_per_um"], r
 
@@ -104,15 +79,20 @@ def beta_per_um(device, l_table=8, l=16):
 
 
 def rows():
+    """(device, type, W, L, reason) of every unit of vga_ctrl."""
     n, p, nr = "nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8"
     out = []
+
+    # square-law units
+    # The widths were set from these tables and then balanced in simulation for narrow-width
+    # and moderate-inversion effects, so the netlist uses 0.745 and 5.18 um.
     bn, bp = beta_per_um(n), beta_per_um(p)
-    # The widths were set from these tables and then balanced in simulation (narrow-width
-    # and moderate-inversion effects): the netlist uses 0.745 and 5.18 um.
     out.append(("NU", n, 0.745, 16, f"square-law unit: beta_n {BETA_N*1e6:.1f} uA/V2 needs "
                 f"{BETA_N/bn:.2f} um at {bn*1e6:.2f} uA/V2/um; 0.745 balances the tt centre"))
     out.append(("PU", p, 5.18, 16, f"square-law unit: beta_p {BETA_P*1e6:.1f} uA/V2 needs "
                 f"{BETA_P/bp:.2f} um at {bp*1e6:.2f} uA/V2/um; 5.18 balances the tt centre"))
+
+    # bias, control, window and loop units
     w, r = width_for(n, 8, 10, 0.5e-6)
     out.append(("NB", n, 0.94, 8, f"bias sink 0.5 uA at gm/ID 10 ({w:.2f} um): gds/ID {r['gds_over_id']:.3f}/V"))
     w, r = width_for(p, 8, 12, 0.5e-6)
@@ -128,6 +108,8 @@ def rows():
     out.append(("PL", p, 10, 4, f"NMOS beta-loop mirror at 4 I_A = {i_ref*1e6:.2f} uA, gm/ID 12 ({w:.1f} um)"))
     w, r = width_for(n, 4, 18, i_ref)
     out.append(("NL", n, 4, 4, f"PMOS beta-loop mirror at 4 I_PA, about 1 uA, gm/ID 18 ({w:.1f} um)"))
+
+    # folds, outputs and cascode biases
     g1 = gmid.gmid_at_density(p, 8, 1.0e-6 / 48)
     g3 = gmid.gmid_at_density(p, 8, 2.9e-6 / 48)
     r = gmid.at_gmid(p, 8, g3)
@@ -148,6 +130,8 @@ def rows():
     r = gmid.at_gmid(p, 8, g)
     out.append(("PCB", p, 1.4, 8, f"VCP diode 0.5 uA at gm/ID {g:.1f}: Vsg {r['vgs']:.2f} V, 0.16 to 0.36 V "
                 "on the fold mains over corners and control"))
+
+    # OTA_B
     out.append(("MB0", p, 4, 8, "OTA_B tail at IBP's gate, 0.4 PB = 0.2 uA: a small tail keeps gm_ota low "
                 "and still slews C_G at 0.1 V/us"))
     out.append(("MB1/MB2", p, 0.42, 8, "OTA_B pair 0.1 uA each, narrowest lvt (its narrow-width |Vth| and "
@@ -155,7 +139,8 @@ def rows():
                 "checked by simulation, the tables stop at W = 10 um"))
     w, r = width_for(n, 4, 18, 0.1e-6)
     out.append(("MB3/MB4", n, 1.3, 4, f"OTA_B mirror 0.1 uA (gm/ID 18 would need {w:.2f} um; 1.3 um keeps it in weak inversion)"))
-    # DEN normaliser: the translinear loop wants gm/ID near its weak-inversion top
+
+    # DEN normaliser, near the weak-inversion top of gm/ID
     i_ref = N_IA * BETA_N * V_REF ** 2
     for what, cur in (("reference pair unit", i_ref / 2), ("signal pair unit, window top", 0.23e-6),
                       ("signal pair unit, window bottom", 1.0e-6)):
@@ -169,28 +154,22 @@ def rows():
     return out
 
 
-# ---- OTA_B loop: compensation ---------------------------------------------------------
-# Loop B -> OTA_B -> GB -> M_SB -> B.  gm_SB R_W runs from 0 (window bottom) to about 30 at
-# VCTRL = VDD, so the dominant pole goes on GB (C_G) and is set for the largest gm_SB:
-# crossover gm_ota gm_SB R_W / C_G.  The zero 1/(R_Z C_G) takes back the phase of node B's
-# pole 1/(R_W C_B), C_B about 90 fF (R_W's own poly capacitance, 40 fF a side, the OTA gate,
-# the shunt drains and the wire).  loop() measures it.
+# ---- OTA_B loop compensation ----------------------------------------------------------
 C_G = 2.0e-12     # F, MIM 32 x 32 um
 R_Z = 100e3       # ohm: R_Z C_G = 0.2 us, about R_W C_B
 LOOP_VCTRL = (0.32, 0.34, 0.36, 0.4, 0.5, 0.8, 1.26, 1.5)   # and the corner's VDD
 
-
-# The loops that loop() measures: the cell's zero-volt probe source and its driving side
-# (the sign-off bench benches/loops.sp measures the same loops at the two VCTRL ends).
+# probe source of each loop and its driving side
 PROBES = {"ota": ("vloopw", "gbo"), "norm": ("vloopn", "d3")}
 
 
 def loop(corner, vctrl=LOOP_VCTRL, out=None, probe="ota"):
-    """Loop gain of OTA_B (probe "ota") or of the DEN normaliser (probe "norm") by Tian's
-    double injection through the cell's probe source (ip/vga_ctrl.sp, with vga_bias feeding
-    it as in the ctrl bench), over VCTRL.  Returns (VCTRL, V(B), crossover Hz, phase margin
-    deg, crossings) rows; a row with crossover None has |T| < 1 at every frequency (the loop
-    is open: i = 0)."""
+    """Loop gain of OTA_B ("ota") or of the DEN normaliser ("norm") over VCTRL, by Tian's
+    double injection through the cell's probe source.
+
+    Returns (VCTRL, V(B), crossover Hz, phase margin deg, crossings) rows.  Crossover None
+    means |T| < 1 at every frequency, where the loop is open (i = 0).
+    """
     import re
     import measure
     import spice
@@ -202,6 +181,7 @@ def loop(corner, vctrl=LOOP_VCTRL, out=None, probe="ota"):
     vdd = spice.CORNERS[corner][1]
     rows = []
     for vc in [v for v in vctrl if v < vdd] + [vdd]:
+        # write the deck: vga_bias feeding vga_ctrl as in the ctrl bench
         deck = out / f"loop_{vc:.2f}.sp"
         deck.write_text(f"""* {probe} loop gain at VCTRL = {vc} V
 .include $ROOT/ip/vga_bias.sp
@@ -238,6 +218,8 @@ wrdata curr.txt v(xc.{drive}) i(v.xc.{source})
 .endc
 .end
 """)
+
+        # run it and combine the two injections
         result, run = spice.run(deck, corner, out=out / f"v{vc:.2f}")
         if result.returncode:
             raise SystemExit(f"{probe} loop at VCTRL {vc} V: ngspice failed, see {run / 'run.log'}")
@@ -250,7 +232,9 @@ wrdata curr.txt v(xc.{drive}) i(v.xc.{source})
         rows.append((vc, vb, fc, pm if fc else None, n))
     return rows
 
+
 if __name__ == "__main__":
+    # loop gain at one corner: --loop CORNER (OTA_B) or --norm CORNER (normaliser)
     if len(sys.argv) > 2 and sys.argv[1] in ("--loop", "--norm"):
         for vc, vb, fc, pm, n in loop(sys.argv[2], probe="ota" if sys.argv[1] == "--loop" else "norm"):
             if fc is None:
@@ -259,6 +243,8 @@ if __name__ == "__main__":
                 print(f"VCTRL {vc:.2f} V: V(B) {vb:.4f} V, crossover {fc/1e3:7.1f} kHz, "
                       f"phase margin {pm:5.1f} deg ({n} crossing)")
         raise SystemExit(0)
+
+    # law, window, units and resistors
     print(f"law: V_REF {V_REF} V, span {V_SPAN} V, ymax {YMAX:.3f}, V_0 {V_0:.3f} V, "
           f"k_num {K_NUM:.2f}, k_den {K_DEN:.2f}")
     print(f"     beta_n {BETA_N*1e6:.2f} uA/V2, beta_p {BETA_P*1e6:.2f} uA/V2, "

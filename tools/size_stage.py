@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""Sizes of the two gain stages (vga_gs1, vga_gs2) and their CMFB amplifier (vga_cmfb).
-
-Every width comes from the kit's gm/ID tables (tools/gmid.py, tt 27 C): a device is given
-its current at the point it is sized for (most at r_max, VCTRL = 1.5 V) and a target gm/ID
-or a fixed area, and the tables give its current density, Vgs, Vdsat and Cgg.
-
-Gain law of a stage: load current I_L per side, pair r*I_L, injection (r-1)*I_L, with
-    tail  = 2*M*K*s*I_NUM      (numerator, M = 4 applied before the subtraction)
-    loads = 2*K*s*I_DEN        (the CMFB sets s so that the loads carry I_L)
-    r     = M*I_NUM/I_DEN
-The injection is a 1/N replica of pair and tail minus 2*K*s*I_DEN/N, mirrored N/2 times.
-The tail-to-injection error e enters the gain as r(1+e)/(1+e*r): the replica (N = 2.5) and the
-tail and injection units are sized by area for sigma(e) ~0.5 % (unit mismatch from
-benches/blocks/stage_unitmm.sp, hand Monte Carlo of the chain in benches/blocks/stage_mc.sp).
-
-    python3 tools/size_stage.py        prints (device, type, W, L, reason) for every device
-"""
+"""Gain stage and CMFB sizes from the gm/ID tables"""
 import sys
 from pathlib import Path
 
@@ -24,16 +8,15 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gmid  # noqa: E402
 
-# --- architecture constants --------------------------------------------------------------
+# --- stage constants ---------------------------------------------------------------------
 M = 4            # numerator multiplier: r = M*I_NUM/I_DEN
 N = 2.5          # replica scale of pair and tail (injection reference): 8 replica tail units of 20
 N_TAIL, N_REP, N_DT = 20, 8, 2   # tail, replica tail and tail diode unit counts
 N_INJ, N_X = 5, 4                # injection units per side, X diode units (mirror N/2 = 1.25)
 R_MAX = 14.0     # largest r (I_NUM/I_DEN = 3.4 at the top of the window, plus margin)
 R_MIN = 1.2
-# I_DEN over corners and the control range (ctrl bench, vga_ctrl as of this sizing): 0.287 uA at
-# ff_hot, VCTRL 1.5 V, to 3.38 uA at ss_cold, VCTRL 0.3 V.  K puts s = I_L/(K*I_DEN) inside
-# 0.05..0.95 with margin at both ends (0.07..0.80), so the CMFB output never rails.
+# I_DEN at ff_hot, VCTRL 1.5 V, and at ss_cold, VCTRL 0.3 V, from the ctrl bench.  K keeps
+# s = I_L/(K*I_DEN) well inside 0.05 to 0.95 over it, so that the CMFB output never rails.
 IDEN_RANGE = (0.287e-6, 3.38e-6)
 STAGES = {  # name: I_L per side (A), ILREF (A), K
     "gs1": (4e-6, 2e-6, 17.5),
@@ -67,6 +50,7 @@ def rnd(w, step=0.05):
 
 
 def stage_rows(name):
+    """(device, type, W, L, reason) of every device of one stage at r_max."""
     il, ilref, k = STAGES[name]
     rows = []
     tail_max = 2 * R_MAX * il
@@ -93,9 +77,9 @@ def stage_rows(name):
         rows.append(("MC1,MC2", "nfet_01v8_lvt", wp, lp,
                      f"cascode, same size as pair: gm/ID {c['gmid']:.1f}; kills Miller C on gs1 output"))
 
-    # loads: diode nfet_01v8 in isolated p-well, bulk = source
-    # gs1: L = 2 (3.4x the area of L = 1 at gm/ID 20): the load's Vgs mismatch is gs1's output offset,
-    # which unbalances gs2's loads (design review R5); gs2: L = 1 (its offset is not amplified further)
+    # loads, diode nfet_01v8 in own p-wells
+    # gs1 loads at L = 2, because their Vgs mismatch is gs1's output offset, which unbalances
+    # gs2's loads; gs2 loads at L = 1, since no stage follows to amplify their offset.
     ll = 2.0 if name == "gs1" else 1.0
     wl = rnd(width_for("nfet_01v8", ll, il, 20.0) / 2, 0.05) * 2  # two units a side
     ld = density_point("nfet_01v8", ll, il / wl)
@@ -110,9 +94,8 @@ def stage_rows(name):
                "cascode divider")
     rows.append(("MLR", "nfet_01v8", wr, ll, why))
 
-    # injection and X diode: pfet_01v8_lvt, long for matching (unit sigma(dI/I) ~0.45 % at L = 8,
-    # ss_cold, against ~0.8 % at L = 4, stage_unitmm.sp); Vdsat stays <= 0.35 V (Vsd = Vgs_L).
-    # gs2: L = 6, since at L = 8 the X diode's Vsg (0.96 V at ss_cold) left its replica cascodes 30 mV
+    # injection and X diode, long for matching
+    # gs2 takes L = 6, since at L = 8 the X diode's Vsg starves its replica cascodes.
     li = 8.0 if name == "gs1" else 6.0
     wi = 176.0 if name == "gs1" else 284.0  # 5 units of w=35.2 / 56.8 nf=2
     q = density_point("pfet_01v8_lvt", li, inj_max / wi)
@@ -122,8 +105,7 @@ def stage_rows(name):
     rows.append(("MX", "pfet_01v8_lvt", rnd(wi * N_X / N_INJ, 0.1), li,
                  f"X diode, {N_X} units against {N_INJ} per side: mirror N/2={N / 2:g}"))
 
-    # tail, replica tail, tail diode: nfet_01v8 L=3, 20 : 8 : 2 identical units.  Unit W*L 2.25x the
-    # first cut at the same W/L (same Vdsat): the replica-to-tail error is multiplied by r
+    # tail, replica tail and tail diode, 20 : 8 : 2 identical units
     lt = 3.0
     wt = rnd(1.5 * width_for("nfet_01v8", 2.0, tail_max, 16.0) / N_TAIL, 0.5) * N_TAIL
     t = density_point("nfet_01v8", lt, tail_max / wt)
@@ -142,7 +124,7 @@ def stage_rows(name):
         rows.append(("MRC1,MRC2", "nfet_01v8_lvt", rnd(wp / N, 0.05), lp,
                      "replica cascodes = 1/N of MC1/MC2: equal pair drain voltages"))
 
-    # steering pairs (scaler): weak inversion, IC <= 0.02 at 1.8 uA
+    # scaler steering pairs
     ls, ws = 1.0, 100.0
     st = density_point("nfet_01v8_lvt", ls, IDEN_RANGE[1] / ws)
     rows.append(("MSN1,MSN2,MSD1,MSD2", "nfet_01v8_lvt", ws, ls,
@@ -150,8 +132,7 @@ def stage_rows(name):
                  f"(weak inv.); s={s_lo:.2f}..{s_hi:.2f} over I_DEN {IDEN_RANGE[0] * 1e6:.3f}.."
                  f"{IDEN_RANGE[1] * 1e6:.2f}uA with K={k:g}"))
 
-    # scaler mirrors: pfet_01v8_lvt L=2 units, half the first cut's width: s*I_NUM, s*I_DEN are
-    # 1/K-scaled (0.07..0.8 uA), and the mirrors are 14 (gs1) or 28 (gs2) units deep
+    # scaler mirrors
     lm = 2.0
     wm = rnd(width_for("pfet_01v8_lvt", lm, 1e-6, 14.0) / 2, 0.1)
     nd = round(2 * k / N)
@@ -165,6 +146,8 @@ def stage_rows(name):
     rows.append(("MPDO", "pfet_01v8_lvt", rnd(wm * nd, 0.1), lm,
                  f"{nd} units of MPD into X: 2*K*s*I_DEN/N (no cascode: X nears VDD-|Vth| at r_min); "
                  "as many as MPNO, so PN and PD poles match"))
+
+    # CM sense and cascode divider
     rcm = 1.0 if name == "gs1" else 0.5
     rows.append(("RCP,RCN", "res_high_po", 0.35, rcm * 1000,
                  f"CM sense {rcm:g} Mohm per side (~350 ohm/sq at w=0.35): {1 / rcm:g} uS on a "
@@ -176,6 +159,7 @@ def stage_rows(name):
 
 
 def cmfb_rows():
+    """(device, type, W, L, reason) of every device of vga_cmfb."""
     rows = []
     lb = 2.0
     wb = rnd(width_for("nfet_01v8", lb, IB_CMFB, 12.0) / 4, 0.05) * 4
@@ -193,6 +177,7 @@ def cmfb_rows():
 
 
 def rows():
+    """Every device of both stages and the CMFB amplifier."""
     out = []
     for name in STAGES:
         out += [(f"{name}.{d}", t, w, l, why) for d, t, w, l, why in stage_rows(name)]
@@ -200,7 +185,7 @@ def rows():
     return out
 
 
-# candidate units of benches/blocks/stage_unitmm.sp: tag -> (W, L) in um
+# candidate units of the unit mismatch bench: tag -> (W, L) in um
 UNITMM = {"na": (7.65, 2), "nb": (7.65, 4), "nc": (15.3, 4), "nd": (7.65, 8),
           "pa": (35.2, 4), "pb": (56.8, 4), "pc": (35.2, 8)}
 
@@ -228,11 +213,13 @@ def unitmm(run):
 
 
 if __name__ == "__main__":
+    # unit mismatch from a run folder of benches/blocks/stage_unitmm.sp
     if len(sys.argv) > 2 and sys.argv[1] == "--unitmm":
-        # python3 tools/size_stage.py --unitmm build/run/unitmm_1
         for tag, w, l, dens, sd, gm in unitmm(sys.argv[2]):
             print(f"{tag} W={w:5.2f} L={l:g}  {dens:4.2f} uA/um  sigma(dI/I) {sd:5.2f} %  gm/ID {gm:4.1f}")
         raise SystemExit(0)
+
+    # every device
     for d, t, w, l, why in rows():
         print(f"{d:28s} {t:15s} W={w:8.2f} L={l:4.2f}  {why}")
 

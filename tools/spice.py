@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Run a design deck by hand at one corner, with the kit's models loaded as the sign-off loads them.
-
-    python3 tools/spice.py DECK [--corner tt] [--mc SEED] [--out build/run/NAME]
-
-The deck is a plain ngspice deck without models that includes the cells it needs as
-$ROOT/ip/NAME.sp: this prepends the kit's combined library section of the corner (with
-its resistor and capacitor corner), .temp and .param vdd, puts the project's root for
-$ROOT, and runs ngspice with one thread in its own folder (emptied first if an earlier run left it).  Sign-off runs go through `signoff sim`, never through this.
-"""
+"""Hand run of one deck at one corner"""
 import argparse
 import os
 import re
@@ -32,6 +24,8 @@ CORNERS = {
 
 
 def header(corner, seed=None):
+    """The kit's library section of the corner with its resistor and capacitor corner,
+    then the seed, .temp and .param vdd."""
     process, vdd, temp, rc = CORNERS[corner]
     section = process + ("_mm" if seed is not None else "")
     text = re.search(rf"^\.lib {section}[ \t]*$(.*?)^\.endl", LIB.read_text(), re.S | re.M)[1]
@@ -50,6 +44,10 @@ def header(corner, seed=None):
 
 
 def run(deck, corner="tt", seed=None, out=None):
+    """Run a deck without models in its own folder, one thread, $ROOT put in.
+
+    This is for hand runs only: sign-off runs go through `signoff sim`.
+    """
     deck = Path(deck).resolve()
     body = deck.read_text().split("\n", 1)
     out = Path(out or ROOT / "build" / "run" / f"{deck.stem}_{corner}")
