@@ -1,7 +1,8 @@
 # Design failures
 
-Each design failure met while building yelder-vga, with its cause and its fix. Figures
-name the run that showed them (schematic, by hand with tools/spice.py unless stated).
+These are the design failures met while building yelder-vga, each with its cause and its
+fix. Each figure names the run that showed it. Runs are on the schematic, by hand with
+tools/spice.py, unless stated.
 
 ## vga_bias
 
@@ -10,7 +11,7 @@ name the run that showed them (schematic, by hand with tools/spice.py unless sta
   (1.2 um against 6 um) met the narrow-width effect, and the self-bias resistor left the
   main devices only 0.17 V of Vds against a Vdsat of 0.15 V, so the cascodes' finite
   output resistance moved them. Fix: every output a whole number of the master's 1.2 um
-  (NMOS) or 2.56 um (PMOS) fingers, and I*R raised from 0.2 to 0.3 V; the outputs now sit
+  (NMOS) or 2.56 um (PMOS) fingers, and I*R raised from 0.2 to 0.3 V. The outputs now sit
   within 1 % of target at tt and within 3.5 % at ss_cold and ff_hot.
 
 ## vga_gs1, vga_gs2 (stages and scaler)
@@ -20,7 +21,7 @@ name the run that showed them (schematic, by hand with tools/spice.py unless sta
   p-well to deep n-well junction has a series resistance of 900e-12/area, a ~4e10 S branch
   in the matrix, and ngspice 45 then solves with µA-level KCL rounding errors. Fix: the
   junction is carried as its capacitance at about 0.6 V reverse bias on a kit cap_p2ps to
-  VDD; the diode line stays in the netlist as a comment.
+  VDD. The diode line stays in the netlist as a comment.
 - **Tail and injection mis-ratioed at ss and ff** (first cut: a 20:2:1 set of different
   widths). Cause: the kit shifts Vth with total width (delvto) at the ss and ff corners, so
   devices of other widths do not ratio. Fix: every ratioed device is a repeated identical
@@ -29,20 +30,20 @@ name the run that showed them (schematic, by hand with tools/spice.py unless sta
   followed V(DT) while the master's sat near 0.5 V, a gds error of +16 % at r_min and +3 %
   at r_max. Fix: a cascode with its gate on the INUM pin holds MPNO's Vsd near the master's.
 - **No headroom for a cascode on the DEN copy into X.** Cause: X rises towards VDD − |Vth|
-  at r_min, where the X diode carries almost nothing. Fix: the DEN copy stays uncascoded;
-  its error is small against the replica tail at r_min, where the law is least sensitive.
+  at r_min, where the X diode carries almost nothing. Fix: the DEN copy stays uncascoded.
+  Its error is small against the replica tail at r_min, where the law is least sensitive.
 - **gs2 injection mis-ratio 1.3 % at L = 2** (ss_cold). Cause: the X diode's Vsd (0.84 V) and
   the injection's (= Vgs of the load, 0.67 V) differ, and at L = 2 gds turns that into a
   ratio error, which r multiplies. Fix: injection and X diode at L = 4 (gds/ID 0.036).
 - **CMFB railed at ff_hot, VCTRL = 1.5 V** (`signoff run`, schematic: stab could not measure
-  cmfb1_pm, cmfb2_pm; loop gain −47 dB). Cause: I_DEN falls to 0.29 µA there and the load
-  current K·s·I_DEN needed s = 1.4 with K = 10 (gs1) and 20 (gs2). Fix: K = 17.5 and 35 (14
+  cmfb1_pm, cmfb2_pm, with a loop gain of −47 dB). Cause: I_DEN falls to 0.29 µA there, and
+  the load current K·s·I_DEN needed s = 1.4 with K = 10 (gs1) and 20 (gs2). Fix: K = 17.5 and 35 (14
   and 28 half-width scaler units, a 2-unit tail diode), so s stays within 0.07 to 0.80
-  over I_DEN 0.29 to 3.4 µA; `signoff sim ... stab --corner ff_hot` then gives 84.7° and
+  over I_DEN 0.29 to 3.4 µA. `signoff sim ... stab --corner ff_hot` then gives 84.7° and
   80.9° (loop gain 22 dB at VCTRL 1.5 V).
-- **Mismatch yield 37 of 40 at ss_cold** (`signoff run`, schematic, mismatch row). Cause: the
-  tail-to-injection error e is multiplied by r (ratio r(1+e)/(1+e·r)); the 1/10 replica of
-  the tail (2 tail units against 20, X diode 1 unit against 5) matched the tail to about
+- **Mismatch yield 37 of 40 at ss_cold** (`signoff run`, schematic, mismatch row). Cause:
+  the tail-to-injection error e is multiplied by r (ratio r(1+e)/(1+e·r)), and the 1/10
+  replica of the tail (2 tail units against 20, X diode 1 unit against 5) matched the tail to about
   1.5 % (1 sigma, from the kit's unit mismatch, benches/blocks/stage_unitmm.sp). Fix: a 1/2.5
   replica (8 of 20 tail units, 4 of 10 pair units a side), tail units of 2.25 times the
   area at the same W/L, injection and X diode at L = 8 (gs1) and 6 (gs2), X diode 4 units
@@ -56,15 +57,16 @@ name the run that showed them (schematic, by hand with tools/spice.py unless sta
   Cause: the X diode's Vsg reached 0.96 V. Fix: gs2 injection and X diode at L = 6: 66 mV.
 - **gs2 gain +7.5 dB at r_max in one hand Monte Carlo seed.** Cause: a 4.6 mV offset at gs1's
   output unbalanced gs2's loads (x, design review R5). Partial fix: gs1 loads 7.75/2 (were
-  4.5/1): that seed's offset 3.6 mV, gs2's error about +3 dB; sigma of gs1's output offset
-  1.93 → 1.54 mV. Open: x reaches 0.84 in the 40-sample run against 0.3 budgeted.
+  4.5/1), which gives that seed an offset of 3.6 mV and gs2 an error of about +3 dB. The
+  sigma of gs1's output offset went from 1.93 to 1.54 mV. Open: x reaches 0.84 in the
+  40-sample run against 0.3 budgeted.
 
 ## vga_ctrl (generator)
 
 - **The ideal law's k bowed by 0.6 dB on the kit's devices** (benches/blocks/ctrl_sweep.sp,
-  tt). Cause: the kit's devices are not exactly square-law over the window. Fix: k_num and k_den set apart
-  (0.67 and 0.17 by the unit counts of the constants), which brings the ratio to within
-  0.25 dB of its line at tt.
+  tt). Cause: the kit's devices are not exactly square-law over the window. Fix: k_num and
+  k_den set apart (0.67 and 0.17 by the unit counts of the constants), which brings the
+  ratio to within 0.25 dB of its line at tt.
 - **Window loop oscillated in the lower part of the window** (`signoff run`, schematic:
   startup at ff_hot, VCTRL 0.3 V, output CMs wandered ±5 mV for 150 µs;
   benches/blocks/ctrl_steady.sp: outputs ±12 % at ff_hot 0.3 V, 53 % p-p at tt 0.4 V;
@@ -76,8 +78,8 @@ name the run that showed them (schematic, by hand with tools/spice.py unless sta
   84 to 99° at all four corners wherever the loop is closed; startup at ff_hot 16.0 µs
   (`signoff sim`, schematic).
 - **2 pF on GB alone left 46 to 52° at the ss_cold window top.** Cause: node B's own pole
-  (R_W with about 90 fF, near 1 MHz). Fix: R_Z in series with C_G puts a zero on that pole;
-  both are res_high_po, so they track over corners.
+  (R_W with about 90 fF, near 1 MHz). Fix: R_Z in series with C_G puts a zero on that pole.
+  Both are res_high_po, so they track over corners.
 - **OTA_B gain fell to about 10 at ff_hot** (B 20 mV off V_BOT). Cause: a 1.1/4 lvt pair at
   a 0.1 µA tail had too little Vsg, the tail node sat at 0.57 V and MB2 went into triode at
   GB 0.48 V. Fix: a 0.42/8 pair (the narrow width raises |Vth|): tail node 0.87 to 1.24 V.
@@ -136,7 +138,7 @@ Figures from `python3 tools/review.py --corner C --margins` (schematic, both inp
   cascodes with common gates (a threshold-offset cascode).
 - **That first fix starved the NMOS feed** (xmn4c −243 mV at ss_cold, 4.29 µA for 5 µA,
   with 12.8 µm regular-Vt mains and the resistor kept). Fix: the resistor removed and the
-  mains four times wider (Vsg 1.19 V at ss_cold); xmn4c now has 64 mV.
+  mains four times wider (Vsg 1.19 V at ss_cold). xmn4c now has 64 mV.
 - **Generator fold mains in triode** (xmdd −47 to −65 mV, xmfd −19 to −33 mV at the cold
   and passive-high cases). Cause: the VCP diode runs at a fixed 0.5 µA while the fold
   current spans 0.33 to 2.9 µA. Fix: mains 48/8 (were 16/8) and VCP 1.4/8. VCP at 1/8
@@ -144,17 +146,17 @@ Figures from `python3 tools/review.py --corner C --margins` (schematic, both inp
 - **The fold diode-side cascodes cannot keep 50 mV at the fold's least current** (xmddc
   −54 mV at ff_hot). Cause: the wide-swing master needs Vsg(main) ≥ Vdsat(main) +
   Vdsat(cascode) + 0.1 V, 0.31 V against 0.31 V for an lvt device at ff_hot. Fix: none
-  needed, because they pass the sink current at any Vds; they are listed as by design in
+  needed, because they pass the sink current at any Vds. They are listed as by design in
   tools/review.py. The master-to-copy Vsd difference is at most 0.14 V (ff, 1.62 V,
   105 °C, r_max), about 0.3 % of current.
 - **Output sinks at −26 mV** (NO 5/8 at 2.5 µA, passive-high crossing). Fix: 15/8. The
   master diode cascodes xmdmc and xmnmc then sit 21 to 47 mV above Vdsat at ff_hot, for
   the reason above, and are listed as by design.
 - **M_T3C at −38 mV** (passive-high crossing, r_max), because D3 sits low when hot and
-  fast. M_TT at L = 2 gave −16 mV; at L = 4, +48 mV, but the DEN square-law source M_P
-  was then left only 37 mV at ss_hot, r_min. Fix: M_TT at L = 3.5 and R_Q 162 kohm: +65
+  fast. M_TT at L = 2 gave −16 mV. At L = 4 it gave +48 mV, but the DEN square-law source
+  M_P was then left only 37 mV at ss_hot, r_min. Fix: M_TT at L = 3.5 and R_Q 162 kohm: +65
   and +102 mV. M_TT now runs in deep triode, so the normaliser's DC loop gain falls to
-  24 dB at ss_hot, r_min (was 53 dB); its phase margin rose to 79 to 90°, and accuracy
+  24 dB at ss_hot, r_min (was 53 dB). Its phase margin rose to 79 to 90°, and accuracy
   holds because at DC all of M_P's current still flows into M_T3C.
 
 ## Loops of the generator
