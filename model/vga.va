@@ -1,0 +1,141 @@
+// yelder-vga behavioural model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module vga_model(vinp, vinn, voutp, voutn, vctrl, ibias, vdd, vss);
+    inout vinp, vinn, voutp, voutn, vctrl, ibias, vdd, vss;
+    electrical vinp, vinn, voutp, voutn, vctrl, ibias, vdd, vss;
+    electrical vlag, x1, x2, o1, o2, n1, n2;
+
+    // generator: ln r against VCTRL at the pin
+    parameter real v_bot = 0.333 from (0:inf);
+    parameter real v_top = 1.235 from (0:inf);
+    parameter real v_round = 0.008 from (0:0.2);
+    parameter real y_max = 0.434 from (0:1);
+    parameter real k_num = 0.492 from (0:inf);
+    parameter real k_den = 0.300 from (0:inf);
+    parameter real ln_r0 = -0.135;
+    parameter real r_w = 2.13e6 from (0:inf);
+    parameter real tau_ctrl = 2.2e-6 from (0:inf);
+
+    // pins
+    parameter real r_bias = 60e3 from (0:inf);
+    parameter real c_in0 = 12e-12 from [0:inf);
+    parameter real c_in1 = 0;
+    parameter real c_in2 = 0;
+
+    // stage 1: gain (dB), pole time constant (s), transfer, noise, control lag, against x = ln r
+    parameter real x1_lo = -1.2;
+    parameter real x1_hi = 1.3;
+    parameter real g1_0 = 10, g1_1 = 8, g1_2 = 0, g1_3 = 0;
+    parameter real p1_0 = 1e-8, p1_1 = 0, p1_2 = 0, p1_3 = 0;
+    parameter real exp1_0 = -2.5, exp1_1 = 0, exp1_2 = 0;
+    parameter real off1_0 = -3.5, off1_1 = 0, off1_2 = 0;
+    parameter real smax1_0 = -0.7, smax1_1 = 0, smax1_2 = 0;
+    parameter real en1 = 7e-9 from [0:inf);
+    parameter real fc1 = 1e4 from [0:inf);
+    parameter real tau1 = 1e-7 from (0:inf);
+
+    // stage 2: the same, and the output common mode
+    parameter real x2_lo = -1.2;
+    parameter real x2_hi = 1.3;
+    parameter real g2_0 = 10, g2_1 = 8, g2_2 = 0, g2_3 = 0;
+    parameter real p2_0 = 1e-8, p2_1 = 0, p2_2 = 0, p2_3 = 0;
+    parameter real exp2_0 = -2.5, exp2_1 = 0, exp2_2 = 0;
+    parameter real off2_0 = -3.5, off2_1 = 0, off2_2 = 0;
+    parameter real smax2_0 = -0.7, smax2_1 = 0, smax2_2 = 0;
+    parameter real en2 = 20e-9 from [0:inf);
+    parameter real fc2 = 1e4 from [0:inf);
+    parameter real tau2 = 1e-7 from (0:inf);
+    parameter real vocm = 1.2;
+    parameter real cmr_0 = 0.1, cmr_1 = 0, cmr_2 = 0;
+    parameter real cmd_0 = 0.5, cmd_1 = 0, cmd_2 = 0;
+    parameter real cmp_0 = 0, cmp_1 = 0, cmp_2 = 0;
+
+    real u, y, ln_r, xa, xb, gain1, gain2, fp1, fp2, drive, q;
+    real expansion, turnoff, limit, vod1, vod2, rise, vin_d;
+
+    // ln(1 + e^z) without overflow
+    analog function real softplus;
+        input z;
+        real z;
+        begin
+            softplus = max(z, 0) + ln(1 + exp(-abs(z)));
+        end
+    endfunction
+
+    analog function real soft_clamp;
+        input x, width;
+        real x, width;
+        begin
+            soft_clamp = width * (softplus(x / width) - softplus((x - 1) / width));
+        end
+    endfunction
+
+    // the pair steers a share s of the load current; each load's log voltage is floored softly
+    analog function real transfer;
+        input drive, expansion, turnoff, limit;
+        real drive, expansion, turnoff, limit, s, norm, q;
+        begin
+            s = limit * tanh(drive / (expansion * limit));
+            norm = softplus(1 / turnoff);
+            q = 1 / (turnoff * (1 + exp(-1 / turnoff)) * norm);
+            transfer = 0.5 * expansion / q * (ln(softplus((1 + s) / turnoff) / norm)
+                                              - ln(softplus((1 - s) / turnoff) / norm));
+        end
+    endfunction
+
+    analog begin
+        // control lag, then the generator's pseudo-exponential law
+        I(vlag) <+ ddt(V(vlag)) + (V(vlag) - V(vctrl, vss)) / tau_ctrl;
+        u = soft_clamp((V(vlag) - v_bot) / (v_top - v_bot), v_round);
+        y = y_max * (2 * u - 1);
+        ln_r = ln_r0 + ln(k_num + (1 + y) * (1 + y)) - ln(k_den + (1 - y) * (1 - y));
+
+        // each stage follows ln r with its own lag
+        I(x1) <+ ddt(V(x1)) + (V(x1) - ln_r) / tau1;
+        I(x2) <+ ddt(V(x2)) + (V(x2) - ln_r) / tau2;
+        xa = min(max(V(x1), x1_lo), x1_hi);
+        xb = min(max(V(x2), x2_lo), x2_hi);
+
+        // stage 1: input noise, large-signal transfer, pole
+        I(n1) <+ V(n1);
+        I(n1) <+ white_noise(en1 * en1, "stage1_white");
+        I(n1) <+ flicker_noise(en1 * en1 * fc1, 1, "stage1_flicker");
+        vin_d = V(vinp, vinn) + V(n1);
+        gain1 = pow(10, (g1_0 + xa * (g1_1 + xa * (g1_2 + xa * g1_3))) / 20);
+        expansion = exp(exp1_0 + xa * (exp1_1 + xa * exp1_2));
+        turnoff = exp(off1_0 + xa * (off1_1 + xa * off1_2));
+        limit = 1 + exp(smax1_0 + xa * (smax1_1 + xa * smax1_2));
+        vod1 = transfer(gain1 * vin_d, expansion, turnoff, limit);
+        fp1 = 1 / (`M_TWO_PI * max(p1_0 + xa * (p1_1 + xa * (p1_2 + xa * p1_3)), 1e-10));
+        I(o1) <+ ddt(V(o1)) + `M_TWO_PI * fp1 * (V(o1) - vod1);
+
+        // stage 2: input noise, large-signal transfer, pole
+        I(n2) <+ V(n2);
+        I(n2) <+ white_noise(en2 * en2, "stage2_white");
+        I(n2) <+ flicker_noise(en2 * en2 * fc2, 1, "stage2_flicker");
+        gain2 = pow(10, (g2_0 + xb * (g2_1 + xb * (g2_2 + xb * g2_3))) / 20);
+        expansion = exp(exp2_0 + xb * (exp2_1 + xb * exp2_2));
+        turnoff = exp(off2_0 + xb * (off2_1 + xb * off2_2));
+        limit = 1 + exp(smax2_0 + xb * (smax2_1 + xb * smax2_2));
+        drive = gain2 * (V(o1) + V(n2));
+        vod2 = transfer(drive, expansion, turnoff, limit);
+        fp2 = 1 / (`M_TWO_PI * max(p2_0 + xb * (p2_1 + xb * (p2_2 + xb * p2_3)), 1e-10));
+        I(o2) <+ ddt(V(o2)) + `M_TWO_PI * fp2 * (V(o2) - vod2);
+
+        // output common mode rises with the drive (one load turning off)
+        q = pow(drive * drive / pow(cmd_0 + xb * (cmd_1 + xb * cmd_2), 2),
+                1 + max(cmp_0 + xb * (cmp_1 + xb * cmp_2), 0) / 2);
+        rise = (cmr_0 + xb * (cmr_1 + xb * cmr_2)) * q / (1 + q);
+        V(voutp, vss) <+ vocm + rise + V(o2) / 2;
+        V(voutn, vss) <+ vocm + rise - V(o2) / 2;
+
+        // pins: input capacitance, VCTRL and IBIAS loads
+        I(vinp, vss) <+ ddt((c_in0 + xa * (c_in1 + xa * c_in2)) * V(vinp, vss));
+        I(vinn, vss) <+ ddt((c_in0 + xa * (c_in1 + xa * c_in2)) * V(vinn, vss));
+        I(vctrl, vss) <+ v_round * (v_top - v_bot) * softplus((V(vctrl, vss) - v_bot) / (v_round * (v_top - v_bot))) / r_w;
+        I(ibias, vss) <+ V(ibias, vss) / r_bias;
+    end
+endmodule

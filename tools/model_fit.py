@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+"""Model parameter fits"""
+import numpy as np
+
+from measure import MeasureError
+
+
+# --- least squares ---------------------------------------------------------------------
+
+def levenberg_marquardt(function, p0, x, y, iterations=300):
+    """Parameters p minimising sum((function(p, x) - y)^2), from the start p0."""
+    p = np.array(p0, dtype=float)
+    residual = function(p, x) - y
+    if not np.all(np.isfinite(residual)):
+        raise MeasureError("the start point of a fit gives no finite value")
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((len(x), len(p)))
+        for k in range(len(p)):
+            dp = np.zeros_like(p)
+            dp[k] = 1e-7 * max(1.0, abs(p[k]))
+            jacobian[:, k] = (function(p + dp, x) - function(p, x)) / dp[k]
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ residual
+        while True:
+            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
+            trial = function(p + step, x) - y
+            if np.all(np.isfinite(trial)) and trial @ trial < residual @ residual:
+                p, residual = p + step, trial
+                damping *= 0.3
+                break
+            damping *= 10
+            if damping > 1e12:
+                return p
+        if np.max(np.abs(step) / np.maximum(np.abs(p), 1e-12)) < 1e-10:
+            break
+    return p
+
+
+# --- generator ---------------------------------------------------------------------------
+
+GENERATOR = ("v_bot", "v_top", "v_round", "y_max", "k_num", "k_den", "ln_r0")
+
+
+def soft_clamp(x, width):
+    """x held to 0..1 with corners rounded over about `width` (a softplus on each side)."""
+    def softplus(z):
+        return width * np.logaddexp(0.0, z / width)
+    return softplus(x) - softplus(x - 1.0)
+
+
+def generator_law(p, v):
+    """ln r of the pseudo-exponential law against VCTRL at the pin."""
+    v_bot, v_top, v_round, y_max, k_num, k_den, ln_r0 = p
+    u = soft_clamp((v - v_bot) / (v_top - v_bot), abs(v_round) + 1e-6)
+    y = y_max * (2.0 * u - 1.0)
+    return ln_r0 + np.log(k_num + (1.0 + y) ** 2) - np.log(k_den + (1.0 - y) ** 2)
+
+
+def fit_generator(v, ln_r):
+    """Generator parameters (dict) from ln r against VCTRL, and the largest error in dB."""
+    v, ln_r = np.asarray(v, float), np.asarray(ln_r, float)
+    span = ln_r.max() - ln_r.min()
+    if len(v) < 20 or span < 1.0:
+        raise MeasureError(f"the generator sweep spans {span:.2f} in ln r over {len(v)} points; too little to fit")
+    low, high = ln_r.min() + 0.05 * span, ln_r.max() - 0.05 * span
+    v_bot = v[np.argmax(ln_r > low)]
+    v_top = v[np.argmax(ln_r > high)]
+    start = [v_bot, v_top, 0.01, 0.42, 0.5, 0.3, 0.5 * (ln_r.min() + ln_r.max())]
+    p = levenberg_marquardt(generator_law, start, v, ln_r)
+    p[2] = abs(p[2])
+    error_db = 20.0 / np.log(10.0) * np.max(np.abs(generator_law(p, v) - ln_r))
+    return dict(zip(GENERATOR, p)), error_db
+
+
+# --- stages ------------------------------------------------------------------------------
+
+def fit_polynomial(x, y, degree):
+    """Coefficients a0, a1, ... of y = a0 + a1 x + ..., and the largest error."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if len(x) <= degree + 1:
+        raise MeasureError(f"{len(x)} points cannot fit a polynomial of degree {degree} with a check")
+    coefficients = np.polyfit(x, y, degree)[::-1]
+    error = np.max(np.abs(np.polyval(coefficients[::-1], x) - y))
+    return list(coefficients), error
+
+
+def pole_hz(f, mag_db, f_probe=10e6, f_cap=1e9):
+    """Single pole that gives the response's drop from its lowest-frequency gain at f_probe;
+    f_cap where the response has not dropped there (a stage whose feedthrough holds its gain
+    up at high frequency)."""
+    f, mag_db = np.asarray(f, float), np.asarray(mag_db, float)
+    if f[0] > f_probe / 100 or f[-1] < f_probe:
+        raise MeasureError(f"the response does not span {f_probe / 100:.3g} to {f_probe:.3g} Hz")
+    drop_db = mag_db[0] - np.interp(np.log(f_probe), np.log(f), mag_db)
+    if drop_db < 0.01:
+        return f_cap
+    return float(min(f_probe / np.sqrt(10 ** (drop_db / 10) - 1), f_cap))
+
+
+def stage_transfer(p, drive):
+    """Large-signal output of a stage against its linear drive (gain times input).  The pair
+    steers a share s of the load current, limited to s_max by its own tanh; each load turns
+    its share (1 + s or 1 - s) into a log voltage, floored softly (width w) where it turns
+    off: v_exp/(2 q) (ln F(1 + s) - ln F(1 - s)), F(u) = softplus(u/w) / softplus(1/w), with
+    q the slope that makes the small-signal gain exactly 1."""
+    v_exp, w, s_max = np.abs(p)
+    s = s_max * np.tanh(drive / (v_exp * s_max))
+    norm = np.logaddexp(0.0, 1.0 / w)
+    q = 1.0 / (w * (1.0 + np.exp(-1.0 / w)) * norm)
+    return v_exp / (2.0 * q) * (np.log(np.logaddexp(0.0, (1.0 + s) / w) / norm)
+                                - np.log(np.logaddexp(0.0, (1.0 - s) / w) / norm))
+
+
+def _best_fit(function, starts, x, y):
+    best = None
+    for start in starts:
+        with np.errstate(all="ignore"):
+            try:
+                p = levenberg_marquardt(function, start, x, y, iterations=150)
+            except MeasureError:
+                continue
+            error = np.max(np.abs(function(p, x) - y))
+        if np.isfinite(error) and (best is None or error < best[1]):
+            best = (p, float(error))
+    if best is None:
+        raise MeasureError("no start point gives a finite fit")
+    return best
+
+
+def monotonic_span(vid, vod):
+    """Indices of the stretch around vid = 0 over which vod rises steadily with vid (a stage
+    that breaks into oscillation deep in clipping leaves this stretch)."""
+    vid, vod = np.asarray(vid, float), np.asarray(vod, float)
+    order = np.argsort(vid)
+    vid, vod = vid[order], vod[order]
+    centre = int(np.argmin(np.abs(vid)))
+    slack = 0.02 * (vod.max() - vod.min())
+    low = centre
+    while low > 0 and vod[low - 1] <= vod[low] + slack and vod[low - 1] <= vod[low:centre + 1].min() + slack:
+        low -= 1
+    high = centre
+    while high < len(vod) - 1 and vod[high + 1] >= vod[high] - slack and vod[high + 1] >= vod[centre:high + 1].max() - slack:
+        high += 1
+    return order[low:high + 1]
+
+
+def fit_transfer(vid, vod, gain):
+    """v_exp, w and s_max of the stage transfer from a sweep of differential input, given the
+    small-signal gain (linear), over the stretch where the output rises steadily.  Returns
+    the parameters, the largest error in V and the input span fitted."""
+    keep = monotonic_span(vid, vod)
+    vid, vod = np.asarray(vid, float)[keep], np.asarray(vod, float)[keep]
+    drive = gain * vid
+    reach = 0.5 * (vod.max() - vod.min())
+    if len(vid) < 20 or np.max(np.abs(vod - drive)) < 0.1 * reach:
+        raise MeasureError("the large-signal sweep does not reach the clip level")
+    # fit in an unbounded space mapped onto the physical ranges
+    bounds = np.array([[0.01, 0.5], [1e-3, 0.5], [1.02, 10.0]])
+
+    def physical(q):
+        return bounds[:, 0] * (bounds[:, 1] / bounds[:, 0]) ** (0.5 + 0.5 * np.tanh(q))
+
+    def shape(q, x):
+        return stage_transfer(physical(q), x)
+
+    starts = [[a, b, c] for a in (-1.0, 0.0, 1.0) for b in (-1.0, 0.0, 1.0) for c in (-1.0, 0.0, 1.0)]
+    q, error = _best_fit(shape, starts, drive, vod)
+    p = physical(q)
+    return tuple(float(v) for v in p), error, (float(vid.min()), float(vid.max()))
+
+
+def common_mode_rise(p, drive):
+    """Rise of the output common mode with the drive: h q / (1 + q), q = (drive / v_h)^m with
+    m = 2 + m_extra, so that the rise is smooth through zero drive."""
+    h, v_h, m_extra = p
+    q = ((drive / v_h) ** 2) ** (1.0 + abs(m_extra) / 2.0)
+    return h * q / (1.0 + q)
+
+
+def fit_common_mode(vid, rise, gain, keep):
+    """h, v_h and m of the output common-mode rise against the drive, over the samples
+    `keep`; the largest error in V."""
+    drive, rise = gain * np.asarray(vid, float)[keep], np.asarray(rise, float)[keep]
+    h = max(np.max(rise), 1e-4)
+    starts = [[h, np.max(np.abs(drive)) * f, m] for f in (0.05, 0.2, 0.5) for m in (0.5, 2.0)]
+    p, error = _best_fit(common_mode_rise, starts, drive, rise)
+    return tuple(float(abs(v)) for v in p), error
+
+
+# --- noise and time ------------------------------------------------------------------------
+
+def fit_noise(f, density):
+    """White density (V/rtHz) and flicker corner (Hz) of S(f) = w^2 (1 + f_c / f), fitted on
+    the power density from its lowest frequency to 1 MHz."""
+    f, density = np.asarray(f, float), np.asarray(density, float)
+    keep = f <= 1.0e6 * 1.0001
+    if keep.sum() < 5 or np.any(density[keep] <= 0):
+        raise MeasureError("the noise spectrum has too few positive points up to 1 MHz")
+    basis = np.column_stack([np.ones(keep.sum()), 1.0 / f[keep]])
+    (white, flicker), *_ = np.linalg.lstsq(basis, density[keep] ** 2, rcond=None)
+    if white <= 0 or flicker < 0:
+        raise MeasureError(f"the noise fit gives a white part {white:.3g} and a flicker part {flicker:.3g}")
+    return float(np.sqrt(white)), float(flicker / white)
+
+
+def time_constant(t, y, t_step):
+    """Time from t_step until y has made 63.2 % of its change (first order)."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    before = y[t < t_step]
+    if len(before) < 2 or t[-1] <= t_step:
+        raise MeasureError("the step waveform does not hold both sides of the step")
+    start, final = before[-1], y[-1]
+    change = final - start
+    if abs(change) < 1e-12 * max(1.0, abs(start)):
+        raise MeasureError("the waveform does not move after the step")
+    after = (t >= t_step) & ((y - start) / change >= 1.0 - np.exp(-1.0))
+    if not after.any():
+        raise MeasureError("the waveform never makes 63 % of its change")
+    return float(t[np.argmax(after)] - t_step)
