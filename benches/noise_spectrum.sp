@@ -1,0 +1,46 @@
+* noise_spectrum: input-referred noise of the VGA from 1 kHz to 10 MHz, and each device's share
+* The spectrum and the device shares (10 kHz and 1 MHz) are at maximum gain (VCTRL 1.5 V);
+* the middle and minimum gain (0.9, 0.3 V) get one point at 1 MHz.  The source resistors
+* are noiseless (noisy=0), as in the noise bench, so every figure is the VGA's own noise.
+* The differential gain comes from an .ac run with +-0.5 V on the two sides, and the post
+* script divides the output density by it.  No KLU.
+.include $ROOT/benches/fixture.sp
+vctl vctrl_src 0 dc 1.5
+vip vinp_src 0 dc 0.9 ac 0.5
+vin vinn_src 0 dc 0.9 ac 0.5 180
+rsp vinp_src vinp 200 noisy=0
+rsn vinn_src vinn 200 noisy=0
+.control
+* spectrum at maximum gain
+ac dec 10 1k 10meg
+let gmag = mag(v(voutp) - v(voutn))
+wrdata nspec_gain.txt gmag
+noise v(voutp, voutn) vip dec 10 1k 10meg
+setplot noise1
+wrdata nspec_out.txt onoise_spectrum
+
+* each noise source at two frequencies
+* A one-point run with a summary at every point keeps one vector per noise source.  It
+* makes no integrated-noise plot, so its density plot stays the current one.
+noise v(voutp, voutn) vip lin 1 10k 10k 1
+print all > nparts_10k.txt
+noise v(voutp, voutn) vip lin 1 1meg 1meg 1
+print all > nparts_1meg.txt
+
+* middle gain at 1 MHz
+alter vctl dc = 0.9
+ac lin 1 1meg 1meg
+let gmag = mag(v(voutp) - v(voutn))
+wrdata ngain_0.9.txt gmag
+noise v(voutp, voutn) vip lin 1 1meg 1meg
+wrdata nout_0.9.txt onoise_spectrum
+
+* minimum gain at 1 MHz
+alter vctl dc = 0.3
+ac lin 1 1meg 1meg
+let gmag = mag(v(voutp) - v(voutn))
+wrdata ngain_0.3.txt gmag
+noise v(voutp, voutn) vip lin 1 1meg 1meg
+wrdata nout_0.3.txt onoise_spectrum
+.endc
+.end

@@ -1,0 +1,30 @@
+* response: gain against frequency at minimum, middle and maximum gain into 2 pF per output
+* VCTRL 0.3, 0.9 and 1.5 V.  Inputs through 200 ohm per side at CM 0.90 V with +-0.5 V
+* AC, so the gain is the differential output over 1 V.  The operating point at each gain
+* gives the output common mode, the DC output difference and the VCTRL pin current.
+.include $ROOT/benches/fixture.sp
+vctl vctrl_src 0 dc 0.3
+vip vinp_src 0 dc 0.9 ac 0.5
+vin vinn_src 0 dc 0.9 ac 0.5 180
+rsp vinp_src vinp 200
+rsn vinn_src vinn 200
+.control
+foreach vset 0.3 0.9 1.5
+  alter vctl dc = $vset
+
+  * operating point
+  op
+  let cmout = (v(voutp) + v(voutn)) / 2
+  let vod = v(voutp) - v(voutn)
+  let ictl = -i(vctl)
+  wrdata resp_op_{$vset}.txt cmout vod ictl
+  destroy all
+
+  * gain against frequency
+  ac dec 40 10k 1g
+  let gdb = db(mag(v(voutp) - v(voutn)))
+  wrdata resp_{$vset}.txt gdb
+  destroy all
+end
+.endc
+.end
