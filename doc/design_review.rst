@@ -173,6 +173,19 @@ fault is missed, and the fault is listed in signoff/pending with its figure.
      - sign-off ``lvs`` of the drawn core: 3 of 3 cells match. ``make junction`` (the bw
        deck with the missing amount added, extracted, ss_hot): 6.10 MHz against 6.24 MHz
        without it (limit 5 MHz). Held.
+   * - R16
+     - A linear model cannot record the AGC step: at a +20 dB step the loads turn off for
+       part of each half-cycle, the output expands and clips and its common mode rises.
+     - high
+     - Each stage of the model carries a large-signal transfer fitted to a block sweep of
+       differential input at r_min, mid-range and r_max (pair share limited by a tanh, each
+       load's log voltage floored softly as it turns off), ahead of its pole, and stage 2
+       carries its output common-mode rise. The AGC integrator is limited to 0 V to VDD.
+       The block sweep is a slow ramp from 0 V, used up to where the output stops rising
+       (stage 2 breaks into oscillation there at r_min, doc/overload.md).
+     - sign-off ``model`` at every corner (gain_err_db at most 0.10 dB; AGC steps of +20,
+       −20 and +30 dB on the model); ``make agc-check``: the +20 dB step on the model
+       against the transistors at tt (doc/agc.md). Held.
    * - S1
      - The tail-to-injection error is multiplied by r (ratio r(1+e)/(1+e·r)), so the gain
        law fails at the top.
