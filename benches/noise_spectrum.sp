@@ -1,15 +1,13 @@
-* noise_spectrum: input-referred noise of the VGA from 1 kHz to 10 MHz, and each device's share
-* The spectrum and the device shares (10 kHz and 1 MHz) are at maximum gain (VCTRL 1.5 V);
-* the middle and minimum gain (0.9, 0.3 V) get one point at 1 MHz.  The source resistors
-* are noiseless (noisy=0), as in the noise bench, so every figure is the VGA's own noise.
-* The differential gain comes from an .ac run with +-0.5 V on the two sides, and the post
-* script divides the output density by it.  No KLU.
+* noise_spectrum: input-referred noise spectrum and device shares
 .include $ROOT/benches/fixture.sp
 vctl vctrl_src 0 dc 1.5
 vip vinp_src 0 dc 0.9 ac 0.5
 vin vinn_src 0 dc 0.9 ac 0.5 180
+* noiseless source resistors, 200 ohm a side
 rsp vinp_src vinp 200 noisy=0
 rsn vinn_src vinn 200 noisy=0
+* Refer the output noise to the differential gain of the .ac runs.  Leave KLU off, because
+* it breaks .noise.
 .control
 * spectrum at maximum gain
 ac dec 10 1k 10meg
@@ -19,9 +17,9 @@ noise v(voutp, voutn) vip dec 10 1k 10meg
 setplot noise1
 wrdata nspec_out.txt onoise_spectrum
 
-* each noise source at two frequencies
-* A one-point run with a summary at every point keeps one vector per noise source.  It
-* makes no integrated-noise plot, so its density plot stays the current one.
+* every noise source at 10 kHz and 1 MHz
+* A one-point run with a summary at each point keeps one vector per source and makes no
+* integrated-noise plot, so its density plot stays the current one.
 noise v(voutp, voutn) vip lin 1 10k 10k 1
 print all > nparts_10k.txt
 noise v(voutp, voutn) vip lin 1 1meg 1meg 1

@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the noise_spectrum bench: the input-referred noise density (output density
-over the differential gain) at maximum gain from 1 kHz to 10 MHz, at 1 MHz at middle and
-minimum gain, and each device group's share at 10 kHz and 1 MHz at maximum gain.
-
-  vn_1khz_nv ... vn_10mhz_nv   spot values at maximum gain, nV/rtHz
-  vn_1mhz_mid_nv, vn_1mhz_lo_nv   at VCTRL 0.9 and 0.3 V
-  vn_1mhz_BLOCK_GROUP_nv, share_1mhz_BLOCK_GROUP_pct   each group at 1 MHz with 0.1 % or more
-It writes nspec_in.txt (frequency, input-referred density) and noise_shares.txt (one group a
-line: frequency, block, group, nV/rtHz, flicker nV/rtHz, share of the noise power).
-The device groups of vga_gs1 and vga_gs2 come from ip/ (tools/datasheet.py device_groups);
-the extracted netlists that signoff simulated (cells.spice in the run folder) are matched
-to them by terminals.
-"""
+"""Post script of the noise_spectrum bench"""
 import os
 import re
 import sys

@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the response bench: at VCTRL 0.3, 0.9 and 1.5 V (lo, mid, hi) the -3 dB
-frequency against the gain at 10 kHz, the gain at 10 kHz and 1 MHz, and from the operating
-point the output common mode, the DC output difference and the current into the VCTRL pin
-(through its 10 kohm bench resistor)."""
+"""Post script of the response bench"""
 import os
 import sys
 from pathlib import Path
@@ -12,6 +9,7 @@ import measure  # noqa: E402
 
 GAINS = {"0.3": "lo", "0.9": "mid", "1.5": "hi"}
 
+# read each gain's sweep and operating point
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 for vset, label in GAINS.items():
     print(f"reading the runs at VCTRL {vset} V", file=sys.stderr)

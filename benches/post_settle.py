@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the settle bench: for each VCTRL step (up 0.3 -> 1.5 V, down 1.5 -> 0.3 V,
-mid 0.9 -> 1.2 V, each at 10 us) the 1 MHz tone's gain is tracked over one-period windows
-every 0.1 us (tools/datasheet.py tone_gain), and the settling time is counted from the
-step until the gain stays within 1 dB of its mean over the last 10 us.
-
-  settle_STEP_us      settling time of each step
-  gain_from_STEP_db   gain before the step (mean over 2 to 9 us)
-  gain_to_STEP_db     final gain
-  settle_us           the longest of the three
-"""
+"""Post script of the settle bench"""
 import os
 import sys
 from pathlib import Path
@@ -23,6 +14,7 @@ F0 = 1e6
 T_STEP = 10e-6
 TOLERANCE_DB = 1.0
 
+# track the tone's gain over one-period windows; settled within 1 dB of the last 10 us
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 times = []
 for step in ("up", "down", "mid"):

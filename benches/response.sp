@@ -1,9 +1,7 @@
-* response: gain against frequency at minimum, middle and maximum gain into 2 pF per output
-* VCTRL 0.3, 0.9 and 1.5 V.  Inputs through 200 ohm per side at CM 0.90 V with +-0.5 V
-* AC, so the gain is the differential output over 1 V.  The operating point at each gain
-* gives the output common mode, the DC output difference and the VCTRL pin current.
+* response: gain against frequency at three gains
 .include $ROOT/benches/fixture.sp
 vctl vctrl_src 0 dc 0.3
+* 1 V differential, 200 ohm a side
 vip vinp_src 0 dc 0.9 ac 0.5
 vin vinn_src 0 dc 0.9 ac 0.5 180
 rsp vinp_src vinp 200
@@ -12,7 +10,7 @@ rsn vinn_src vinn 200
 foreach vset 0.3 0.9 1.5
   alter vctl dc = $vset
 
-  * operating point
+  * output CM, DC output difference, VCTRL pin current
   op
   let cmout = (v(voutp) + v(voutn)) / 2
   let vod = v(voutp) - v(voutn)

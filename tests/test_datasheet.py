@@ -1,9 +1,4 @@
-"""Known-answer tests of tools/datasheet.py
-
-Every expected value is computed here from the closed form of the synthetic input, tight
-enough to catch a factor of 2, a swapped sign or a swapped edge.  The noise files in
-tests/cases/ are written the way ngspice 45 prints a one-point noise run.
-"""
+"""Known-answer tests of tools/datasheet.py"""
 import sys
 from pathlib import Path
 

@@ -1,11 +1,4 @@
-"""Datasheet figures of yelder-vga
-
-Figures that only the datasheet needs, computed from the files that the benches
-benches/response.sp, benches/noise_spectrum.sp and benches/settle.sp write: the slope of
-the gain law, the gain of a tone tracked period by period after a VCTRL step, and each
-device group's share of the input-referred noise.  Every function raises
-measure.MeasureError on missing, empty or garbled input.
-"""
+"""Datasheet figures of yelder-vga"""
 import re
 from pathlib import Path
 
