@@ -181,3 +181,31 @@ Figures from `signoff run signoff/vga_core.toml` and `signoff extract` (extracte
   only as long as their vias: about 180 fF on each gs1 output (36 to 39 fF of it coupling
   from each input to the opposite output). The whole VGA's bandwidth at ss_hot is 6.24 MHz
   extracted, against 6.99 MHz on the schematic (`signoff run signoff/vga.toml`).
+
+## Model
+
+Figures from `signoff sim signoff/vga.toml model` (extracted core, schematic bias and
+generator).
+
+- **A .dc sweep of a stage's differential input took seven minutes a stage.** Cause:
+  past the clip level every point needed gmin stepping, and stage 2 at r_min oscillates
+  there (doc/overload.md). Fix: a slow transient ramp from 0 V to 0.4 V, mirrored (the
+  output is odd in the input, its common mode even) and fitted only where the output
+  still rises steadily.
+- **The first large-signal form missed the knee by up to 0.3 V.** Cause: a soft limiter
+  inside an atanh cannot follow the expansion, the knee and the slow rise beyond it, and
+  its fit ran to its bounds. Fix: the pair's share limited by a tanh and each load's log
+  voltage floored softly as it turns off, three bounded parameters a point, interpolated
+  over ln r as exp(quadratic). It still misses by up to about 0.1 V near the knee.
+- **The model read 0.44 dB low at maximum gain (tt).** Cause: the large-signal form had a
+  small-signal slope of 0.98 where the load turns off softly, so it scaled the fitted gain.
+  Fix: the form is normalised to a slope of exactly 1 (0.05 dB at tt after it).
+- **ngspice stopped with "argument out of range for db" on a faulty generator.** Cause:
+  the form used abs() of the pair's share, whose derivative at zero drive is taken as 0,
+  so the small-signal gain came out zero at some operating points. Fix: an odd form
+  without abs().
+- **Stage 1's pole at the top read 21 MHz against 13 MHz.** Cause: at low r the stage's
+  response does not fall 3 dB below 3 GHz (feedthrough holds it up), and a quadratic in
+  ln f_p through those capped values bent the top. Fix: each point's pole from its drop
+  at 10 MHz, fitted over ln r as a time constant (cubic); the model's bandwidth at tt is
+  then 7.66 MHz against the transistors' 7.51 MHz.
