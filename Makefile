@@ -104,3 +104,18 @@ agc-check: deps layout
 	  --out build/agc/model > build/agc/model.log 2>&1; echo "exit status $$?"; tail -n 2 build/agc/model.log
 	$(PYTHON) benches/agc_compare.py build/agc/tran/spec/agc_tran/tt build/agc/model/spec/model/tt
 .PHONY: agc-check
+
+# datasheet figures and plots (doc/datasheet.md): each corner's benches in one run, two runs
+# at a time, linearity at tt for its plot; then the derived figures and the plots
+DATASHEET_BENCHES := gain response noise_spectrum settle power
+datasheet: deps layout
+	@mkdir -p build/work_datasheet/runs
+	@printf '%s\n' "tt $(DATASHEET_BENCHES) linearity" "ss_cold $(DATASHEET_BENCHES)" \
+	  "ss_hot $(DATASHEET_BENCHES)" "ff_hot $(DATASHEET_BENCHES)" | \
+	  xargs -P 2 -L 1 sh -c 'echo "== $$* at $$0"; signoff sim benches/characterise.toml "$$@" \
+	    --corner $$0 --samples 0 -j 1 --out build/work_datasheet/runs/$$0 > build/work_datasheet/runs/$$0.log 2>&1; \
+	    tail -n 1 build/work_datasheet/runs/$$0.log'
+	$(PYTHON) benches/table.py build/work_datasheet/runs/*.log
+	$(PYTHON) tools/datasheet.py build/work_datasheet/runs
+	$(PYTHON) tools/plots.py build/work_datasheet/runs $(if $(wildcard build/signoff/vga/spec/gain),--signoff build/signoff/vga)
+.PHONY: datasheet

@@ -259,8 +259,9 @@ def summary(runs):
 
     # minimum, typical and maximum
     figures = {corner: post_figures(runs, corner) for corner in CORNERS}
-    names = [n for n in figures["tt"] if not n.startswith(("noise_spectrum.share", "noise_spectrum.vn_1mhz_gs",
-                                                           "noise_spectrum.vn_1mhz_vga"))]
+    # leave out the noise groups (listed below) and the linearity bench's single runs
+    names = [n for n in figures["tt"] if not re.match(r"noise_spectrum\.(share|vn_1mhz_(gs|vga|bench))|"
+                                                      r"linearity\.(out_mv|thd_pct)_", n)]
     print("\n| figure | min | tt | max | " + " | ".join(CORNERS[1:]) + " |\n|---|---|---|---|---|---|---|")
     for name in names:
         values = [figures[c].get(name) for c in CORNERS]
@@ -282,4 +283,4 @@ def summary(runs):
 if __name__ == "__main__":
     import sys
 
-    summary(Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent.parent / "build" / "work_datasheet")
+    summary(Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent.parent / "build" / "work_datasheet" / "runs")
