@@ -1,5 +1,5 @@
 # yelder-vga
-#   make        set-up, gm/ID tables, and the whole VGA at the typical corner (results table)
+#   make        set-up, the model compiled, and the whole VGA at the typical corner (results table)
 #   make test   pytest on the measurement code, then `signoff run` on each configuration
 #   make sizes  every device's W/L with its reason, from the gm/ID tables
 #   make review the runs of the review table (doc/design_review.rst), typical corner
@@ -22,7 +22,7 @@ tables: deps build/gmid/nfet_01v8_tt_27.npz
 build/gmid/nfet_01v8_tt_27.npz: tools/gmid.py
 	$(PYTHON) tools/gmid.py --corner tt --temp 27
 
-typical: deps layout
+typical: deps layout build/model/vga.osdi
 	@for b in $(BENCHES); do \
 	  signoff sim signoff/vga.toml $$b --corner tt --samples 0 > build/typical_$$b.log 2>&1 & \
 	done; wait
@@ -45,6 +45,11 @@ review: tables
 .PHONY: layout
 layout: deps
 	$(PYTHON) layout/core.py
+
+# the Verilog-A model (the model bench compiles its own copy in its run folder)
+build/model/vga.osdi: model/vga.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 clean:
 	rm -rf build spec
@@ -119,3 +124,11 @@ datasheet: deps layout
 	$(PYTHON) tools/datasheet.py build/work_datasheet/runs
 	$(PYTHON) tools/plots.py build/work_datasheet/runs $(if $(wildcard build/signoff/vga/spec/gain),--signoff build/signoff/vga)
 .PHONY: datasheet
+
+# the model's card at each corner from the model bench, for use outside the project
+model: deps layout build/model/vga.osdi
+	@for c in $(SPEC_CORNERS); do echo $$c; done | \
+	  xargs -P 2 -n 1 sh -c 'echo "== model at $$0"; signoff sim signoff/vga.toml model --corner $$0 \
+	    --samples 0 -j 1 --out build/model/$$0 > build/model/$$0.log 2>&1; tail -n 3 build/model/$$0.log; \
+	    cp build/model/$$0/spec/model/$$0/model_card.spice build/model/vga_$$0.spice'
+.PHONY: model

@@ -65,6 +65,18 @@ module vga_model(vinp, vinn, voutp, voutn, vctrl, ibias, vdd, vss);
         end
     endfunction
 
+    // ln(ln(1 + e^z)), which is z itself far below zero, where ln(1 + e^z) underflows
+    analog function real ln_softplus;
+        input z;
+        real z;
+        begin
+            if (z < -30)
+                ln_softplus = z;
+            else
+                ln_softplus = ln(softplus(z));
+        end
+    endfunction
+
     analog function real soft_clamp;
         input x, width;
         real x, width;
@@ -81,8 +93,8 @@ module vga_model(vinp, vinn, voutp, voutn, vctrl, ibias, vdd, vss);
             s = limit * tanh(drive / (expansion * limit));
             norm = softplus(1 / turnoff);
             q = 1 / (turnoff * (1 + exp(-1 / turnoff)) * norm);
-            transfer = 0.5 * expansion / q * (ln(softplus((1 + s) / turnoff) / norm)
-                                              - ln(softplus((1 - s) / turnoff) / norm));
+            transfer = 0.5 * expansion / q * (ln_softplus((1 + s) / turnoff)
+                                              - ln_softplus((1 - s) / turnoff));
         end
     endfunction
 

@@ -108,8 +108,14 @@ def stage_transfer(p, drive):
     s = s_max * np.tanh(drive / (v_exp * s_max))
     norm = np.logaddexp(0.0, 1.0 / w)
     q = 1.0 / (w * (1.0 + np.exp(-1.0 / w)) * norm)
-    return v_exp / (2.0 * q) * (np.log(np.logaddexp(0.0, (1.0 + s) / w) / norm)
-                                - np.log(np.logaddexp(0.0, (1.0 - s) / w) / norm))
+    return v_exp / (2.0 * q) * (ln_softplus((1.0 + s) / w) - ln_softplus((1.0 - s) / w))
+
+
+def ln_softplus(z):
+    """ln(ln(1 + e^z)), which is z itself far below zero, where ln(1 + e^z) underflows."""
+    z = np.asarray(z, float)
+    with np.errstate(divide="ignore"):
+        return np.where(z < -30.0, z, np.log(np.logaddexp(0.0, np.maximum(z, -30.0))))
 
 
 def _best_fit(function, starts, x, y):

@@ -48,7 +48,339 @@ feed IBIAS from a reference that tracks 1/R of res_high_po (see "Operating condi
 
 ## Theory of operation
 
-The theory of operation follows in this section.
+yelder-vga is two diode-load gain stages in cascade, driven by one pseudo-exponential
+control generator. The generator turns VCTRL into a current ratio r that is close to an
+exponential of VCTRL. Each stage has a gain close to r, so the gain of the two stages in
+dB follows VCTRL on a straight line. Each stage has its own CMFB amplifier, and a bias
+block feeds all of them from IBIAS.
+
+### Gain of one stage
+
+Each stage is an nfet_01v8_lvt differential pair with diode-connected nfet_01v8 loads.
+Each load sits in its own isolated p-well inside a deep n-well, with its bulk tied to its
+source (the output), so the load has no body effect. PMOS injection sources add current to
+each output node. On each side the load carries I_L, the pair carries r·I_L, and the
+injection supplies the difference, (r − 1)·I_L.
+
+The small-signal gain of a stage is
+
+    A = gm_in / (gm_L + g_o)
+
+where gm_in is the transconductance of one pair device, gm_L that of one load and g_o the
+output conductance of the node. With both devices near weak inversion, gm is proportional
+to current, so
+
+    A ≈ r · (gm/ID)_in / (gm/ID)_L ≈ r
+
+Because both stages take the same r, the two in cascade give a gain of about r²,
+or 40·log10(r) dB. Output conductance matters most at the top of the range, because the
+load carries 1/r of the node current while every other device on the node carries r times
+it.
+
+### Pseudo-exponential control law
+
+A diode-load stage is only dB-linear if r is an exponential of VCTRL. The generator
+approximates the exponential with the law of Q.-H. Duong, T.-K. Nguyen and S.-G. Lee,
+"CMOS exponential current-to-voltage circuit based on newly proposed approximation method"
+(ISCAS 2004):
+
+    e^(2y) ≈ (k + (1 + y)^2) / (k + (1 − y)^2)
+
+The numerator current I_NUM comes from a constant I_F2 plus an NMOS square-law source, and
+the denominator current I_DEN from a constant I_F1 plus a PMOS square-law source:
+
+    I_NUM  = I_F2 + beta_n (V_REF + I_CN R_S)^2
+    I_DENP = I_F1 + beta_p (V_REF + I_CD R_P)^2
+
+I_CN and I_CD are the two control currents. They always add up to I_C, and they split
+with the control position u (0 at the bottom of the window, 1 at the top):
+
+    I_CN = I_C · u,   I_CD = I_C · (1 − u)
+
+With the span I_C·R_S = I_C·R_P = 2·ymax·V_0 and V_REF = V_0·(1 − ymax), the overdrive of
+the NMOS source is V_0·(1 + y) and that of the PMOS source is V_0·(1 − y), where
+
+    y = ymax · (2u − 1)
+
+so the ratio takes the form of the law:
+
+    I_NUM / I_DENP = (beta_n / beta_p) · (k_num + (1 + y)^2) / (k_den + (1 − y)^2)
+    k = I_F / (beta · V_0^2)
+
+The DEN normaliser (below) replaces beta_n/beta_p by a constant, and the stages multiply
+the ratio by M = 4:
+
+    r = M · I_NUM / I_DEN
+
+The ideal law is most dB-linear at k_num = k_den = 0.34, where it errs by 0.025 dB over an
+end ratio of 3.42. The kit's devices are not exactly square-law over the window, so the
+two constants are set apart, k_num = 0.67 and k_den = 0.17. The constants, ymax and V_0 of
+each side are the knobs that pre-distort the law for the devices and for the gm(I) of the
+stages.
+
+### Control window
+
+VCTRL drives a res_high_po, R_W, into node B. The OTA_B amplifier holds node B at the
+window bottom V_BOT = I_X·R_X through a shunt, M_SB, that can only sink current. The pin
+current is therefore
+
+    i = (VCTRL − V_BOT) / R_W,   never below 0
+
+and VCTRL draws less than 1 µA up to 1.98 V. A copy of the shunt with six units against
+five (M_SC) sends 1.2·i to the clamp nodes, and the control position is
+
+    u = clamp(1.2 · (VCTRL − V_BOT) / (R_W · I_T), 0, 1)
+
+The window therefore runs from V_BOT to V_TOP = V_BOT + R_W·I_T/1.2. At tt it is 0.34 to
+1.26 V, centred on V_MID = 0.80 V. Both ends are a bias current times a res_high_po, so the
+window moves with the resistor corner unless IBIAS tracks 1/R of res_high_po.
+
+The loop that holds node B (B, OTA_B, GB, M_SB) has a gain that grows with gm_SB·R_W, from
+0 at the window bottom (where i = 0 and the loop is open) to about 30 at VCTRL = VDD. Its
+dominant pole is at GB, set by C_G (2 pF) for the largest gm_SB, and R_Z (100 kohm) in
+series with C_G places a zero on the pole of node B (R_W with its own poly capacitance,
+about 90 fF). Both resistors are res_high_po, so the zero and the pole stay together over
+the corners. You must not compensate this loop with a Miller capacitor from B to GB,
+because OTA_B is non-inverting from B to GB and such a capacitor closes a positive loop
+once M_SB turns off near the window bottom.
+
+### Clamps
+
+Both control currents are limited to the range 0 to I_C before they reach the square-law
+sources, so both sources are floored and capped and r stays at its window-edge values
+beyond both ends of the window. This holds for every VCTRL from 0 V to VDD, which matters
+when an AGC integrator sits at a rail.
+
+Two subtraction nodes form the clamp. Node SUB receives I_T and loses 1.2·i through M_SC,
+and the rest flows into the diode D_CD:
+
+    I_CD0 = I_T − min(1.2·i, I_T)
+
+Below the window i = 0, so I_CD0 = I_T. Above it, 1.2·i exceeds I_T and M_SC drops into
+triode, so I_CD0 = 0. Node SUB2 receives I_T and loses a copy of I_CD0, which leaves
+
+    I_CN0 = I_T − I_CD0 = min(1.2·i, I_T)
+
+The gate generators take I_CN = 2·I_CN0 and I_CD = 2·I_CD0, so I_C = 2·I_T = 1 µA.
+
+### Square-law sources and threshold cancelling
+
+The NMOS beta reference sets I_A = beta_n·V_REF². M_A (four square-law units) and M_B (one
+unit) both carry 4·I_A, and M_B's gate sits V_REF = I_B·R_F above M_A's:
+
+    sqrt(4·I_A / beta_n) = sqrt(I_A / beta_n) + V_REF,   so   I_A = beta_n · V_REF^2
+
+The threshold cancels, and M_A's overdrive is exactly V_REF. Four replica diodes M_NR at
+4·I_A place node LN at V_T + V_REF, and I_CN flowing through R_S lifts the gate of the NMOS
+source M_N to LN + I_CN·R_S. Its overdrive is then V_REF + I_CN·R_S whatever the threshold.
+I_CN is sourced into one end of R_S and sunk at the other, so no net current enters the
+replica. The PMOS side mirrors this with M_PA, M_PB, R_FP, the replicas M_PR, R_P and the
+PMOS source M_P, and I_PA = beta_p·V_REF².
+
+The constants are square-law devices at the fixed overdrive V_REF. M_F2 is two NMOS units
+in parallel on M_A's gate, so I_F2 = 2·I_A and k_num = 2·(1 − ymax)². M_F1 is two PMOS units
+in series on M_PA's gate, so I_F1 = I_PA/2 and k_den = (1 − ymax)²/2. Because each
+constant follows the same beta as its source, k stays constant over mobility and
+temperature.
+
+Each beta reference is a self-biased loop that also balances with no current at all. A
+weak inverter watches each loop's diode node (GA or GPA). While the loop carries current,
+eight sensing units at the loop's own overdrive (about 1.5 µA) beat the inverter's 0.5 µA
+pull, and the start-up device stays off. While the loop is off, the sensing units carry
+nothing, and the start-up device pulls current through the loop's mirror master.
+
+### DEN normaliser
+
+I_NUM scales with beta_n and I_DENP with beta_p, so on its own their ratio would follow
+beta_n/beta_p over process and temperature. A weak-inversion translinear loop takes the
+PMOS current to the NMOS reference:
+
+    I_DEN = I_DENP · 8·I_A / I_PY
+    I_PY  = beta_p · (V_REF + f·I_C·R_P)^2,   f = 0.87
+
+The loop has two pairs of translinear units with their gates crossed. The reference pair
+(M_T1 carrying I_PY, M_T2 carrying 8·I_A) sets V(GTA) − V(GTP) = n·U_T·ln(I_PY / 8·I_A). The
+signal pair carries I_DENP in M_T3 and gives I_DEN in M_T4. The slope factor n, U_T and
+the threshold cancel within each pair. M_TT sinks the signal pair's current so that M_T3
+carries all of I_DENP, and C_T (3 pF) at its input is the loop's dominant pole. With the
+normaliser,
+
+    I_NUM / I_DEN = (V_REF + f·I_C·R_P)^2 / (8·V_REF^2) · (k_num + (1 + y)^2) / (k_den + (1 − y)^2)
+
+which holds no beta. The PMOS square-law source still forms the shape of I_DEN.
+
+Both halves of each pair must see the same drain-source voltage, because a weak-inversion
+current depends on it. The reference pair is two diodes, and the signal pair sits under
+cascodes biased from node Q. The two pairs have the same unit count, so their current
+densities meet near the window bottom, where I_DEN is largest and r has the least room.
+
+The PMOS replica M_PY is referenced at f = 0.87 of the span rather than at V_REF. This
+moves the shape error of the PMOS at large overdrive (largest at ff_hot) from the window
+bottom, where r must stay within 1.15 to 1.30, to the top, where the room is 12.5 to 15.5.
+The factor f also sets the tt scale. It is chosen so that 8·I_A and I_PY are close at tt,
+and the loop then sits near its balance point there.
+
+### Stage currents: tail, replica and injection
+
+The injection must supply exactly the part of the pair current that the load does not
+take. It is made from a scaled replica of the pair and tail, so it tracks the real tail at
+the same drain voltage. In each stage:
+
+    tail       MT  = 2·M·K·s·I_NUM
+    replica    MTR = tail / N
+    X diode    MX  = tail / N − 2·K·s·I_DEN / N
+    injection  (N/2) · MX per side = tail/2 − K·s·I_DEN
+
+so each load carries tail/2 − injection = K·s·I_DEN = I_L, and
+
+    r = (tail/2) / I_L = M · I_NUM / I_DEN
+
+M applies to the numerator only. The replica pair has the same inputs and current
+density as the pair, so the replica tail sees the same drain-source voltage as the tail.
+A tail-to-injection ratio error e becomes
+
+    r' = r·(1 + e) / (1 + e·r)
+
+in the current ratio, so it is multiplied by r at the top of the range. For this reason
+the replica is large (N = 2.5) and the tail and injection units are sized by area.
+
+| quantity | vga_gs1 | vga_gs2 |
+|---|---|---|
+| load current I_L per side | 4 µA | 8 µA |
+| K | 17.5 | 35 |
+| numerator mirror into the tail diode (MPNO) | 14 units | 28 units |
+| tail = 2·M·K·s·I_NUM | 140·s·I_NUM | 280·s·I_NUM |
+| tail at r_max = 14 | 112 µA | 224 µA |
+| pair current per side at r_max | 56 µA | 112 µA |
+| injection per side at r_max | 52 µA | 104 µA |
+| tail, replica tail, tail diode | 20, 8, 2 units | 20, 8, 2 units |
+| pair, replica pair | 10, 4 units a side | 10, 4 units a side |
+| injection, X diode | 5 units a side, 4 units | 5 units a side, 4 units |
+| load gm/ID and gm_L | 20, 80 µS | 20, 160 µS |
+| CM sense resistor per side | 1 Mohm | 500 kohm |
+
+Every ratioed device is a repeated identical unit, because the kit shifts the threshold
+with total width at the ss and ff corners, so devices of other widths would not ratio.
+
+vga_gs2 adds lvt cascodes on the pair and on its replica. They remove the Miller
+capacitance from the outputs of vga_gs1 and raise the output resistance. Their gate VCAS
+comes from a 1:1 res_high_po divider across the replica load, VCAS = VDD − Vgs(MLR)/2, so
+VCAS sits half a load Vgs above the input common mode (the output common mode of vga_gs1)
+at every corner. A 1 pF MIM decouples VCAS to VDD.
+
+### Scaler and CMFB
+
+A diode load's voltage fixes its current, so the CMFB can only hold the output common
+mode by changing the load current. It must do so without moving r. The scaler scales
+I_NUM and I_DEN of its stage by one common factor s.
+
+The INUM and IDEN pins are current sinks of vga_ctrl. Each is the common source of an
+lvt steering pair in deep weak inversion (IC < 0.02), with its gates on VC and VREF. The
+VC side of each pair carries s·I_NUM and s·I_DEN, and the other side goes to VDD. Both
+pairs are identical and share their gate voltages, so s is the same for both and the
+ratio stays with the generator. K is chosen so that s stays within 0.07 to 0.80 over the
+range of I_DEN at the four corners (0.29 to 3.4 µA in the ctrl bench), so the CMFB output
+stays off its rails.
+
+The common-mode reference is VREF = VDD − Vgs of a replica load MLR (an nfet_01v8 in its
+own p-well, like the loads) fed by ILREF at the loads' current density. Holding the output
+common mode at VREF therefore holds the load current at its design value, and the load
+current tracks the bias over supply and corner. Two res_high_po resistors sense the output
+common mode.
+
+vga_cmfb is a five-transistor error amplifier. An nfet_01v8_lvt pair (MA1 on VCM, MA2 on
+VREF) with a split tail of two 1 µA sources is degenerated by RDEG (about 300 kohm), so its
+transconductance is about 3.6 µS:
+
+    gm_eff = gm / (1 + gm·RDEG/2)
+
+A pfet_01v8_lvt mirror drives VC, and CC (7.5 pF MIM from VC to VDD) sets the dominant
+pole. VREF and the scaler follow VDD, so CC returns to VDD. When VCM rises above VREF, the
+loads carry too little current. MA1 then takes more, MP2 pushes VC up, s rises and the
+loads take more current. Each vga_cmfb draws 4 µA in its IB diode and 2 µA in its pair.
+
+### Bias distribution
+
+vga_bias makes every bias current from IBIAS. Only currents leave it, and each block
+makes its own bias voltages.
+
+| output | current | direction | to |
+|---|---|---|---|
+| IBN | 5 µA | sourced | vga_ctrl |
+| IBP | 5 µA | sunk | vga_ctrl |
+| ILREF1 | 2 µA | sunk | vga_gs1 replica load |
+| ILREF2 | 4 µA | sunk | vga_gs2 replica load |
+| IB1 | 4 µA | sourced | CMFB of stage 1 |
+| IB2 | 4 µA | sourced | CMFB of stage 2 |
+
+The NMOS mirror is a self-biased wide-swing cascode. The master current flows through a
+res_high_po between the cascode gate and the main gate, so the cascode gate sits
+I·R = 0.3 V above the main gate and the main device keeps about 0.25 V of Vds. The PMOS
+mirror is a threshold-offset cascode. Regular-Vt main devices sit under lvt cascodes with
+every gate on one node, so each main device keeps the difference of the two Vsg. Every
+output is a whole number of the master's fingers (1.2 µm per µA for NMOS, 10.24 µm main
+and 2.56 µm cascode per µA for PMOS), so narrow-width effects cancel. Each mirror has
+one branch, so there is no second operating point and no start-up circuit.
+
+### Design values
+
+These are the design values at tt, as the sizing scripts (`make sizes`) and the cell
+netlists give them.
+
+| value | symbol | design |
+|---|---|---|
+| reference overdrive | V_REF = I_B·R_F | 0.19 V |
+| span | I_C·R_S = I_C·R_P | 0.279 V |
+| law range | ymax | 0.42 |
+| centre overdrive | V_0 = V_REF/(1 − ymax) | 0.33 V |
+| numerator constant | k_num = 2·(1 − ymax)² | 0.67 |
+| denominator constant | k_den = (1 − ymax)²/2 | 0.17 |
+| window at tt | V_BOT to V_TOP | 0.34 to 1.26 V |
+| window centre | V_MID | 0.80 V |
+| window width | R_W·I_T/1.2 | 0.92 V |
+| control full scale | I_C = 2·I_T | 1 µA |
+| window current | I_X into R_X | 1 µA |
+| reference current | I_B | 0.5 µA |
+| normaliser reference | f = R_PY/R_P | 0.87 |
+| numerator multiplier | M | 4 |
+| scaler factor | K | 17.5 (vga_gs1), 35 (vga_gs2) |
+| replica scale | N | 2.5 |
+| load current per side | I_L | 4 µA (vga_gs1), 8 µA (vga_gs2) |
+| current ratio | r | 1.2 to 14 |
+| generator ratio | I_NUM/I_DEN | 0.30 to 3.5 |
+| generator currents at window centre | I_NUM, I_DEN | about 1 µA each |
+
+| resistor | value | sets |
+|---|---|---|
+| R_X | 335 kohm | V_BOT = I_X·R_X |
+| R_W | 2.13 Mohm | window width |
+| R_F, R_FP | 380 kohm | V_REF |
+| R_S, R_P | 279 kohm | span |
+| R_PY | 242 kohm | normaliser reference, 0.87·R_P |
+| R_T1 | 60 kohm | normaliser common source S1 |
+| R_Q | 162 kohm | normaliser cascode bias |
+| R_Z, C_G | 100 kohm, 2 pF | window loop compensation |
+| C_T | 3 pF | normaliser loop compensation |
+
+### Simulated figures behind the design values
+
+Each figure below names the run that gave it. All are from the schematic.
+
+| figure | value | run |
+|---|---|---|
+| generator ratio with k_num = k_den = 0.34 | bowed by 0.6 dB | benches/blocks/ctrl_sweep.sp, tt |
+| generator ratio with k_num = 0.67, k_den = 0.17 | within 0.25 dB of its least-squares line | benches/blocks/ctrl_sweep.sp, tt |
+| r at VCTRL 0.3 and 1.5 V without the normaliser | 1.19 and 13.9 (tt), 0.97 and 11.6 (ss_cold), 1.48 and 15.8 (ff_hot) | ctrl bench (`signoff sim signoff/vga.toml ctrl`) |
+| r at VCTRL 0.3 and 1.5 V with f = 0.887 | 1.226 and 14.75 (tt), 15.8 at the ss_cold top | ctrl bench, four corners |
+| r at VCTRL 0.3 and 1.5 V with f = 0.867 | 1.196 and 14.35 (tt), every corner within 1.15 to 1.30 and 12.5 to 15.5 | ctrl bench, four corners |
+| window loop phase margin | 84 to 99° wherever the loop gain exceeds 1, one crossing | `python3 tools/size_ctrl.py --loop CORNER`, VCTRL 0.32 V to VDD, four corners |
+| normaliser loop | crossover 79 to 550 kHz, phase margin 78.8 to 90°, one crossing | loops bench, VCTRL 0.3 and 1.5 V, four corners |
+| beta loop found at zero current (before the start-up devices) | 2 of 40 mismatch samples | ctrl bench, ss_cold, 40 mismatch samples |
+| tail-to-injection error sigma(e) | about 0.56 % (vga_gs1), 0.47 % (vga_gs2) | estimated from the unit mismatch of benches/blocks/stage_unitmm.sp at ss_cold |
+| sigma of the output offset of vga_gs1 at r_max, loads at L = 1 and L = 2 | 1.93 and 1.54 mV | benches/blocks/stage_mc.sp, ss_cold, 20 seeds |
+| whole-VGA bandwidth at ss_hot, loads of vga_gs1 at L = 1 and L = 2 | 7.42 and 7.05 MHz | bw bench |
+| CMFB phase margin with CC = 5 pF and 7.5 pF | 58 to 60° and 73 to 75° | benches/blocks/stage_chain.sp, tt |
+| replica cascode margin in vga_gs2 with injection at L = 8 | 30 mV above Vdsat | benches/blocks/stage_chain.sp, ss_cold |
 
 ## Pins
 
