@@ -600,6 +600,99 @@ n-well.
 ![vga_gs2 as drawn](layout_vga_gs2.png)
 ![vga_cmfb as drawn](layout_vga_cmfb.png)
 
+## Behavioural model
+
+model/vga.va is a Verilog-A model of the whole VGA for system simulation (the AGC loop,
+the receiver chain). OpenVAF compiles it (`make build/model/vga.osdi`), and ngspice loads
+it with `pre_osdi`. Its instance has the pins of `vga` in the same order:
+
+```
+.control
+pre_osdi build/model/vga.osdi
+.endc
+.include build/model/vga_tt.spice
+nvga vinp vinn voutp voutn vctrl ibias vdd vss vga_card
+```
+
+Each corner has its own card. The model bench (`signoff sim signoff/vga.toml model
+--corner C`) writes it as model_card.spice in its run folder, and `make model` runs the
+bench at the four corners and copies the cards to build/model/vga_CORNER.spice. The
+bench derives every parameter from block simulations at that corner and never from the
+whole VGA:
+
+| block simulation | what the model takes from it |
+|---|---|
+| vga_ctrl with vga_bias, VCTRL swept 0 V to VDD | the generator law ln r(VCTRL) below, the VCTRL pin current, the IBIAS pin load, the control lag (63 % time of ln r after 50 mV steps) |
+| vga_gs1 with its vga_cmfb on vga_bias's currents, the generator's I_NUM and I_DEN as ideal sinks at 12 points even in ln r, loaded by stage 2's input capacitance | gain at low frequency (cubic in ln r), pole (time constant, cubic in ln r), input capacitance, large-signal transfer at r_min, middle and r_max, input noise (white and flicker) at r_max, lag of the gain after a step of the sinks |
+| vga_gs2 with its vga_cmfb, the same, input common mode from stage 1's output, 2 pF per output | the same, and the output common mode and its rise with the drive |
+
+The model's equations, with x = ln r and u the control clamped softly to 0..1:
+
+| part | equation |
+|---|---|
+| generator | ln r = ln r0 + ln(k_num + (1 + y)^2) − ln(k_den + (1 − y)^2), y = y_max (2u − 1), u = clamp((VCTRL − v_bot)/(v_top − v_bot)) |
+| control path | VCTRL through a first-order lag tau_ctrl, then each stage's x through its own lag tau_k |
+| stage gain | G_k = 10^(g_k(x)/20), g_k a cubic in x |
+| large signal | v_od = v_exp/(2q) (ln F(1 + s) − ln F(1 − s)), s = s_max tanh(G_k v_id/(v_exp s_max)), F(a) = ln(1 + e^(a/w)), q sets the small-signal slope to exactly G_k |
+| pole | one pole per stage, after the large-signal transfer |
+| output | VOUTP, VOUTN = vocm + rise(drive) ± v_od2/2 |
+| noise | e_n,k^2 (1 + f_c,k/f) at each stage's input |
+| pins | input capacitance per side, VCTRL input current (v − v_bot)/r_w above the window, IBIAS load |
+
+The generator law is the circuit's own pseudo-exponential law, fitted to within 0.066 to
+0.068 dB of the generator's ratio over 0 V to VDD at every corner. The gain cubics fit
+each stage within 0.022 dB.
+
+### Agreement with the transistors
+
+The model bench then sweeps the model and the whole VGA on transistors (extracted core,
+schematic bias and generator) at the same corner, 1 MHz, VCTRL 0.3 to 1.5 V in 20 mV
+steps, and prints the largest gap. The figures below are from `signoff run
+signoff/vga.toml -j 4` at commit 7f4d080 (run M).
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| largest gain gap, model − transistors (limit 0.5 dB) | 0.052 dB | 0.058 dB | 0.101 dB | 0.071 dB |
+| model: dB-linear range | 36.07 dB | 38.52 dB | 35.76 dB | 32.90 dB |
+| transistors: dB-linear range | 36.06 dB | 38.48 dB | 35.73 dB | 32.94 dB |
+| model: maximum gain | 43.21 dB | 43.12 dB | 43.38 dB | 42.75 dB |
+| model: −3 dB bandwidth at maximum gain | 7.66 MHz | 8.12 MHz | 6.35 MHz | 7.02 MHz |
+| transistors: −3 dB bandwidth (run S) | 7.51 MHz | 7.84 MHz | 6.24 MHz | 6.96 MHz |
+| model: input noise at 1 MHz, maximum gain | 8.26 nV/√Hz | 6.90 nV/√Hz | 10.24 nV/√Hz | 10.01 nV/√Hz |
+| transistors: input noise (run S) | 7.94 nV/√Hz | 6.54 nV/√Hz | 9.97 nV/√Hz | 9.71 nV/√Hz |
+
+The model's bandwidth is 1 to 4 % high, because each stage carries one pole. Its noise
+is 3 to 5 % high, because each stage's noise is taken alone at r_max, and stage 2's is
+referred through stage 1's gain.
+
+The model leaves out the supply current, the supply rejection, the offset and every
+mismatch, the generator's own noise, the CMFB loops' dynamics and the oscillation of
+stage 2 when it is driven far past its clip level at minimum gain (doc/overload.md). Its
+large-signal transfer misses the block sweep by up to about 0.1 V near the knee. Use it
+within one corner's card; it has no temperature or supply dependence of its own.
+
+## AGC settling
+
+The model bench closes an AGC loop around the model on a 1 MHz beat tone (doc/agc.md):
+a full-wave detector with a 0.5 µs pole, an integrator of ln(target/level) on VCTRL at
+18 000 V/s per neper, limited to 0 V to VDD, and a target of 20 mV peak differential,
+4.3 dB under the lowest output at 1 % THD. The tone starts at 180 µV peak differential,
+steps +20 dB at 40 µs, back −20 dB at 140 µs and +30 dB at 240 µs. The settling time is
+the time after each step until the output stays within 1 dB of the target (run M, model):
+
+| step | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| +20 dB: settling | 23.1 µs | 22.5 µs | 28.4 µs | 22.8 µs |
+| −20 dB: settling | 29.4 µs | 28.9 µs | 34.8 µs | 29.3 µs |
+| +30 dB: settling | 21.0 µs | 24.2 µs | 25.4 µs | 19.5 µs |
+| settled output, each step | 20.1 to 20.2 mV | 20.1 to 20.5 mV | 20.1 to 20.3 mV | 20.1 to 20.5 mV |
+
+`make agc-check` runs the +20 dB step once on transistors at tt and compares it with the
+model (doc/agc.md). The transistors settle in 26.2 µs and the model in 23.1 µs, and the
+output peaks after the step at +27.1 dB over the target on transistors against +23.6 dB
+in the model, which expands less at its knee. The −20 dB and +30 dB steps and the other
+corners are run on the model only.
+
 ## Runs
 
 The circuit (ip/) and the layout script are the same at every commit named here apart
@@ -610,6 +703,8 @@ from comments, so every run holds the same design.
 | S | `signoff run signoff/vga.toml -j 3` | 7189016 | every locked row of the specification at the four corners, 40 mismatch samples at ss_cold and ss_hot. Verdict SIGNOFF OPEN, with only the model row open (the model bench was not part of that commit) |
 | C | `signoff run signoff/vga_core.toml -j 3` | 2cc1cf3 | DRC, LVS and extraction of the drawn cells, their rows at the four corners, the planted faults, the cell areas. Verdict SIGNOFF OPEN, with the swapped-input fault's phase-margin entry as the listed miss |
 | D | `make datasheet` | fb0b317 | `signoff sim benches/characterise.toml gain response noise_spectrum settle power --corner C --samples 0 -j 1 --out build/work_datasheet/runs/C` at each corner (with `linearity` added at tt), two at a time, then tools/datasheet.py and tools/plots.py |
+| M | `signoff run signoff/vga.toml -j 4` | 7f4d080 | the model bench at the four corners (block simulations, fit, model and transistor sweeps, AGC loop on the model); every locked row: 20 of 20 rows passed; the verdict was SIGNOFF FAIL because the planted model fault's run stopped at tt on a numerical overflow in the model, mended after that commit (doc/failures.md) |
+| A | `make agc-check` | 2cc1cf3 | the +20 dB AGC step at tt on transistors and on the model; the model bench did not yet copy its waveform to its run folder (7f4d080 does), so it was copied by hand before the compare |
 | L | `make linearity` | a0d5102 | output level at 1 % THD at three gains and four corners (doc/linearity.md). Run D repeats the tt case with the same figures |
 | I | `make cin` | a0d5102 | input capacitance per side at four corners (doc/characterisation.md) |
 | B | `make ibias` and hand runs | a0d5102 | gain, bandwidth and noise at IBIAS 8 to 12 µA, and with an IBIAS that tracks 1/R (doc/ibias.md) |

@@ -209,3 +209,8 @@ generator).
   ln f_p through those capped values bent the top. Fix: each point's pole from its drop
   at 10 MHz, fitted over ln r as a time constant (cubic); the model's bandwidth at tt is
   then 7.66 MHz against the transistors' 7.51 MHz.
+- **The planted generator fault's model run stopped at tt** (`signoff run
+  signoff/vga.toml` at 7f4d080: "Timestep too small" in the AGC transient after the
+  +30 dB step). Cause: far past a load's turn-off, ln(1 + e^z) underflowed to 0 in the
+  model and its log became infinite. Fix: ln(ln(1 + e^z)) is taken as z below z = −30,
+  in the model and in the fit alike.
