@@ -6,16 +6,11 @@ low-pass filter and the DC-offset canceller, and drives that canceller's 2 pF ga
 load on each output. One analog control voltage, VCTRL from 0.3 to 1.5 V, sets the gain
 over more than 30 dB, linear in dB. There is no logic and no trim.
 
-How it works: a bias-controlled diode-load stage has gain gm_in/gm_load, which follows
-the square root of a current ratio r (or r itself in weak inversion). Alone, that makes
-a narrow dB-linear span. A pseudo-exponential control generator fixes this. It builds
-r = M·I_NUM/I_DEN from a constant plus an NMOS square-law current (I_NUM) and a
-constant plus a PMOS square-law current (I_DEN), which approximates e^(ax) as
-(k + (1 + y)²)/(k + (1 − y)²). Each of the two stages is an nfet_01v8_lvt pair with
-diode-connected nfet_01v8 loads in deep n-well, with bulk tied to source. PMOS injection
-lets the pair carry r times the load current. Each stage's five-transistor CMFB holds
-its output common mode by scaling I_NUM and I_DEN together, so the ratio, and so the
-gain, stays with the generator.
+A pseudo-exponential control generator turns VCTRL into a current ratio r, and two
+diode-load gain stages each give a gain close to r, so the gain in dB is a straight line
+in VCTRL. The datasheet, doc/datasheet.md, gives the theory of operation, the pins, the
+operating conditions, the electrical characteristics over the corners, the behavioural
+model and the AGC settling.
 
 ## Block diagram
 
@@ -71,9 +66,11 @@ Ports of `vga`:
 
 ## Results
 
-Figures from `signoff run signoff/vga.toml` at commit 3f886d7, on the extracted core
+Figures from `signoff run signoff/vga.toml -j 4` at commit 7f4d080, on the extracted core
 (vga_gs1, vga_gs2 and vga_cmfb as drawn, capacitance extracted by Magic) with vga_bias
-and vga_ctrl as schematic. The verdict is SIGNOFF OPEN, with only the model row open.
+and vga_ctrl as schematic. Every row was met (20 of 20). That run's verdict was SIGNOFF
+FAIL, because the planted model fault's run stopped on a numerical overflow in the model
+at tt; the model was mended after it (doc/failures.md), and CI runs the whole again.
 The four corners are tt (1.80 V, 27 °C), ss_cold and ss_hot (ss, 1.62 V, −40 and 105 °C,
 res and cap high) and ff_hot (ff, 1.98 V, 105 °C, res and cap low).
 
@@ -91,7 +88,8 @@ res and cap high) and ff_hot (ff, 1.98 V, 105 °C, res and cap low).
 | stage-1 CMFB phase margin (worse VCTRL end) | ≥ 50° | 74.8 | 67.6 | 81.2 | 76.5 | met |
 | stage-2 CMFB phase margin (worse VCTRL end) | ≥ 50° | 76.1 | 66.2 | 81.0 | 75.7 | met |
 | start-up: settle after a 10 µs ramp and from each VC rail | ≤ 100 µs | 32.8 | 34.5 | 38.5 | 31.0 | met |
-| model agreement | ≤ 0.5 dB | | | | | open: the model is not built yet |
+| model agreement: largest gain gap, model against transistors, VCTRL 0.3–1.5 V | ≤ 0.5 dB | 0.052 | 0.058 | 0.101 | 0.071 | met |
+| project: the model's own dB-linear range | ≥ 30 dB | 36.07 | 38.52 | 35.76 | 32.90 | met |
 | project: r at VCTRL 0 V against 0.3 V | ≤ 1 % | 0.0009 | 0 | 0.0068 | 0.21 | met |
 | project: r at VCTRL = VDD against 1.5 V | ≤ 1 % | 0.0005 | 0 | 0.078 | 0.033 | met |
 | project: generator outputs settle after a kick | ≤ 0.1 % | 0.0001 | 0.0002 | 0.011 | 0.0015 | met |
@@ -110,7 +108,7 @@ build/gds/). Each input pair sits with its replica in one common-centroid array 
 dummies at both ends. Tail, replica tail and tail diode units share one row, and so do
 the injection and X-diode units. The two CM-sense resistors are interleaved segment by
 segment. Each diode load has its own isolated p-well, tied to its source, inside one
-deep n-well. Figures from `signoff run signoff/vga_core.toml` at commit 3f886d7
+deep n-well. Figures from `signoff run signoff/vga_core.toml -j 3` at commit 2cc1cf3
 (extracted; DRC clean in Magic and KLayout, LVS matched by netgen):
 
 | cell | area | row | limit | tt | ss_cold | ss_hot | ff_hot |
@@ -120,28 +118,38 @@ deep n-well. Figures from `signoff run signoff/vga_core.toml` at commit 3f886d7
 | vga_cmfb | 12 754 µm² | CMFB phase margin, worst of both stages and ends | ≥ 50° | 74.8 | 66.2 | 81.0 | 75.7 |
 | vga_cmfb | | project: static CM error, worst of both stages and ends | ≤ 20 mV | 4.3 | 2.7 | 5.5 | 9.5 |
 
-Three planted faults are patches in tests/faults/, applied to a copy by signoff. A load
+Four planted faults are patches in tests/faults/, applied to a copy by signoff. A load
 p-well tied to VSS in the layout fails LVS. The CMFB's compensation MIM at half its side
 fails the phase-margin row. The CMFB's inputs swapped latch both loops, which the
 static-error row catches. The phase-margin row cannot measure that case (no crossing),
-which stays listed as a miss in signoff/pending.
+which stays listed as a miss in signoff/pending. In signoff/vga.toml, the generator's
+constant current I_F2 built from 4 units in place of 2 bends the gain law, and the
+model's own dB-linear range falls to 27.95 dB at ff_hot (limit 30; the model bench on the
+patched copy, `signoff sim signoff/vga.toml model --corner ff_hot`).
+
+### The model
+
+model/vga.va, the Verilog-A model, takes every parameter from block simulations that the
+model bench makes at each corner (the generator alone, each stage alone with its CMFB),
+and is compared with the whole VGA on transistors only afterwards. Its gain curve stays
+within 0.10 dB of the transistors' at every corner (table above), and an AGC loop around
+it settles a 1 MHz beat tone within 19 to 35 µs after steps of +20, −20 and +30 dB. The
++20 dB step on transistors at tt settles in 26.2 µs against 23.1 µs in the model (`make
+agc-check`, doc/agc.md). The datasheet says how to use the model and what it leaves out.
 
 Magic carries each load's p-well to deep n-well junction at about a quarter of the kit
 diode's value. `make junction` adds the rest (33 fF on each stage-1 output, 30 fF on
 each stage-2 output) and gives 6.10 MHz at ss_hot against 6.24 MHz without it.
 
 ![gain against VCTRL](doc/gain_vs_vctrl.png)
-![response at maximum gain](doc/response.png)
 ![vga_gs1 as drawn](doc/layout_vga_gs1.png)
 
-The plots are made by tools/plots.py from the same run (`python3 tools/plots.py
-RUN_FOLDER`) and by `python3 layout/core.py --png`. doc/layout_vga_gs2.png and
-doc/layout_vga_cmfb.png show the other two cells.
+tools/plots.py makes the plots from the runs of `make datasheet`, and `python3
+layout/core.py --png` makes the layout views. The datasheet shows the others.
 
 Everything still open, with its reason and best figure, is in signoff/pending: the
-model, the datasheet, the DC-offset canceller, the swapped-input fault's miss, the
-junction that extraction misses, the passive crossings, and the plan budgets of the
-review table that are not met yet.
+DC-offset canceller, the swapped-input fault's miss, the junction that extraction
+misses, and the plan budgets of the review table that are not met.
 
 ## Use
 
@@ -165,9 +173,12 @@ More targets, none of them part of CI:
 | `make ibias` | gain, bandwidth and noise at IBIAS 8 to 12 µA, four corners | doc/ibias.md |
 | `make cin` | input capacitance per side, four corners | doc/characterisation.md |
 | `make junction` | bandwidth at ss_hot with the missing load junction added | signoff/pending |
+| `make datasheet` | the datasheet's benches at the four corners, the derived figures and the plots | doc/datasheet.md |
+| `make model` | the model compiled (build/model/vga.osdi) and its card at each corner | doc/datasheet.md |
+| `make agc-check` | the +20 dB AGC step at tt on transistors and on the model | doc/agc.md |
 
 The project needs `signoff`, the sign-off tool installed on this kind of machine, with
-ngspice 45, Magic, Netgen, KLayout and the sky130A kit under $PDK_ROOT. `signoff run
+ngspice 45, OpenVAF, Magic, Netgen, KLayout and the sky130A kit under $PDK_ROOT. `signoff run
 signoff/vga.toml` judges every locked row of the specification at the four corners,
 with a 40-sample mismatch run at both slow corners, on the extracted core.
 `signoff run signoff/vga_core.toml` adds DRC, LVS and extraction of the three drawn
@@ -180,14 +191,18 @@ part of the specification that is not built yet.
 
 - ip/: the cells, as hand-written SPICE, with the reason for each size beside the device.
 - layout/: the gdstk script of the drawn core.
+- model/: the Verilog-A model (vga.va).
 - benches/: the sign-off benches (plain ngspice decks around the whole `vga`) and their
   post scripts, and configurations outside signoff/ for the runs that CI does not make.
-  benches/blocks/ holds the hand benches of single blocks.
-- tools/: gm/ID tables (gmid.py), sizing (size*.py), the measurement code (measure.py),
+  benches/blocks/ holds the hand benches of single blocks; benches/model.py is the model
+  bench, with its block decks in benches/model/.
+- tools/: gm/ID tables (gmid.py), sizing (size*.py), the measurement code (measure.py,
+  datasheet.py), the model's fits (model_fit.py),
   a hand runner for one deck at one corner (spice.py), and review and plot scripts.
 - tests/: pytest cases of the measurement code (inputs in tests/cases/) and the planted
   faults (tests/faults/).
 - signoff/: the configurations (vga.toml, vga_core.toml), the locked limits (the
   *.limits.toml copies, never edited) and the open items (pending).
-- doc/: the review table (design_review.rst), the design failures with cause and fix
+- doc/: the datasheet (datasheet.md), the review table (design_review.rst), the design
+  failures with cause and fix
   (failures.md), the records of the runs outside CI, and the plots.
