@@ -70,7 +70,10 @@ Figures from `signoff run signoff/vga.toml -j 4` at commit 7f4d080, on the extra
 (vga_gs1, vga_gs2 and vga_cmfb as drawn, capacitance extracted by Magic) with vga_bias
 and vga_ctrl as schematic. Every row was met (20 of 20). That run's verdict was SIGNOFF
 FAIL, because the planted model fault's run stopped on a numerical overflow in the model
-at tt; the model was mended after it (doc/failures.md), and CI runs the whole again.
+at tt; the model was mended after it (doc/failures.md). `.ci/run` from a clean clone at
+42320a9 then gave the same figures in every row shown here and SIGNOFF PASS for
+signoff/vga.toml, with the model fault caught. signoff/vga_core.toml ends SIGNOFF OPEN
+there, on the listed miss of the swapped-input fault.
 The four corners are tt (1.80 V, 27 °C), ss_cold and ss_hot (ss, 1.62 V, −40 and 105 °C,
 res and cap high) and ff_hot (ff, 1.98 V, 105 °C, res and cap low).
 
