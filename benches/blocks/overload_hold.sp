@@ -15,7 +15,7 @@ save vinp vinn voutp voutn xdut.o1p xdut.o1n xdut.vc1 xdut.vc2 xdut.inum1 xdut.i
 echo "level" > hold_runs.txt
 
 * step from rest to each level at 1 us and hold it for 50 us
-foreach level 0.06 0.08 0.1 0.12 0.15 0.2 0.3
+foreach level 0.01 0.02 0.04 0.06 0.08 0.1 0.12 0.15 0.2 0.3
   alter @vstep[pwl] = [ 0 0 1u 0 2u $level ]
   echo "overload_hold: $level V differential"
   tran 20n 52u 0 20n
