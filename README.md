@@ -152,7 +152,9 @@ layout/core.py --png` makes the layout views. The datasheet shows the others.
 
 Everything still open, with its reason and best figure, is in signoff/pending: the
 DC-offset canceller, the swapped-input fault's miss, the junction that extraction
-misses, and the plan budgets of the review table that are not met.
+misses, the common-mode limit cycle when the VGA is driven far past its clip level at
+minimum gain (doc/overload.md), and the plan budgets of the review table that are not
+met.
 
 ## Use
 
