@@ -105,14 +105,22 @@ def ramp(run):
     return True
 
 
-def tones(run):
-    """Large tones: the low band of the common modes and of both VC nets after 20 us."""
-    listing = run / "tone_runs.txt"
+def listed_levels(listing):
+    """Input levels that a run listing names, one a line after its header; None if the bench
+    wrote no listing, and a failure if it lists no run."""
     if not listing.is_file():
-        return False
+        return None
     levels = [line.strip() for line in listing.read_text().splitlines()[1:] if line.strip()]
     if not levels:
-        raise measure.MeasureError("tone_runs.txt lists no run")
+        raise measure.MeasureError(f"{listing.name} lists no run")
+    return levels
+
+
+def tones(run):
+    """Large tones: the low band of the common modes and of both VC nets after 20 us."""
+    levels = listed_levels(run / "tone_runs.txt")
+    if levels is None:
+        return False
     for level in levels:
         t, v = columns(run / f"tone_{level}.txt", NAMES)
         tag = f"{round(float(level) * 1e3):d}mv"
@@ -130,12 +138,9 @@ def tones(run):
 
 def holds(run):
     """DC holds: swing of the common modes and of both VC nets over the last 25 us."""
-    listing = run / "hold_runs.txt"
-    if not listing.is_file():
+    levels = listed_levels(run / "hold_runs.txt")
+    if levels is None:
         return False
-    levels = [line.strip() for line in listing.read_text().splitlines()[1:] if line.strip()]
-    if not levels:
-        raise measure.MeasureError("hold_runs.txt lists no run")
     for level in levels:
         t, v = columns(run / f"hold_{level}.txt", NAMES)
         tag = f"{round(float(level) * 1e3):d}mv"
