@@ -129,8 +129,8 @@ xmpno_11 PNC PN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.3 l=2 nf=1 ad=1.247 as=1
 xmpno_12 PNC PN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.3 l=2 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
 xmpno_13 PNC PN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.3 l=2 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
 xmpno_14 PNC PN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.3 l=2 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
-* MPNO cascode, gate on INUM: holds MPNO's Vsd near MPN's against V(DT)
-xmpnc DT INUM PNC VDD sky130_fd_pr__pfet_01v8_lvt w=68.8 l=2 nf=8 ad=9.976 as=12.47 pd=71.12 ps=88.9
+* MPNO cascode, gate on VSS: a closed switch, MPNO keeps its Vsd whatever VC does
+xmpnc DT VSS PNC VDD sky130_fd_pr__pfet_01v8_lvt w=68.8 l=2 nf=8 ad=9.976 as=12.47 pd=71.12 ps=88.9
 * MPDO, 14 units into X: 14 s I_DEN, poles equal to MPNO's
 * MPDO has no cascode, because X rises towards VDD - |Vth| at r_min and leaves it no headroom.
 xmpdo_1 X PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.3 l=2 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18

@@ -170,8 +170,8 @@ xmpno_25 PNC PN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.3 l=2 nf=1 ad=1.247 as=1
 xmpno_26 PNC PN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.3 l=2 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
 xmpno_27 PNC PN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.3 l=2 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
 xmpno_28 PNC PN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.3 l=2 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
-* MPNO cascode, gate on INUM
-xmpnc DT INUM PNC VDD sky130_fd_pr__pfet_01v8_lvt w=137.6 l=2 nf=16 ad=19.952 as=22.446 pd=142.24 ps=160.02
+* MPNO cascode, gate on VSS as in vga_gs1
+xmpnc DT VSS PNC VDD sky130_fd_pr__pfet_01v8_lvt w=137.6 l=2 nf=16 ad=19.952 as=22.446 pd=142.24 ps=160.02
 * MPDO, 28 units into X, no cascode as in vga_gs1
 xmpdo_1 X PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.3 l=2 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18
 xmpdo_2 X PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.3 l=2 nf=1 ad=1.247 as=1.247 pd=9.18 ps=9.18

@@ -508,7 +508,7 @@ def scaler_row(st, copies, cascode_w, cascode_nf):
     denominator = [pmos(d="X", g="PD", **unit)] * (copies // 2)
     st.row("p", numerator + [pmos(d="PN", g="PN", **unit)] + numerator
            + denominator + [pmos(d="PD", g="PD", **unit)] + denominator
-           + [pmos(cascode_w, 2, cascode_nf, "DT", "INUM", "PNC")], tie="VDD")
+           + [pmos(cascode_w, 2, cascode_nf, "DT", "VSS", "PNC")], tie="VDD")
 
 
 def vga_gs1():
