@@ -17,8 +17,9 @@ Two kinds of run are cited:
   which runs the sign-off benches through ``signoff sim`` at corner C and the hand benches
   of single blocks through tools/spice.py. It was run at all four corners.
 
-The sign-off figures come from the run at commit 3f886d7, on the extracted core
-(vga_gs1, vga_gs2 and vga_cmfb as drawn) with the bias and the generator as schematic.
+The sign-off figures come from ``make signoff`` at commit 484f2a2 (both runs above), on
+the extracted core (vga_gs1, vga_gs2 and vga_cmfb as drawn) with the bias and the
+generator as schematic.
 Figures of hand runs say which netlist they used. r_min and r_max are the current ratio
 at VCTRL = 0.3 and 1.5 V. "Open" means that the budget of the plan for that
 fault is missed, and the fault is listed in signoff/pending with its figure.
@@ -38,9 +39,9 @@ fault is missed, and the fault is listed in signoff/pending with its figure.
      - high
      - Window placed at 0.34 to 1.26 V at tt (V_MID about 0.80 V), so the R spread of
        ×0.89 to ×1.19 keeps it inside 0.3 to 1.5 V.
-     - sign-off ``gain``: window 0.30 to 1.26 V and maximum gain 43.2 dB at tt; ss_cold
-       0.32 to 1.32 V, 43.1 dB; ss_hot 0.34 to 1.44 V, 43.4 dB; ff_hot 0.30 to 1.18 V,
-       42.8 dB. Held at the four corners. At the passive crossings with a fixed IBIAS the
+     - sign-off ``gain``: window 0.30 to 1.26 V and maximum gain 43.9 dB at tt; ss_cold
+       0.32 to 1.32 V, 43.7 dB; ss_hot 0.34 to 1.44 V, 44.0 dB; ff_hot 0.30 to 1.18 V,
+       43.4 dB. Held at the four corners. At the passive crossings with a fixed IBIAS the
        window reaches past either end (see R12).
    * - R2
      - r keeps rising past the window and falls under 1 below it: power 1.58 mW at
@@ -49,7 +50,7 @@ fault is missed, and the fault is listed in signoff/pending with its figure.
      - Both control currents floored and capped before the square-law sources, so r stays
        in [1.2, r_max]; power, noise, headroom, offset and margin budgeted at r_max.
      - sign-off ``ctrl``: project rows clamp_bottom and clamp_top (at most 0.21 %, ff_hot);
-       r 1.204 to 14.36 at tt, 1.204 to 15.35 over the corners; ``power`` 0.975 mW. Clamps
+       r 1.204 to 14.36 at tt, 1.204 to 15.35 over the corners; ``power`` 1.019 mW. Clamps
        held at the four corners. Open: r spreads with sigma 7 % under mismatch (r_min
        0.99 to 1.36, ctrl bench, ss_cold, 40 samples, before the headroom change).
    * - R3
@@ -58,9 +59,11 @@ fault is missed, and the fault is listed in signoff/pending with its figure.
      - high
      - Stage 2's pair cascoded (lvt); stage 1's output node listed device by device.
      - sign-off ``bw`` (extracted): 7.51 MHz at tt, 6.24 MHz at ss_hot (least; 6.99 MHz
-       on the schematic). Stage 2's own bandwidth, driven by stage 1, from the core bench
-       ``gs2`` (extracted): 11.1 MHz at tt, 9.42 MHz at ss_hot. Held. Open: stage 1's own
-       pole, listed device by device, is not run yet.
+       on the schematic at 3f886d7). Stage 2's own bandwidth, driven by stage 1, from the
+       core bench ``gs2`` (extracted): 11.1 MHz at tt, 9.44 MHz at ss_hot. Stage 1's own
+       pole (sign-off ``model``, stage 1 alone into stage 2's input capacitance,
+       extracted): 13.0 MHz at r_max at tt, 10.5 MHz at ss_hot. The whole VGA holds its row;
+       open: the per-stage budgets, and the stage-1 node is not listed device by device.
    * - R4
      - Output conductance grows with r while the load's gm does not: the top of the curve
        bends and the window shrinks by about 5 dB.
@@ -74,10 +77,10 @@ fault is missed, and the fault is listed in signoff/pending with its figure.
      - high
      - Offset sigma ≤ 0.25 mV by area (lvt pair ≥ 1500 µm² a side, injection L = 8 and 6),
        tran tone ≤ 200 µV; the DC-offset canceller will relieve it.
-     - sign-off ``gain`` with mismatch (extracted): x up to 0.97 (ss_cold) and 0.85
+     - sign-off ``gain`` with mismatch (extracted): x up to 1.06 (ss_cold) and 0.91
        (ss_hot) against 0.3 at 2 sigma budgeted, yet every sample keeps ±2 dB over 30 dB
-       (mismatch row 1.0 at both corners; dB-linear range at least 36.3 dB at ss_cold and
-       34.4 dB at ss_hot over the samples). Open.
+       (mismatch row 1.0 at both corners; dB-linear range at least 36.2 dB at ss_cold and
+       33.8 dB at ss_hot over the samples). Open.
    * - R6
      - The scaler leaks into the gain in moderate inversion: r −8 % at the bottom of the
        window, a ±0.6 dB bow.
@@ -92,8 +95,8 @@ fault is missed, and the fault is listed in signoff/pending with its figure.
      - high
      - s·I_DEN subtracted at the µA level, mirror paths of equal depth; crossover at most
        p_slow/(3·r_max).
-     - sign-off ``stab`` (Tian probe at VCTRL 0.3 and 1.5 V, extracted): 74.8° and 76.1°
-       at tt, at least 66.2° over the corners (ss_cold). Held.
+     - sign-off ``stab`` (Tian probe at VCTRL 0.3 and 1.5 V, extracted): 80.2° and 79.1°
+       at tt, at least 76.1° over the corners (ss_cold). Held.
    * - R8
      - Injection sources lose headroom at ff_hot, where their Vsd is Vgs of the load.
      - medium
@@ -112,16 +115,15 @@ fault is missed, and the fault is listed in signoff/pending with its figure.
      - medium
      - The figure is the VGA's own noise (noiseless source resistors, said in the deck);
        the budget re-split.
-     - sign-off ``noise`` (extracted): 7.94 nV/√Hz at tt, 9.97 at ss_hot (largest); the
-       stretch is met at tt. The contribution list goes to the datasheet, which is not
-       written yet.
+     - sign-off ``noise`` (extracted): 7.78 nV/√Hz at tt, 9.79 at ss_hot (largest); the
+       stretch is met at tt. The contributions are listed in the datasheet. Held.
    * - R10
      - A starved tail flips the CMFB's sign and latches the stage at input CM 0.80 V,
        ss_cold.
      - high
      - Headroom checked at input CM 0.80 V; uncascoded tails with Vdsat ≤ 0.15 V.
      - sign-off ``startup``: supply ramp and starts from each VC rail, VCTRL 0.3 and 1.5 V,
-       input CM 0.80 and 1.00 V (12 starts): all settle, 38.5 µs at worst (ss_hot). Held.
+       input CM 0.80 and 1.00 V (12 starts): all settle, 38.2 µs at worst (ss_hot). Held.
    * - R11
      - The output is linear only to a few tens of mV: at tt and maximum gain, 1 mV in
        gives 253 mV out with HD3 17 % and the gain 4.8 dB high, because each load's signal
@@ -158,7 +160,7 @@ fault is missed, and the fault is listed in signoff/pending with its figure.
      - sign-off ``loops`` (Tian probe in each loop): window 86.7° (ss_cold) to 96.1°,
        normaliser 78.8° (ff_hot) to 80.2°; the beta loops are positive-feedback loops with
        |T| at most −4.7 dB, so they have no crossing (printed as 180°, and the row fails
-       once |T| reaches 1). sign-off ``startup``: the generator settles in 14.3 to 16.9 µs
+       once |T| reaches 1). sign-off ``startup``: the generator settles in 14.1 to 16.9 µs
        from the ramp. Held. Not run: a planted dead beta loop against the start-up bench.
    * - R15
      - Each stage schematic carried kit cap_p2ps for the load p-well junctions (33 fF on
@@ -183,7 +185,7 @@ fault is missed, and the fault is listed in signoff/pending with its figure.
        carries its output common-mode rise. The AGC integrator is limited to 0 V to VDD.
        The block sweep is a slow ramp from 0 V, used up to where the output stops rising
        (stage 2 breaks into oscillation there at r_min, doc/overload.md).
-     - sign-off ``model`` at every corner (gain_err_db at most 0.10 dB; AGC steps of +20,
+     - sign-off ``model`` at every corner (gain_err_db at most 0.11 dB; AGC steps of +20,
        −20 and +30 dB on the model); ``make agc-check``: the +20 dB step on the model
        against the transistors at tt (doc/agc.md). Held.
    * - S1
@@ -219,5 +221,5 @@ fault is missed, and the fault is listed in signoff/pending with its figure.
      - medium
      - M = 4 applies to the numerator only; the I_NUM/I_DEN range 0.30 to 3.5 is stated at
        the generator's ports.
-     - sign-off ``gain`` and ``ctrl``: r 1.196 to 14.35 and a dB-linear range of 36.2 dB at
+     - sign-off ``gain`` and ``ctrl``: r 1.196 to 14.35 and a dB-linear range of 35.2 dB at
        tt. Held.

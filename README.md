@@ -66,33 +66,32 @@ Ports of `vga`:
 
 ## Results
 
-Figures from `signoff run signoff/vga.toml -j 4` at commit 7f4d080, on the extracted core
-(vga_gs1, vga_gs2 and vga_cmfb as drawn, capacitance extracted by Magic) with vga_bias
-and vga_ctrl as schematic. Every row was met (20 of 20). That run's verdict was SIGNOFF
-FAIL, because the planted model fault's run stopped on a numerical overflow in the model
-at tt; the model was mended after it (doc/failures.md). `.ci/run` from a clean clone at
-42320a9 then gave the same figures in every row shown here and SIGNOFF PASS for
-signoff/vga.toml, with the model fault caught. signoff/vga_core.toml ends SIGNOFF OPEN
-there, on the listed miss of the swapped-input fault.
+Figures from `make signoff` (`signoff run` of signoff/vga.toml, then of
+signoff/vga_core.toml) at commit 484f2a2, on the extracted core (vga_gs1, vga_gs2 and
+vga_cmfb as drawn, capacitance extracted by Magic) with vga_bias and vga_ctrl as
+schematic. Every row was met (20 of 20), the model fault was caught and signoff/vga.toml
+ended SIGNOFF PASS. The stab bench of that commit could not judge the swapped-input
+fault, so signoff/vga_core.toml ended SIGNOFF OPEN there; the bench of f00d900 judges
+it and gives the same margins on the design (checked at tt).
 The four corners are tt (1.80 V, 27 °C), ss_cold and ss_hot (ss, 1.62 V, −40 and 105 °C,
 res and cap high) and ff_hot (ff, 1.98 V, 105 °C, res and cap low).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| dB-linear range (±1.5 dB, 1 MHz, VCTRL 0.3–1.5 V) | ≥ 30 dB | 36.06 | 38.48 | 35.73 | 32.94 | met |
-| stretch: 40 dB dB-linear range | ≥ 40 dB | 36.06 | 38.48 | 35.73 | 32.94 | missed (stretch) |
-| maximum gain (1 MHz, VCTRL 1.5 V) | ≥ 30 dB | 43.22 | 43.14 | 43.38 | 42.75 | met |
-| −3 dB bandwidth at maximum gain, 2 pF per output | ≥ 5 MHz | 7.51 | 7.84 | 6.24 | 6.96 | met |
-| input-referred noise, 1 MHz, maximum gain | ≤ 12 nV/√Hz | 7.94 | 6.54 | 9.97 | 9.71 | met |
-| stretch: noise at typical | ≤ 8 nV/√Hz | 7.94 | | | | met (stretch) |
-| supply power at maximum gain | ≤ 1.5 mW | 0.975 | | | | met |
+| dB-linear range (±1.5 dB, 1 MHz, VCTRL 0.3–1.5 V) | ≥ 30 dB | 35.24 | 37.93 | 35.15 | 32.05 | met |
+| stretch: 40 dB dB-linear range | ≥ 40 dB | 35.24 | 37.93 | 35.15 | 32.05 | missed (stretch) |
+| maximum gain (1 MHz, VCTRL 1.5 V) | ≥ 30 dB | 43.89 | 43.74 | 43.98 | 43.42 | met |
+| −3 dB bandwidth at maximum gain, 2 pF per output | ≥ 5 MHz | 7.51 | 7.83 | 6.24 | 6.96 | met |
+| input-referred noise, 1 MHz, maximum gain | ≤ 12 nV/√Hz | 7.78 | 6.43 | 9.79 | 9.51 | met |
+| stretch: noise at typical | ≤ 8 nV/√Hz | 7.78 | | | | met (stretch) |
+| supply power at maximum gain | ≤ 1.5 mW | 1.019 | | | | met |
 | mismatch: share of 40 samples within ±2 dB of their own line over 30 dB | ≥ 0.95 | | 1.0 | 1.0 | | met (40 of 40 at both) |
-| function: transient gain span, VCTRL 0.3 → 1.5 V | ≥ 30 dB | 36.21 | 38.68 | 35.91 | 33.13 | met |
-| stage-1 CMFB phase margin (worse VCTRL end) | ≥ 50° | 74.8 | 67.6 | 81.2 | 76.5 | met |
-| stage-2 CMFB phase margin (worse VCTRL end) | ≥ 50° | 76.1 | 66.2 | 81.0 | 75.7 | met |
-| start-up: settle after a 10 µs ramp and from each VC rail | ≤ 100 µs | 32.8 | 34.5 | 38.5 | 31.0 | met |
-| model agreement: largest gain gap, model against transistors, VCTRL 0.3–1.5 V | ≤ 0.5 dB | 0.052 | 0.058 | 0.101 | 0.071 | met |
-| project: the model's own dB-linear range | ≥ 30 dB | 36.07 | 38.52 | 35.76 | 32.90 | met |
+| function: transient gain span, VCTRL 0.3 → 1.5 V | ≥ 30 dB | 35.41 | 38.16 | 35.34 | 32.25 | met |
+| stage-1 CMFB phase margin (worse VCTRL end) | ≥ 50° | 80.2 | 76.1 | 84.0 | 79.8 | met |
+| stage-2 CMFB phase margin (worse VCTRL end) | ≥ 50° | 79.1 | 76.5 | 82.4 | 77.5 | met |
+| start-up: settle after a 10 µs ramp and from each VC rail | ≤ 100 µs | 32.7 | 32.8 | 38.2 | 30.7 | met |
+| model agreement: largest gain gap, model against transistors, VCTRL 0.3–1.5 V | ≤ 0.5 dB | 0.052 | 0.059 | 0.110 | 0.084 | met |
+| project: the model's own dB-linear range | ≥ 30 dB | 35.24 | 37.95 | 35.17 | 32.01 | met |
 | project: r at VCTRL 0 V against 0.3 V | ≤ 1 % | 0.0009 | 0 | 0.0068 | 0.21 | met |
 | project: r at VCTRL = VDD against 1.5 V | ≤ 1 % | 0.0005 | 0 | 0.078 | 0.033 | met |
 | project: generator outputs settle after a kick | ≤ 0.1 % | 0.0001 | 0.0002 | 0.011 | 0.0015 | met |
@@ -100,7 +99,7 @@ res and cap high) and ff_hot (ff, 1.98 V, 105 °C, res and cap low).
 | project: normaliser loop phase margin | ≥ 50° | 79.1 | 80.2 | 79.9 | 78.8 | met |
 | project: NMOS and PMOS beta loops | ≥ 50° | no crossing | no crossing | no crossing | no crossing | met (peak loop gain −4.7 dB or less) |
 
-Over the 80 mismatch samples the dB-linear range is at least 34.4 dB. The generator's
+Over the 80 mismatch samples the dB-linear range is at least 33.8 dB (36.2 dB at ss_cold). The generator's
 beta loops are positive-feedback loops whose loop gain stays under 1, so they have no
 unity crossing, and the bench prints 180° for them.
 
@@ -111,32 +110,33 @@ build/gds/). Each input pair sits with its replica in one common-centroid array 
 dummies at both ends. Tail, replica tail and tail diode units share one row, and so do
 the injection and X-diode units. The two CM-sense resistors are interleaved segment by
 segment. Each diode load has its own isolated p-well, tied to its source, inside one
-deep n-well. Figures from `signoff run signoff/vga_core.toml -j 3` at commit 2cc1cf3
-(extracted; DRC clean in Magic and KLayout, LVS matched by netgen):
+deep n-well. Figures from `make signoff` at commit 484f2a2 (extracted; DRC clean in
+Magic and KLayout, LVS matched by netgen):
 
 | cell | area | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|---|
-| vga_gs1 | 96 404 µm² | stage-1 input-referred noise, 1 MHz, loaded by stage 2 | ≤ 12 nV/√Hz | 7.93 | 6.53 | 9.96 | 9.69 |
-| vga_gs2 | 133 913 µm² | stage-2 −3 dB bandwidth, driven by stage 1, into 2 pF | ≥ 5 MHz | 11.1 | 11.6 | 9.42 | 10.3 |
-| vga_cmfb | 12 754 µm² | CMFB phase margin, worst of both stages and ends | ≥ 50° | 74.8 | 66.2 | 81.0 | 75.7 |
+| vga_gs1 | 96 404 µm² | stage-1 input-referred noise, 1 MHz, loaded by stage 2 | ≤ 12 nV/√Hz | 7.77 | 6.41 | 9.78 | 9.49 |
+| vga_gs2 | 133 913 µm² | stage-2 −3 dB bandwidth, driven by stage 1, into 2 pF | ≥ 5 MHz | 11.1 | 11.6 | 9.44 | 10.3 |
+| vga_cmfb | 12 754 µm² | CMFB phase margin, worst of both stages and ends | ≥ 50° | 79.1 | 76.1 | 82.4 | 77.5 |
 | vga_cmfb | | project: static CM error, worst of both stages and ends | ≤ 20 mV | 4.3 | 2.7 | 5.5 | 9.5 |
 
 Four planted faults are patches in tests/faults/, applied to a copy by signoff. A load
 p-well tied to VSS in the layout fails LVS. The CMFB's compensation MIM at half its side
 fails the phase-margin row. The CMFB's inputs swapped latch both loops, which the
-static-error row catches. The phase-margin row cannot measure that case (no crossing),
-which stays listed as a miss in signoff/pending. In signoff/vga.toml, the generator's
-constant current I_F2 built from 4 units in place of 2 bends the gain law, and the
-model's own dB-linear range falls to 27.95 dB at ff_hot (limit 30; the model bench on the
-patched copy, `signoff sim signoff/vga.toml model --corner ff_hot`).
+static-error row catches. The stab bench holds each loop at its balance point, where the
+swapped loop is positive feedback, so the phase-margin row catches it too (−104.2° at
+tt, `signoff sim signoff/vga_core.toml cmfb --corner tt` on the patched copy at
+f00d900). In signoff/vga.toml, the generator's constant current I_F2 built from 4 units
+in place of 2 bends the gain law, and the model's own dB-linear range falls to 27.11 dB
+at ff_hot (limit 30; the fault's run in `make signoff` at 484f2a2).
 
 ### The model
 
 model/vga.va, the Verilog-A model, takes every parameter from block simulations that the
 model bench makes at each corner (the generator alone, each stage alone with its CMFB),
 and is compared with the whole VGA on transistors only afterwards. Its gain curve stays
-within 0.10 dB of the transistors' at every corner (table above), and an AGC loop around
-it settles a 1 MHz beat tone within 19 to 35 µs after steps of +20, −20 and +30 dB. The
+within 0.11 dB of the transistors' at every corner (table above), and an AGC loop around
+it settles a 1 MHz beat tone within 18 to 36 µs after steps of +20, −20 and +30 dB. The
 +20 dB step on transistors at tt settles in 26.2 µs against 23.1 µs in the model (`make
 agc-check`, doc/agc.md). The datasheet says how to use the model and what it leaves out.
 
@@ -151,10 +151,8 @@ tools/plots.py makes the plots from the runs of `make datasheet`, and `python3
 layout/core.py --png` makes the layout views. The datasheet shows the others.
 
 Everything still open, with its reason and best figure, is in signoff/pending: the
-DC-offset canceller, the swapped-input fault's miss, the junction that extraction
-misses, the common-mode limit cycle when the VGA is driven far past its clip level at
-minimum gain (doc/overload.md), and the plan budgets of the review table that are not
-met.
+DC-offset canceller, the junction that extraction misses, and the plan budgets of the
+review table that are not met.
 
 ## Use
 

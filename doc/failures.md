@@ -28,7 +28,18 @@ tools/spice.py, unless stated.
   unit instance.
 - **Tail drive mirror 16 % off at r_min** (first cut, uncascoded MPNO). Cause: its Vsd
   followed V(DT) while the master's sat near 0.5 V, a gds error of +16 % at r_min and +3 %
-  at r_max. Fix: a cascode with its gate on the INUM pin holds MPNO's Vsd near the master's.
+  at r_max. First fix: a cascode with its gate on the INUM pin held MPNO's Vsd near the
+  master's. That cascode caused the limit cycle below, and its gate is now on VSS.
+- **Common-mode limit cycle far past the clip level** (doc/overload.md, `signoff sim
+  benches/overload.toml`, extracted core, at c81e430 and f1f3620: 130 to 317 mV peak to
+  peak of CM at VCTRL 0.3 V from about 80 mV of DC input, at every corner). Cause: with
+  one load off the CM loop has the wrong sign until VC reaches a cliff where INUM, and
+  with it the gate of the MPNO cascode, has followed VC up, so MPNO leaves saturation;
+  on that cliff the loop has 37 to 58 dB and −80 to −132° of margin. Fix: the cascode's
+  gate on VSS, so it is a closed switch and MPNO keeps its Vsd whatever VC does. An
+  overdriven CMFB now rests at its rail at every gain. Cost: MPNO's Vsd is larger than
+  its master's again, so r rises by a few per cent and the dB-linear range falls by 0.55
+  to 0.9 dB (ff_hot 32.05 dB against 30, `make signoff` at 484f2a2).
 - **No headroom for a cascode on the DEN copy into X.** Cause: X rises towards VDD − |Vth|
   at r_min, where the X diode carries almost nothing. Fix: the DEN copy stays uncascoded.
   Its error is small against the replica tail at r_min, where the law is least sensitive.
@@ -172,6 +183,15 @@ Figures from `python3 tools/review.py --corner C --margins` (schematic, both inp
 
 Figures from `signoff run signoff/vga_core.toml` and `signoff extract` (extracted).
 
+- **The stab bench could not judge a CMFB with its inputs swapped** (the planted fault
+  cmfb_inputs_swapped, `signoff run signoff/vga_core.toml` at 2cc1cf3). Cause: closed at
+  DC, each swapped loop latched at a rail, where its loop gain was −17.9 dB with no unity
+  crossing, so cmfb_pm had no value. Fix: the bench holds each stage's VC pin at DC (a
+  source through 1e12 H, the amplifier through 1 µF) at its balance point, found by a
+  servo on the stage's own sensed CM and then by secant steps until the amplifier's
+  output equals the held VC within 10 nV. There the swapped loop is positive feedback
+  with a margin of −104.2° (`signoff sim signoff/vga_core.toml cmfb --corner tt` on the
+  patched copy at f00d900); the design's margins are unchanged (80.22° and 79.08° at tt).
 - **Magic's latch-up rule LU.3 in gs2's injection row.** Cause: the 28.4 µm fingers of the
   injection units put P-diffusion more than 15 µm from an n-tap. A split into nf = 4
   doubled the row's width. Fix: n-tap straps between those units, sizes kept.
