@@ -51,8 +51,10 @@ fault is missed, and the fault is listed in signoff/pending with its figure.
        in [1.2, r_max]; power, noise, headroom, offset and margin budgeted at r_max.
      - sign-off ``ctrl``: project rows clamp_bottom and clamp_top (at most 0.21 %, ff_hot);
        r 1.204 to 14.36 at tt, 1.204 to 15.35 over the corners; ``power`` 1.019 mW. Clamps
-       held at the four corners. Open: r spreads with sigma 7 % under mismatch (r_min
-       0.99 to 1.36, ctrl bench, ss_cold, 40 samples, before the headroom change).
+       held at the four corners. Open: under mismatch (``signoff sim benches/mismatch.toml
+       ctrl``, 40 samples, schematic) r_min spreads with sigma 6 to 8 % and falls under
+       1.2 in 18 of 40 samples at ss_cold (0.98 to 1.35) and 20 of 40 at ss_hot; at ss_hot
+       3 samples still rise past 1.5 V (r at VDD up to 9.4 % above r at 1.5 V).
    * - R3
      - Stage 2's Miller capacitance loads stage 1's output: pole about 5.5 MHz, −3 dB
        about 4 MHz.
