@@ -93,6 +93,11 @@ cin: deps layout
 	$(call corner_runs,cin,cin)
 .PHONY: cin
 
+# the generator's r under mismatch, 40 samples at both slow corners (design review R2)
+mismatch: deps
+	signoff sim benches/mismatch.toml ctrl --corner ss_cold,ss_hot --samples 40 -j 2 --out build/mismatch
+.PHONY: mismatch
+
 # whole-VGA bandwidth at ss_hot with the load junction that extraction misses (design review R15)
 junction: deps layout
 	signoff sim benches/junction.toml bw_junction --corner ss_hot --samples 0 --out build/junction

@@ -175,6 +175,7 @@ More targets, none of them part of CI:
 | `make linearity` | output level at 1 % THD at three gains, four corners | doc/linearity.md |
 | `make ibias` | gain, bandwidth and noise at IBIAS 8 to 12 µA, four corners | doc/ibias.md |
 | `make cin` | input capacitance per side, four corners | doc/characterisation.md |
+| `make mismatch` | the generator's r with 40 mismatch samples at both slow corners | signoff/pending |
 | `make junction` | bandwidth at ss_hot with the missing load junction added | signoff/pending |
 | `make datasheet` | the datasheet's benches at the four corners, the derived figures and the plots | doc/datasheet.md |
 | `make model` | the model compiled (build/model/vga.osdi) and its card at each corner | doc/datasheet.md |
