@@ -186,7 +186,7 @@ fault is missed, and the fault is listed in signoff/pending with its figure.
        load's log voltage floored softly as it turns off), ahead of its pole, and stage 2
        carries its output common-mode rise. The AGC integrator is limited to 0 V to VDD.
        The block sweep is a slow ramp from 0 V, used up to where the output stops rising
-       (stage 2 breaks into oscillation there at r_min, doc/overload.md).
+       (stage 2 broke into oscillation there at r_min before 484f2a2, doc/overload.md).
      - sign-off ``model`` at every corner (gain_err_db at most 0.11 dB; AGC steps of +20,
        −20 and +30 dB on the model); ``make agc-check``: the +20 dB step on the model
        against the transistors at tt (doc/agc.md). Held.

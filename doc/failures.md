@@ -208,8 +208,8 @@ Figures from `signoff sim signoff/vga.toml model` (extracted core, schematic bia
 generator).
 
 - **A .dc sweep of a stage's differential input took seven minutes a stage.** Cause:
-  past the clip level every point needed gmin stepping, and stage 2 at r_min oscillates
-  there (doc/overload.md). Fix: a slow transient ramp from 0 V to 0.4 V, mirrored (the
+  past the clip level every point needed gmin stepping, and stage 2 at r_min oscillated
+  there before 484f2a2 (doc/overload.md). Fix: a slow transient ramp from 0 V to 0.4 V, mirrored (the
   output is odd in the input, its common mode even) and fitted only where the output
   still rises steadily.
 - **The first large-signal form missed the knee by up to 0.3 V.** Cause: a soft limiter
