@@ -26,10 +26,14 @@ only and never phase. Every edge starts at a zero crossing of the carrier.
 | t2 = 140 µs | 180 µV | −20 dB | 40.9 dB |
 | t3 = 240 µs | 5.69 mV | +30 dB (from a0) | 10.9 dB |
 
-The settled gains span 30 dB, and a0 centres that span in the narrowest control range,
-at ff_hot. There the gain runs from 9.7 dB (VCTRL 0.3 V and below, clamped) to 42.75 dB
-(clamped from about 1.2 V), which leaves 1.2 dB at the bottom and 1.85 dB at the top.
-At tt the gain runs from 7.1 to 43.2 dB, which leaves 3.8 and 2.3 dB.
+The settled gains span 30 dB, and a0 places that span in the narrowest control range,
+at ff_hot. There the gain runs from 11.26 dB (VCTRL 0.3 V and below, clamped) to
+43.42 dB (clamped from about 1.2 V), which leaves 2.5 dB at the top but is 0.36 dB short
+at the bottom. After the +30 dB step at ff_hot the loop therefore rests at the bottom
+clamp, and the output settles at 20.9 mV, inside the 1 dB band (model bench of
+`make signoff` at commit 484f2a2). At tt the gain runs from 8.64 to 43.89 dB, which
+leaves 2.3 and 3.0 dB. These gains are from the gain bench of the same run, on the
+extracted core.
 
 The post script and the compare script read t1, t2, f0 and the target from the defaults
 of the `.subckt` lines, so every instance must keep the default schedule and target.
@@ -62,15 +66,17 @@ function and does not clamp.
 
 ### Loop gain
 
-At tt the gain law's slope is 35 to 42 dB/V (4.0 to 4.8 Np/V) over the settled points of
-the schedule, so kint puts the crossover at 7e4 to 9e4 rad/s (11 to 14 kHz). Two lags
-follow the integrator: the detector pole (0.5 µs) and the control path of the VGA itself
-(VCTRL to gain). A hand run of 50 mV VCTRL steps with a tone, on the schematic at tt
-(tools/spice.py), gave that path a time constant of about 2 µs at mid-range and near the
-top, and about 3 µs near VCTRL 0.4 V, where the +30 dB step settles. The crossover sits near a third of
-1/(0.5 µs + 3 µs), so the loop is close to critically damped. A linear loop would settle
-a 20 dB error to 1 dB in about ln(20)/ωc, or 33 to 43 µs. On transistors the output
-expands at the step (below), so the first error is larger and the settling shorter.
+At tt the gain law's slope is 35 to 41 dB/V (4.0 to 4.7 Np/V) over the settled points of
+the schedule (gain bench of `make datasheet` at commit f00d900), so kint puts the
+crossover at 7e4 to 9e4 rad/s (11 to 14 kHz). Two lags follow the integrator: the
+detector pole (0.5 µs) and the control path of the VGA itself (VCTRL to gain). A hand
+run of 50 mV VCTRL steps with a tone, on the schematic at tt (tools/spice.py, before
+commit 484f2a2 and not rerun), gave that path a time constant of about 2 µs at mid-range
+and near the top, and about 3 µs near VCTRL 0.4 V, where the +30 dB step settles. The
+crossover sits near a third of 1/(0.5 µs + 3 µs), so the loop is close to critically
+damped. A linear loop would settle a 20 dB error to 1 dB in about ln(20)/ωc, or 33 to
+43 µs. On transistors the output expands at the step (below), so the first error is larger
+and the settling shorter.
 
 The full-wave rectified tone carries a 2 MHz ripple of 2/3 of its mean. The detector pole
 leaves ±10 % of it, and the integrator turns that into about 0.15 mV of VCTRL ripple
@@ -81,8 +87,9 @@ rest because the detector reads the mean of a slightly distorted tone, not its p
 The loop gain was chosen from hand runs at tt of benches/agc_tran.sp extended to the
 whole schedule (tran to 340 µs, kint and taud set on the `xloop` instance), with the
 configuration benches/agc.toml (extracted core, schematic bias and generator). These
-runs are not part of any target. The undershoot is the lowest level after a step, in dB
-against the target.
+runs are not part of any target, and they were made before the MPNO cascode's gate moved
+to VSS (commit 484f2a2) and were not rerun after it. The undershoot is the lowest level
+after a step, in dB against the target.
 
 | kint (V/s/Np) | taud | settling +20 / −20 / +30 dB (µs) | worst undershoot |
 |---|---|---|---|
@@ -111,7 +118,7 @@ signoff sim benches/agc.toml agc_tran --corner tt --samples 0 -j 1 --out build/w
 benches/agc.toml is of kind models, with the tt corner of the specification and the
 same cells and layout keys as benches/characterise.toml, so the run uses the extracted
 netlists of vga_gs1, vga_gs2 and vga_cmfb with the schematics of vga_bias and vga_ctrl.
-It takes about 70 s.
+It takes about 4 minutes.
 
 The level is the peak amplitude of each period of the differential output, half its
 peak-to-peak value (tools/measure.py period_peaks), in dB against the target. The
@@ -123,20 +130,21 @@ level over the 10 µs before t1 is not within 1 dB of the target.
 
 | figure | meaning | tt |
 |---|---|---|
-| `agc_up20_settle_us` | settling to within 1 dB of 20 mV after the +20 dB step | 26.18 µs |
+| `agc_up20_settle_us` | settling to within 1 dB of 20 mV after the +20 dB step | 27.19 µs |
 | `agc_up20_level_mv` | settled output level, peak differential | 20.11 mV |
-| `agc_a0_level_mv` | output level over the 10 µs before the step | 20.13 mV |
-| `agc_up20_peak_db` | highest level after the step, against the target | +27.11 dB |
+| `agc_a0_level_mv` | output level over the 10 µs before the step | 20.20 mV |
+| `agc_up20_peak_db` | highest level after the step, against the target | +27.14 dB |
 | `agc_up20_min_db` | lowest level after the step, against the target | +0.05 dB |
-| `agc_a0_vctrl_v` | VCTRL over the 10 µs before the step | 1.1673 V |
-| `agc_up20_vctrl_v` | VCTRL over the last 10 µs | 0.6637 V |
+| `agc_a0_vctrl_v` | VCTRL over the 10 µs before the step | 1.1472 V |
+| `agc_up20_vctrl_v` | VCTRL over the last 10 µs | 0.6344 V |
 
 These figures come from the extracted core (schematic bias and generator), made by
-`make agc-check` in a clean export of commit 4675020 (`git archive`). The level stays
-above the target all the way down, so the step has no overshoot. Just after the step
-the output reaches +27 dB rather than +20 dB, because the diode loads expand when their
-signal current nears their bias current (doc/linearity.md). The first period is lopsided
-(about +80 and −364 mV) while the output common mode moves.
+`make agc-check` at commit f00d900, with the MPNO cascode's gate on VSS (commit
+484f2a2). The level stays above the target all the way down, so the step has no
+overshoot. Just after the step the output reaches +27 dB rather than +20 dB, because the
+diode loads expand when their signal current nears their bias current
+(doc/linearity.md). The first period is lopsided (about +81 and −367 mV) while the
+output common mode moves.
 
 ## Check against the model
 
@@ -155,9 +163,21 @@ The model's deck must start its loop near the settled state for a0, as agc_tran.
 with `.ic`. Without it the integrator starts at VDD (no signal at the first time point),
 and coming down through the clamped top of the gain law takes longer than t1.
 
-At commit 4675020 the model bench does not exist yet. The model run stops with "there is
-no bench model", and the compare script fails on the missing agc_model.txt, so
-`make agc-check` fails.
+At commit f00d900 the model bench writes agc_model.txt, and `make agc-check` gives:
+
+| figure | transistors | model | model − transistors |
+|---|---|---|---|
+| `agc_up20_settle_us` | 27.19 µs | 23.29 µs | −3.91 µs |
+| `agc_up20_level_mv` | 20.11 mV | 20.50 mV | +0.39 mV |
+| `agc_a0_level_mv` | 20.20 mV | 20.12 mV | −0.09 mV |
+| `agc_up20_peak_db` | +27.14 dB | +21.95 dB | −5.19 dB |
+| `agc_up20_min_db` | +0.05 dB | +0.20 dB | +0.15 dB |
+| `agc_a0_vctrl_v` | 1.1472 V | 1.1471 V | −0.0001 V |
+| `agc_up20_vctrl_v` | 0.6344 V | 0.6270 V | −0.0074 V |
+
+Both loops settle at a0 at the same VCTRL. The model expands less at its knee, so its
+output peaks 5.2 dB lower after the step and it settles 3.9 µs sooner. The model's
+settling is the same as in the model bench of `make signoff` at commit 484f2a2.
 
 ## Coverage
 

@@ -27,19 +27,19 @@ device's gate-drain capacitance at stage 1's gain.
 ## Results
 
 Figures from the extracted core (vga_gs1, vga_gs2, vga_cmfb), schematic bias and
-generator, at commit a0d5102, made by `make cin` in a clean export of that commit
-(`git archive`).
+generator, made by `make cin` at commit f00d900, with the MPNO cascode's gate on VSS
+(commit 484f2a2).
 
 | corner | VINP (pF) | VINN (pF) |
 |---|---|---|
-| tt | 12.72 | 12.64 |
-| ss_cold | 13.18 | 13.13 |
-| ss_hot | 12.45 | 12.30 |
-| ff_hot | 12.36 | 12.24 |
+| tt | 12.81 | 12.74 |
+| ss_cold | 13.26 | 13.21 |
+| ss_hot | 12.53 | 12.39 |
+| ff_hot | 12.45 | 12.35 |
 
-The input capacitance is at most 13.2 pF per side over the corners, about 12.1 kΩ of
+The input capacitance is at most 13.3 pF per side over the corners, about 12.0 kΩ of
 reactance at 1 MHz. With the 200 Ω source of the benches it forms a pole near 60 MHz.
-The two sides differ by at most 1.3 % (ss_hot), from the extracted wiring of the two
+The two sides differ by at most 1.1 % (ss_hot), from the extracted wiring of the two
 inputs.
 
 The bench was run at maximum gain only, where stage 1's gain, and so its Miller share,

@@ -19,7 +19,7 @@ benches/characterise.toml at the four corners of the specification, with
 `signoff sim benches/characterise.toml linearity --corner C --samples 0 -j 1`, two at a
 time. The target draws the core first (`make layout`), so the runs use the extracted
 netlists of vga_gs1, vga_gs2 and vga_cmfb with the schematics of vga_bias and vga_ctrl.
-Its runs are in build/linearity/. It takes about 15 minutes.
+Its runs are in build/linearity/. It takes about 20 minutes.
 
 The bench drives a 1 MHz tone in antiphase through the 200 Ω sources (input CM 0.90 V)
 at three gains, with five amplitudes each (peak differential at the sources):
@@ -41,23 +41,23 @@ beyond the first one over 1 % are not used, because the output clips there.
 ## Results
 
 Figures from the extracted core (vga_gs1, vga_gs2, vga_cmfb), schematic bias and
-generator, at commit a0d5102, made by `make linearity` in a clean export of that commit
-(`git archive`). Levels are peak differential.
+generator, made by `make linearity` at commit f00d900, with the MPNO cascode's gate on
+VSS (commit 484f2a2). Levels are peak differential.
 
 | corner | gain | small-signal gain (dB) | output at 1 % THD (mV) | input at 1 % THD (mV) | gain change there (dB) |
 |---|---|---|---|---|---|
-| tt | lo | 7.15 | 43.7 | 18.8 | +0.19 |
-| tt | mid | 30.52 | 38.2 | 1.10 | +0.31 |
-| tt | hi | 43.22 | 38.2 | 0.254 | +0.30 |
-| ss_cold | lo | 4.66 | 34.2 | 19.9 | +0.05 |
-| ss_cold | mid | 27.57 | 32.6 | 1.31 | +0.34 |
-| ss_cold | hi | 43.14 | 32.6 | 0.220 | +0.29 |
-| ss_hot | lo | 7.55 | 48.5 | 19.9 | +0.18 |
-| ss_hot | mid | 25.91 | 46.3 | 2.26 | +0.33 |
-| ss_hot | hi | 43.38 | 46.3 | 0.303 | +0.29 |
-| ff_hot | lo | 9.70 | 51.3 | 16.4 | +0.22 |
-| ff_hot | mid | 33.29 | 45.3 | 0.953 | +0.26 |
-| ff_hot | hi | 42.75 | 46.8 | 0.331 | +0.27 |
+| tt | lo | 8.64 | 44.0 | 15.9 | +0.20 |
+| tt | mid | 31.48 | 38.0 | 0.983 | +0.26 |
+| tt | hi | 43.89 | 38.0 | 0.235 | +0.29 |
+| ss_cold | lo | 5.80 | 36.3 | 18.3 | +0.13 |
+| ss_cold | mid | 28.42 | 32.6 | 1.19 | +0.33 |
+| ss_cold | hi | 43.74 | 32.6 | 0.206 | +0.26 |
+| ss_hot | lo | 8.72 | 49.3 | 17.6 | +0.21 |
+| ss_hot | mid | 26.80 | 46.1 | 2.04 | +0.28 |
+| ss_hot | hi | 43.98 | 46.1 | 0.282 | +0.30 |
+| ff_hot | lo | 11.26 | 50.7 | 13.5 | +0.26 |
+| ff_hot | mid | 34.26 | 45.1 | 0.847 | +0.28 |
+| ff_hot | hi | 43.42 | 46.6 | 0.305 | +0.27 |
 
 The lowest figure, 32.6 mV, is at ss_cold, where the cold loads have the highest gm/ID.
 The gain change is positive everywhere, which is the expansion of the diode loads.
@@ -66,11 +66,11 @@ THD against output level at tt, from the same run:
 
 | gain | output (mV) | THD (%) |
 |---|---|---|
-| lo | 9.1, 18.3, 36.9, 76.8, 205 | 0.044, 0.176, 0.713, 3.05, 16.8 |
-| mid | 8.4, 16.9, 34.4, 74.8, 285 | 0.054, 0.201, 0.814, 3.76, 23.7 |
-| hi | 7.3, 14.5, 29.5, 62.1, 166 | 0.040, 0.150, 0.601, 2.61, 13.3 |
+| lo | 10.8, 21.7, 44.2, 96.1, 542 | 0.061, 0.244, 1.01, 4.68, 32.4 |
+| mid | 9.4, 18.9, 38.6, 86.2, 352 | 0.067, 0.253, 1.03, 4.98, 24.7 |
+| hi | 7.8, 15.7, 31.9, 67.9, 190 | 0.046, 0.176, 0.711, 3.13, 15.2 |
 
-Over every run of this target under 5 % THD, the second harmonic stays under 0.21 %
-and the fifth under 0.5 %, so the THD is mostly the third harmonic. The bench has no
+Over every run of this target under 5 % THD, the second harmonic stays under 0.25 %
+and the fifth under 0.55 %, so the THD is mostly the third harmonic. The bench has no
 mismatch, so the even harmonics come from the circuit's own asymmetry, which includes the
 extracted wiring of the two sides. The levels were not run with mismatch samples.
