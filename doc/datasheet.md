@@ -4,7 +4,7 @@ yelder-vga is a fully differential, dB-linear baseband variable-gain amplifier f
 SKY130 (sky130A). It is placed in the receive chain of a CW radar between the low-pass
 filter and the DC-offset canceller, and it drives the canceller's 2 pF gate load on each
 output. One analog control voltage, VCTRL from 0.3 to 1.5 V, sets the gain from about
-7 dB to 43 dB at the typical corner, linear in dB over more than 30 dB at every corner.
+9 dB to 44 dB at the typical corner, linear in dB over more than 30 dB at every corner.
 The IP contains no logic and no trim, so every figure below is untrimmed.
 
 Two gain stages are cascaded. Each is an nfet_01v8_lvt differential pair with
@@ -262,6 +262,12 @@ the replica is large (N = 2.5) and the tail and injection units are sized by are
 Every ratioed device is a repeated identical unit, because the kit shifts the threshold
 with total width at the ss and ff corners, so devices of other widths would not ratio.
 
+MPNO feeds the tail diode through a PMOS cascode (xmpnc) whose gate is on VSS. The
+cascode is then a closed switch, so MPNO keeps its source-drain voltage whatever VC does,
+also when a stage is driven past its clip level (doc/overload.md). That voltage is not
+the one of its diode MPN, and this costs a few per cent of r through channel-length
+modulation.
+
 vga_gs2 adds lvt cascodes on the pair and on its replica. They remove the Miller
 capacitance from the outputs of vga_gs1 and raise the output resistance. Their gate VCAS
 comes from a 1:1 res_high_po divider across the replica load, VCAS = VDD − Vgs(MLR)/2, so
@@ -386,7 +392,7 @@ Each figure below names the run that gave it. All are from the schematic.
 
 | pin | direction | description |
 |---|---|---|
-| VINP, VINN | analog input | differential input from the low-pass filter, 12.2 to 13.2 pF per side |
+| VINP, VINN | analog input | differential input from the low-pass filter, 12.3 to 13.3 pF per side |
 | VOUTP, VOUTN | analog output | differential output into 2 pF per side, common mode VDD − Vgs of a load |
 | VCTRL | analog input | gain control, 0.3 to 1.5 V, gain rises with VCTRL, input current up to 0.6 µA |
 | IBIAS | current input | 10 µA into the pin |
@@ -407,10 +413,11 @@ and tt), so a source impedance of 10 kΩ, as in the testbenches, drops about 5 m
 | source resistance | | 200 | | Ω per side | as in the testbenches |
 | load capacitance | | 2 | | pF per output to VSS | |
 | IBIAS, tracking 1/R of res_high_po | | 10 × R_tt/R | | µA | 8.1 to 12.5 µA over the corners and crossings |
-| IBIAS, fixed reference | 9 | 10 | 12 | µA | 9 to 10 µA if the passive crossings must hold |
+| IBIAS, fixed reference | 9 | 10 | 11 | µA | 9 to 10 µA if the passive crossings must hold |
 
-The IBIAS range comes from doc/ibias.md. With a fixed IBIAS, every row of the
-specification holds at the four corners from 9 to 12 µA. At the crossings where the
+The IBIAS range comes from doc/ibias.md. With a fixed IBIAS, the gain, bandwidth and
+noise rows of the specification hold at the four corners from 9 to 11 µA, and the
+dB-linear range misses at 8 µA (ff_hot) and at 12 µA (ss_hot). At the crossings where the
 resistors move against the transistors the gain rows hold only from 9 to 10 µA, and the
 project clamp rows miss there even at 10 µA. With an IBIAS of 10 µA × R_tt/R, where R is
 the corner's res_high_po resistance, the window stays between 0.30 V and 1.22 to 1.28 V
@@ -431,15 +438,15 @@ under "Runs".
 
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
-| dB-linear range | ±1.5 dB of the window's least-squares line, VCTRL 0.3 to 1.5 V | 32.94 | 36.06 | 38.48 | dB | S |
-| maximum gain | VCTRL 1.5 V | 42.75 | 43.22 | 43.38 | dB | S |
-| minimum gain | VCTRL 0.3 V | 4.66 | 7.15 | 9.70 | dB | S |
-| gain slope | least-squares line over the ±1.5 dB window | 34.6 | 40.0 | 41.1 | dB/V | D |
+| dB-linear range | ±1.5 dB of the window's least-squares line, VCTRL 0.3 to 1.5 V | 32.05 | 35.24 | 37.93 | dB | S |
+| maximum gain | VCTRL 1.5 V | 43.42 | 43.89 | 43.98 | dB | S |
+| minimum gain | VCTRL 0.3 V | 5.80 | 8.64 | 11.26 | dB | S |
+| gain slope | least-squares line over the ±1.5 dB window | 34.0 | 39.0 | 40.4 | dB/V | D |
 | ±1.5 dB window, lower end | | 0.30 | 0.30 | 0.34 | V | S |
 | ±1.5 dB window, upper end | | 1.18 | 1.26 | 1.44 | V | S |
-| gain span in a transient | 1 MHz tone, VCTRL stepped 0.3 to 1.5 V | 33.13 | 36.21 | 38.68 | dB | S |
+| gain span in a transient | 1 MHz tone, VCTRL stepped 0.3 to 1.5 V | 32.25 | 35.41 | 38.16 | dB | S |
 | mismatch: samples within ±2 dB of their own line over 30 dB | 40 samples each at ss_cold and ss_hot | 40 of 40 | | 40 of 40 | | S |
-| mismatch: dB-linear range | same samples | 34.36 | | | dB | S |
+| mismatch: dB-linear range | same samples | 33.81 | | | dB | S |
 | change of r for VCTRL 0 V or VDD | against r at 0.3 V or 1.5 V, generator and bias alone | 0 | 0.0009 | 0.21 | % | S |
 
 The slope is lowest at ss_hot, where res_high_po is highest and the window, which is
@@ -451,15 +458,16 @@ bench, which holds vga_bias and vga_ctrl alone.
 
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
-| −3 dB bandwidth | maximum gain (VCTRL 1.5 V) | 6.24 | 7.51 | 7.84 | MHz | S, D |
-| −3 dB bandwidth | middle gain (VCTRL 0.9 V) | 6.78 | 7.93 | 8.48 | MHz | D |
-| −3 dB bandwidth | minimum gain (VCTRL 0.3 V) | 11.40 | 15.25 | 20.47 | MHz | D |
-| gain at VCTRL 0.9 V | | 25.91 | 30.52 | 33.29 | dB | D |
-| stage 2 alone, −3 dB bandwidth | driven by stage 1, maximum gain | 9.42 | 11.11 | 11.64 | MHz | C |
+| −3 dB bandwidth | maximum gain (VCTRL 1.5 V) | 6.24 | 7.51 | 7.83 | MHz | S, D |
+| −3 dB bandwidth | middle gain (VCTRL 0.9 V) | 6.74 | 7.88 | 8.42 | MHz | D |
+| −3 dB bandwidth | minimum gain (VCTRL 0.3 V) | 10.62 | 13.82 | 18.92 | MHz | D |
+| gain at VCTRL 0.9 V | | 26.80 | 31.48 | 34.26 | dB | D |
+| stage 2 alone, −3 dB bandwidth | driven by stage 1, maximum gain | 9.44 | 11.12 | 11.64 | MHz | C |
 
 The bandwidth is taken against the gain at 10 kHz. Magic carries each load's p-well to
 deep n-well junction at about a quarter of the kit diode's value. With the missing part
-added, `make junction` recorded 6.10 MHz at ss_hot against 6.24 MHz without it.
+added, `make junction` at commit f00d900 gives 6.10 MHz at ss_hot against 6.24 MHz
+without it.
 
 ### Noise
 
@@ -469,13 +477,13 @@ noise.
 
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
-| input-referred noise | 1 MHz, maximum gain | 6.54 | 7.94 | 9.97 | nV/√Hz | S, D |
-| input-referred noise | 100 kHz, maximum gain | 6.97 | 8.33 | 10.31 | nV/√Hz | D |
-| input-referred noise | 10 kHz, maximum gain | 9.53 | 10.79 | 12.54 | nV/√Hz | D |
-| input-referred noise | 1 kHz, maximum gain | 20.6 | 22.2 | 24.3 | nV/√Hz | D |
-| input-referred noise | 1 MHz, middle gain (VCTRL 0.9 V) | 10.63 | 11.67 | 16.99 | nV/√Hz | D |
-| input-referred noise | 1 MHz, minimum gain (VCTRL 0.3 V) | 28.5 | 29.4 | 35.1 | nV/√Hz | D |
-| stage 1 alone | 1 MHz, maximum gain, loaded by stage 2 | 6.53 | 7.93 | 9.96 | nV/√Hz | C |
+| input-referred noise | 1 MHz, maximum gain | 6.43 | 7.78 | 9.79 | nV/√Hz | S, D |
+| input-referred noise | 100 kHz, maximum gain | 6.83 | 8.15 | 10.11 | nV/√Hz | D |
+| input-referred noise | 10 kHz, maximum gain | 9.30 | 10.51 | 12.25 | nV/√Hz | D |
+| input-referred noise | 1 kHz, maximum gain | 20.1 | 21.6 | 23.6 | nV/√Hz | D |
+| input-referred noise | 1 MHz, middle gain (VCTRL 0.9 V) | 10.32 | 11.31 | 16.48 | nV/√Hz | D |
+| input-referred noise | 1 MHz, minimum gain (VCTRL 0.3 V) | 26.7 | 27.2 | 33.1 | nV/√Hz | D |
+| stage 1 alone | 1 MHz, maximum gain, loaded by stage 2 | 6.41 | 7.77 | 9.78 | nV/√Hz | C |
 
 At lower gain the pair runs at less current, so the input-referred noise rises. Flicker
 noise of the stage-1 loads and pair reaches the white floor at about 6 to 12 kHz at
@@ -488,14 +496,14 @@ maximum gain, and dominates below it (see "Noise contributions").
 | output common mode | any VCTRL from 0.3 to 1.5 V | 0.953 | 1.188 | 1.426 | V | D |
 | output common mode, change over VCTRL 0.3 to 1.5 V | | | 2 | 3 | mV | D |
 | CMFB static error (VCM − VREF) | worst of both stages, VCTRL 0.3 and 1.5 V | 2.7 | 4.3 | 9.5 | mV | C |
-| output at 1 % THD, peak differential | minimum gain (VCTRL 0.3 V), 1 MHz | 34.2 | 43.7 | 51.3 | mV | L |
-| output at 1 % THD, peak differential | middle gain (VCTRL 0.9 V), 1 MHz | 32.6 | 38.2 | 46.3 | mV | L |
-| output at 1 % THD, peak differential | maximum gain (VCTRL 1.5 V), 1 MHz | 32.6 | 38.2 | 46.8 | mV | L |
-| input capacitance per side | maximum gain, 1 MHz | 12.24 | 12.72 | 13.18 | pF | I |
+| output at 1 % THD, peak differential | minimum gain (VCTRL 0.3 V), 1 MHz | 36.3 | 44.0 | 50.7 | mV | L |
+| output at 1 % THD, peak differential | middle gain (VCTRL 0.9 V), 1 MHz | 32.6 | 38.0 | 46.1 | mV | L |
+| output at 1 % THD, peak differential | maximum gain (VCTRL 1.5 V), 1 MHz | 32.6 | 38.0 | 46.6 | mV | L |
+| input capacitance per side | maximum gain, 1 MHz | 12.35 | 12.81 | 13.26 | pF | I |
 | VCTRL input current | VCTRL 1.5 V | 0.45 | 0.54 | 0.60 | µA | D |
-| gain-control settling, 0.3 → 1.5 V | VCTRL step, gain within 1 dB of its final value | 9.7 | 9.8 | 11.7 | µs | D |
-| gain-control settling, 1.5 → 0.3 V | the same | 7.8 | 8.8 | 11.3 | µs | D |
-| gain-control settling, 0.9 → 1.2 V | the same | 3.7 | 4.8 | 5.5 | µs | D |
+| gain-control settling, 0.3 → 1.5 V | VCTRL step, gain within 1 dB of its final value | 9.4 | 9.7 | 11.6 | µs | D |
+| gain-control settling, 1.5 → 0.3 V | the same | 7.6 | 8.7 | 11.3 | µs | D |
+| gain-control settling, 0.9 → 1.2 V | the same | 3.7 | 4.7 | 5.3 | µs | D |
 
 The output common mode is VDD less the Vgs of a diode load, so it follows the supply and
 the load's threshold: 0.95 V at ss_cold (1.62 V, −40 °C) and 1.43 V at ff_hot (1.98 V).
@@ -503,7 +511,7 @@ The DC-offset canceller must accept this range at its gate.
 
 The output is linear only while each load's signal current stays well under its bias
 current. The distortion is almost all third harmonic and its gain change at 1 % THD is
-+0.05 to +0.34 dB (an expansion). You should keep the AGC target under 30 mV peak
++0.13 to +0.33 dB (an expansion). You should keep the AGC target under 30 mV peak
 differential at the output. The input capacitance is that of the stage-1 pair and its
 replica, including the Miller share at stage 1's gain, so the filter's output stage must
 drive about 13 pF per side at 1 MHz.
@@ -518,10 +526,10 @@ the control path is much slower than the 7.5 MHz signal bandwidth suggests.
 
 | parameter | conditions | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
-| supply power | maximum gain, from a settled transient, IBIAS included | 0.813 | 0.975 | 1.103 | mW | S (tt), D |
-| stage-1 CMFB phase margin | worse of VCTRL 0.3 and 1.5 V | 67.6 | 74.8 | 81.2 | ° | S |
-| stage-2 CMFB phase margin | worse of VCTRL 0.3 and 1.5 V | 66.2 | 76.1 | 81.0 | ° | S |
-| start-up settling | 10 µs supply ramp, or from either VC rail, input CM 0.80 and 1.00 V | 31.0 | 32.8 | 38.5 | µs | S |
+| supply power | maximum gain, from a settled transient, IBIAS included | 0.842 | 1.019 | 1.155 | mW | S (tt), D |
+| stage-1 CMFB phase margin | worse of VCTRL 0.3 and 1.5 V | 76.1 | 80.2 | 84.0 | ° | S |
+| stage-2 CMFB phase margin | worse of VCTRL 0.3 and 1.5 V | 76.5 | 79.1 | 82.4 | ° | S |
+| start-up settling | 10 µs supply ramp, or from either VC rail, input CM 0.80 and 1.00 V | 30.7 | 32.7 | 38.2 | µs | S |
 | generator window loop phase margin | worse VCTRL end | 86.7 | 92.9 | 96.1 | ° | S |
 | generator normaliser loop phase margin | worse VCTRL end | 78.8 | 79.1 | 80.2 | ° | S |
 
@@ -536,24 +544,24 @@ noise summary at each point, so ngspice lists the output noise of every device. 
 post script (benches/post_noise_spectrum.py) divides each by the differential gain and
 adds the devices of each group as powers. Each device of the extracted stages is matched
 to its schematic group by its model and terminal nets. The group totals add up to the
-noise bench's figure (7.94 nV/√Hz at tt).
+noise bench's figure (7.78 nV/√Hz at tt).
 
 | block | devices | tt, 1 MHz (nV/√Hz) | share | ss_hot, 1 MHz (nV/√Hz) | share | tt, 10 kHz (nV/√Hz) | share |
 |---|---|---|---|---|---|---|---|
-| stage 1 | input pair (xm1, xm2) | 6.99 | 77.5 % | 8.85 | 78.7 % | 7.36 | 46.5 % |
-| stage 1 | injection sources (xmi1, xmi2) | 2.87 | 13.1 % | 3.58 | 12.9 % | 3.13 | 8.4 % |
-| stage 1 | diode loads (xml1, xml2) | 2.39 | 9.0 % | 2.81 | 8.0 % | 7.16 | 44.0 % |
-| stage 2 | input pair (xm1, xm2) | 0.41 | 0.27 % | 0.51 | 0.26 % | 0.84 | 0.61 % |
-| stage 2 | diode loads (xml1, xml2) | 0.17 | 0.04 % | 0.19 | 0.04 % | 0.76 | 0.49 % |
-| stage 2 | injection sources (xmi1, xmi2) | 0.17 | 0.05 % | 0.21 | 0.05 % | 0.20 | 0.03 % |
-| all others | stage 1's CM-sense resistors, tails, scalers, CMFB, generator, bias | 0.18 | 0.05 % | 0.22 | 0.05 % | 0.18 | 0.03 % |
-| total | | 7.94 | | 9.97 | | 10.79 | |
+| stage 1 | input pair (xm1, xm2) | 6.87 | 78.0 % | 8.71 | 79.2 % | 7.25 | 47.6 % |
+| stage 1 | injection sources (xmi1, xmi2) | 2.80 | 13.0 % | 3.51 | 12.8 % | 3.07 | 8.5 % |
+| stage 1 | diode loads (xml1, xml2) | 2.29 | 8.7 % | 2.71 | 7.7 % | 6.87 | 42.8 % |
+| stage 2 | input pair (xm1, xm2) | 0.39 | 0.25 % | 0.48 | 0.24 % | 0.81 | 0.60 % |
+| stage 2 | diode loads (xml1, xml2) | 0.15 | 0.04 % | 0.18 | 0.03 % | 0.70 | 0.45 % |
+| stage 2 | injection sources (xmi1, xmi2) | 0.16 | 0.04 % | 0.20 | 0.04 % | 0.19 | 0.03 % |
+| all others | stage 1's CM-sense resistors, tails, scalers, CMFB, generator, bias | 0.17 | 0.05 % | 0.21 | 0.05 % | 0.17 | 0.03 % |
+| total | | 7.78 | | 9.79 | | 10.51 | |
 
 At 1 MHz the flicker part of the stage-1 pair is 0.15 nV/√Hz and that of the stage-1
-loads 0.99 nV/√Hz at tt, so stage 1 sets the figure through its thermal noise. At 10 kHz
-the loads' flicker noise (6.8 nV/√Hz) is nearly as large as the pair's whole share. The
+loads 0.95 nV/√Hz at tt, so stage 1 sets the figure through its thermal noise. At 10 kHz
+the loads' flicker noise (6.5 nV/√Hz) is nearly as large as the pair's whole share. The
 tails carry only common-mode noise. The same ordering holds at ss_cold and ff_hot (pair
-75 to 79 %, injection 12 to 15 %, loads 8.6 to 9.4 % at 1 MHz).
+75.6 to 79.6 %, injection 11.7 to 14.9 %, loads 8.3 to 9.1 % at 1 MHz).
 
 ## Typical characteristics
 
@@ -576,8 +584,10 @@ Input-referred noise density at maximum gain, 1 kHz to 10 MHz, at the four corne
 THD of the differential output against its level at 1 MHz, at three gains, tt. The dotted
 line marks 1 %.
 
-The PNGs are generated by tools/plots.py from the runs of `make datasheet` (run D) and
-the mismatch samples of run S.
+The PNGs are generated by tools/plots.py from the runs of `make datasheet` at commit
+f00d900 (run D), with the mismatch samples of run S at commit 484f2a2 (its folder
+build/signoff/vga given as `--signoff`). Every curve is from the extracted core with
+vga_bias and vga_ctrl as schematic.
 
 ## Layout
 
@@ -641,33 +651,32 @@ The model's equations, with x = ln r and u the control clamped softly to 0..1:
 
 The generator law is the circuit's own pseudo-exponential law, fitted to within 0.066 to
 0.068 dB of the generator's ratio over 0 V to VDD at every corner. The gain cubics fit
-each stage within 0.022 dB.
+each stage within 0.008 dB.
 
 ### Agreement with the transistors
 
 The model bench then sweeps the model and the whole VGA on transistors (extracted core,
 schematic bias and generator) at the same corner, 1 MHz, VCTRL 0.3 to 1.5 V in 20 mV
-steps, and prints the largest gap. The figures below are from `signoff run
-signoff/vga.toml -j 4` at commit 7f4d080 (run M).
+steps, and prints the largest gap. The figures below are from run M (commit 484f2a2).
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| largest gain gap, model − transistors (limit 0.5 dB) | 0.052 dB | 0.058 dB | 0.101 dB | 0.071 dB |
-| model: dB-linear range | 36.07 dB | 38.52 dB | 35.76 dB | 32.90 dB |
-| transistors: dB-linear range | 36.06 dB | 38.48 dB | 35.73 dB | 32.94 dB |
-| model: maximum gain | 43.21 dB | 43.12 dB | 43.38 dB | 42.75 dB |
-| model: −3 dB bandwidth at maximum gain | 7.66 MHz | 8.12 MHz | 6.35 MHz | 7.02 MHz |
-| transistors: −3 dB bandwidth (run S) | 7.51 MHz | 7.84 MHz | 6.24 MHz | 6.96 MHz |
-| model: input noise at 1 MHz, maximum gain | 8.26 nV/√Hz | 6.90 nV/√Hz | 10.24 nV/√Hz | 10.01 nV/√Hz |
-| transistors: input noise (run S) | 7.94 nV/√Hz | 6.54 nV/√Hz | 9.97 nV/√Hz | 9.71 nV/√Hz |
+| largest gain gap, model − transistors (limit 0.5 dB) | 0.052 dB | 0.059 dB | 0.110 dB | 0.084 dB |
+| model: dB-linear range | 35.24 dB | 37.95 dB | 35.17 dB | 32.01 dB |
+| transistors: dB-linear range | 35.24 dB | 37.93 dB | 35.15 dB | 32.05 dB |
+| model: maximum gain | 43.88 dB | 43.72 dB | 43.98 dB | 43.42 dB |
+| model: −3 dB bandwidth at maximum gain | 7.62 MHz | 8.11 MHz | 6.31 MHz | 6.98 MHz |
+| transistors: −3 dB bandwidth (run S) | 7.51 MHz | 7.83 MHz | 6.24 MHz | 6.96 MHz |
+| model: input noise at 1 MHz, maximum gain | 8.08 nV/√Hz | 6.76 nV/√Hz | 10.04 nV/√Hz | 9.78 nV/√Hz |
+| transistors: input noise (run S) | 7.78 nV/√Hz | 6.43 nV/√Hz | 9.79 nV/√Hz | 9.51 nV/√Hz |
 
-The model's bandwidth is 1 to 4 % high, because each stage carries one pole. Its noise
-is 3 to 5 % high, because each stage's noise is taken alone at r_max, and stage 2's is
-referred through stage 1's gain.
+The model's bandwidth is 0.2 to 3.5 % high, because each stage carries one pole. Its
+noise is 2.5 to 5.2 % high, because each stage's noise is taken alone at r_max, and
+stage 2's is referred through stage 1's gain.
 
 The model leaves out the supply current, the supply rejection, the offset and every
-mismatch, the generator's own noise, the CMFB loops' dynamics and the oscillation of
-stage 2 when it is driven far past its clip level at minimum gain (doc/overload.md). Its
+mismatch, the generator's own noise, the CMFB loops' dynamics and the behaviour of the
+CMFB loops when a stage is driven far past its clip level (doc/overload.md). Its
 large-signal transfer misses the block sweep by up to about 0.1 V near the knee. Use it
 within one corner's card; it has no temperature or supply dependence of its own.
 
@@ -682,32 +691,45 @@ the time after each step until the output stays within 1 dB of the target (run M
 
 | step | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| +20 dB: settling | 23.1 µs | 22.5 µs | 28.4 µs | 22.8 µs |
-| −20 dB: settling | 29.4 µs | 28.9 µs | 34.8 µs | 29.3 µs |
-| +30 dB: settling | 21.0 µs | 24.2 µs | 25.4 µs | 19.5 µs |
-| settled output, each step | 20.1 to 20.2 mV | 20.1 to 20.5 mV | 20.1 to 20.3 mV | 20.1 to 20.5 mV |
+| +20 dB: settling | 23.3 µs | 24.4 µs | 26.0 µs | 22.9 µs |
+| −20 dB: settling | 30.7 µs | 30.6 µs | 35.5 µs | 30.1 µs |
+| +30 dB: settling | 18.2 µs | 22.2 µs | 20.6 µs | 19.8 µs |
+| settled output, each step | 20.1 to 20.5 mV | 20.2 to 20.3 mV | 20.1 to 20.8 mV | 20.1 to 20.9 mV |
+
+At ff_hot the +30 dB step asks for a gain of 10.9 dB, under the clamped minimum gain
+there (11.34 dB in the model, 11.26 dB on transistors in run S). The loop then rests at
+the bottom clamp and the output settles at 20.9 mV, inside the 1 dB band.
 
 `make agc-check` runs the +20 dB step once on transistors at tt and compares it with the
-model (doc/agc.md). The transistors settle in 26.2 µs and the model in 23.1 µs, and the
-output peaks after the step at +27.1 dB over the target on transistors against +23.6 dB
+model (doc/agc.md). The transistors settle in 27.2 µs and the model in 23.3 µs, and the
+output peaks after the step at +27.1 dB over the target on transistors against +21.9 dB
 in the model, which expands less at its knee. The −20 dB and +30 dB steps and the other
 corners are run on the model only.
 
 ## Runs
 
-The circuit (ip/) and the layout script are the same at every commit named here apart
-from comments, so every run holds the same design.
+ip/ and layout/core.py are the same at commits 484f2a2 and f00d900, so every run holds the
+same design, with the MPNO cascode's gate on VSS. Commit f00d900 changes only the stab
+bench (benches/stab.sp, which is also vga_core's cmfb bench) and takes the swapped-input
+fault off signoff/pending.
 
 | run | command | commit | what it gives |
 |---|---|---|---|
-| S | `signoff run signoff/vga.toml -j 3` | 7189016 | every locked row of the specification at the four corners, 40 mismatch samples at ss_cold and ss_hot. Verdict SIGNOFF OPEN, with only the model row open (the model bench was not part of that commit) |
-| C | `signoff run signoff/vga_core.toml -j 3` | 2cc1cf3 | DRC, LVS and extraction of the drawn cells, their rows at the four corners, the planted faults, the cell areas. Verdict SIGNOFF OPEN, with the swapped-input fault's phase-margin entry as the listed miss |
-| D | `make datasheet` | fb0b317 | `signoff sim benches/characterise.toml gain response noise_spectrum settle power --corner C --samples 0 -j 1 --out build/work_datasheet/runs/C` at each corner (with `linearity` added at tt), two at a time, then tools/datasheet.py and tools/plots.py |
-| M | `signoff run signoff/vga.toml -j 4` | 7f4d080 | the model bench at the four corners (block simulations, fit, model and transistor sweeps, AGC loop on the model); every locked row: 20 of 20 rows passed; the verdict was SIGNOFF FAIL because the planted model fault's run stopped at tt on a numerical overflow in the model, mended after that commit (doc/failures.md) |
-| A | `make agc-check` | 2cc1cf3 | the +20 dB AGC step at tt on transistors and on the model; the model bench did not yet copy its waveform to its run folder (7f4d080 does), so it was copied by hand before the compare |
-| L | `make linearity` | a0d5102 | output level at 1 % THD at three gains and four corners (doc/linearity.md). Run D repeats the tt case with the same figures |
-| I | `make cin` | a0d5102 | input capacitance per side at four corners (doc/characterisation.md) |
-| B | `make ibias` and hand runs | a0d5102 | gain, bandwidth and noise at IBIAS 8 to 12 µA, and with an IBIAS that tracks 1/R (doc/ibias.md) |
+| S | `make signoff` (signoff run of signoff/vga.toml, then signoff/vga_core.toml) | 484f2a2 | from signoff/vga.toml: every locked row of the specification at the four corners, 40 mismatch samples at ss_cold and ss_hot. 20 of 20 rows were met and the planted model fault was caught, and the verdict was SIGNOFF PASS |
+| C | the same run | 484f2a2 | from signoff/vga_core.toml: DRC, LVS and extraction of the drawn cells, their rows at the four corners, the planted faults, the cell areas. DRC was clean, LVS matched, 5 of 5 rows were met and 3 of 4 fault entries were caught. The verdict was SIGNOFF OPEN, with the swapped-input fault's cmfb_pm entry, listed in signoff/pending at that commit, as the only miss |
+| M | the same run | 484f2a2 | from signoff/vga.toml: the model bench at the four corners (block simulations, fit, model and transistor sweeps, AGC loop on the model) |
+| D | `make datasheet` | f00d900 | `signoff sim benches/characterise.toml gain response noise_spectrum settle power --corner C --samples 0 -j 1 --out build/work_datasheet/runs/C` at each corner (with `linearity` added at tt), two at a time, then tools/datasheet.py and tools/plots.py |
+| L | `make linearity` | f00d900 | output level at 1 % THD at three gains and four corners (doc/linearity.md). Run D repeats the tt case with the same figures |
+| I | `make cin` | f00d900 | input capacitance per side at four corners (doc/characterisation.md) |
+| B | `make ibias` and hand runs | f00d900 | gain, bandwidth and noise at IBIAS 8 to 12 µA at the four corners, and by hand the gain bench at the passive crossings at 8 to 12 µA and at every corner with an IBIAS that tracks 1/R (doc/ibias.md). The ctrl bench runs with a tracking IBIAS and the resistor deck are from commit a0d5102 and were not rerun |
+| A | `make agc-check` | f00d900 | the +20 dB AGC step at tt on transistors and on the model, and their comparison (doc/agc.md) |
+
+Runs S and C used the stab bench as it was before f00d900. That commit holds each CMFB
+loop at its balance point at DC, so a loop of either sign is measured where it balances.
+The phase margins of the design are the same with it (80.22° and 79.08° at tt on
+vga_core's cmfb bench, as in runs S and C). It also catches the swapped-input fault,
+whose patched copy gives a cmfb_pm of −104.2° at tt (`signoff sim signoff/vga_core.toml
+cmfb --corner tt`). signoff/vga_core.toml was not run in full at f00d900.
 
 Run D writes its figures to build/work_datasheet/runs/CORNER.log and prints the minimum,
 typical and maximum of each, the gain slope and the noise shares of every corner. Runs S
@@ -720,10 +742,15 @@ at 1 MHz, power at tt).
   noise, linearity, settling and the output common mode were run without mismatch.
 - Supply power at minimum and middle gain, and the input capacitance at gains other than
   the maximum, were not run.
-- The output level at 1 % THD was run at 1 MHz only, and was not rerun at the four
-  corners after commit a0d5102.
+- The output level at 1 % THD was run at 1 MHz only.
 - The gain-control settling was run for three VCTRL steps with a fixed tone, not with a
   signal at the 1 % THD level.
 - The crossings of the operating ranges (doc/crossings.md) were run with the benches of
   the specification's rows, not with the datasheet benches of run D.
 - vga_bias and vga_ctrl are simulated from their schematics in every run.
+- The sign-off runs S, C and M were made at commit 484f2a2, with the stab bench before
+  f00d900, and were not repeated in full at f00d900. Of the stab bench at f00d900 only
+  the cmfb bench of signoff/vga_core.toml at tt was run, on the design and on the
+  swapped-input copy.
+- The ctrl bench with a tracking IBIAS and the resistor deck of doc/ibias.md were not
+  rerun after commit a0d5102.
