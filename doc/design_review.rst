@@ -135,7 +135,7 @@ fault is missed, and the fault is listed in signoff/pending with its figure.
        gain, and the AGC target must stay under it. A high-swing mode is weighed after the
        specification stands.
      - ``make linearity`` (benches/linearity.sp, four corners; doc/linearity.md): output
-       at 1 % THD 32.6 to 51.3 (extracted, commit a0d5102) mV peak differential over the three gains and four corners,
+       at 1 % THD 32.6 to 50.7 mV peak differential (extracted, commit f00d900) over the three gains and four corners,
        almost all third harmonic. Stated in the README. Held.
    * - R12
      - The control window is I·R, so it follows IBIAS: 12 µA at ff, 1.98 V, 105 °C with
@@ -144,12 +144,12 @@ fault is missed, and the fault is listed in signoff/pending with its figure.
      - The IBIAS the IP needs is stated: a reference that tracks 1/R of res_high_po, or a
        fixed current held within the range over which every row holds.
      - ``make ibias`` (gain, bw and noise benches at IBIAS 8 to 12 µA, four corners;
-       doc/ibias.md): with a fixed IBIAS every row of those benches holds from 9 to 12 µA at the four corners (8 µA at ff_hot gives 29.94 dB); with IBIAS scaled as 1/R of res_high_po the gain and clamp rows hold at the four corners and at both passive crossings (extracted, commit a0d5102). Held. Stated in the README.
+       doc/ibias.md): with a fixed IBIAS every row of those benches holds from 9 to 11 µA at the four corners (8 µA at ff_hot gives 29.08 dB, 12 µA at ss_hot 29.62 dB); with IBIAS scaled as 1/R of res_high_po the gain and clamp rows hold at the four corners and at both passive crossings (gain extracted at f00d900; clamp rows from the ctrl bench at a0d5102, whose cells are unchanged since). Held. Stated in the README.
    * - R13
      - The stage-1 pair loads the filter with about 12 pF per side.
      - low
      - Stated in the README, so that the filter's output stage is sized to drive it.
-     - ``make cin`` (benches/cin.sp, four corners; doc/characterisation.md): 12.2 to 13.2 pF per side at 1 MHz and maximum gain (extracted, commit a0d5102).
+     - ``make cin`` (benches/cin.sp, four corners; doc/characterisation.md): 12.4 to 13.3 pF per side at 1 MHz and maximum gain (extracted, commit f00d900).
        Held.
    * - R14
      - The generator's own loops (window, normaliser and the two beta loops) and its

@@ -55,12 +55,12 @@ Ports of `vga`:
 - **IBIAS.** The control window is IBIAS times R of res_high_po. Feed IBIAS from a
   reference that tracks 1/R of res_high_po. With a fixed 10 µA the window reaches past
   0.3 V or 1.5 V where the resistor moves against the transistors (doc/crossings.md).
-  A fixed reference must hold IBIAS within 9 to 12 µA at the four corners, and only 9 to 10 µA at the passive crossings, over process, supply and temperature
+  A fixed reference must hold IBIAS within 9 to 11 µA at the four corners, and only 9 to 10 µA at the passive crossings, over process, supply and temperature
   (doc/ibias.md).
-- **Input drive.** The stage-1 pair and its replica load each input with 12.2 to 13.2 pF
+- **Input drive.** The stage-1 pair and its replica load each input with 12.3 to 13.3 pF
   per side at 1 MHz (doc/characterisation.md), so the filter's output stage must drive it.
 - **Output level.** The output is linear only while each load's signal current stays
-  well under its bias current. The output at 1 % THD is 32.6 to 51.3 mV peak differential
+  well under its bias current. The output at 1 % THD is 32.6 to 50.7 mV peak differential
   over the three gains and four corners (doc/linearity.md). Keep the AGC target under
   30 mV peak differential.
 
@@ -137,7 +137,7 @@ model bench makes at each corner (the generator alone, each stage alone with its
 and is compared with the whole VGA on transistors only afterwards. Its gain curve stays
 within 0.11 dB of the transistors' at every corner (table above), and an AGC loop around
 it settles a 1 MHz beat tone within 18 to 36 µs after steps of +20, −20 and +30 dB. The
-+20 dB step on transistors at tt settles in 26.2 µs against 23.1 µs in the model (`make
++20 dB step on transistors at tt settles in 27.2 µs against 23.3 µs in the model (`make
 agc-check`, doc/agc.md). The datasheet says how to use the model and what it leaves out.
 
 Magic carries each load's p-well to deep n-well junction at about a quarter of the kit
