@@ -729,7 +729,8 @@ loop at its balance point at DC, so a loop of either sign is measured where it b
 The phase margins of the design are the same with it (80.22° and 79.08° at tt on
 vga_core's cmfb bench, as in runs S and C). It also catches the swapped-input fault,
 whose patched copy gives a cmfb_pm of −104.2° at tt (`signoff sim signoff/vga_core.toml
-cmfb --corner tt`). signoff/vga_core.toml was not run in full at f00d900.
+cmfb --corner tt`). `signoff run signoff/vga_core.toml -j 2` at f00d900 ended SIGNOFF
+PASS, with the rows of run C and all four fault entries caught.
 
 Run D writes its figures to build/work_datasheet/runs/CORNER.log and prints the minimum,
 typical and maximum of each, the gain slope and the noise shares of every corner. Runs S
