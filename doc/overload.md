@@ -17,8 +17,10 @@ under VDD (1.76 V at tt, 1.59 V at ss_cold, 1.57 V at ss_hot, 1.93 V at ff_hot).
 output sits near VDD and the sensed CM stays above VREF, so nothing pulls VC down until
 the input returns. With 0.3 V in and VC forced up to the top of its sweep, VCM falls
 smoothly and still sits 0.18 to 0.22 V above VREF there (overload_vcsweep, tt and
-ss_cold), so the loop has no point of balance and rests at the rail. Stage 2 reaches its rail first, because it sees stage 1's gain. With
-the input held at one DC level, each VC is at its rail from these levels on (overload_hold,
+ss_cold), so the loop has no point of balance and rests at the rail.
+
+Stage 2 reaches its rail first, because it sees stage 1's gain. With the input held at
+one DC level, each VC is within 50 mV of its rail from these levels on (overload_hold,
 grid 10, 20, 40, 60, 80, 100, 120, 150, 200 and 300 mV):
 
 | corner | VCTRL 0.3 V, stage 1 / stage 2 | 0.6 V | 0.9 V |
