@@ -63,6 +63,10 @@ Ports of `vga`:
   well under its bias current. The output at 1 % THD is 32.6 to 50.7 mV peak differential
   over the three gains and four corners (doc/linearity.md). Keep the AGC target under
   30 mV peak differential.
+- **Overload.** Driven past its clip level, each stage's CMFB output rests at its top
+  rail while the overload lasts, and every CM and VC net is back within 5 mV of its
+  operating point 9 to 35 µs after the input returns, longer at higher gain
+  (doc/overload.md).
 
 ## Results
 
