@@ -155,8 +155,8 @@ tools/plots.py makes the plots from the runs of `make datasheet`, and `python3
 layout/core.py --png` makes the layout views. The datasheet shows the others.
 
 Everything still open, with its reason and best figure, is in signoff/pending: the
-DC-offset canceller, the junction that extraction misses, and the plan budgets of the
-review table that are not met.
+DC-offset canceller, the junction that extraction misses, the clamp rows at the passive
+crossings with a fixed IBIAS, and the plan budgets of the review table that are not met.
 
 ## Use
 
