@@ -6,6 +6,8 @@ vip vinp_src 0 dc 0.9 ac 0.5
 vin vinn_src 0 dc 0.9 ac 0.5 180
 rsp vinp_src vinp 200
 rsn vinn_src vinn 200
+* KLU solves the same operating points as Sparse 1.3 in less time
+.options klu
 .control
 echo "vctrl gain_db" > gain.txt
 * 61 points, 20 mV apart

@@ -44,6 +44,8 @@ rs2 vs2 vh2 1t
 vs0 vs0 0 dc 1
 cloadp voutp vss 2p
 cloadn voutn vss 2p
+* KLU solves the same operating points as Sparse 1.3 in less time
+.options klu
 .control
 echo "loop vctrl vbal_v f_bal_v vservo_v f_servo_v" > stab_bal.txt
 let base = 0
