@@ -77,9 +77,9 @@ schematic. Every row was met (20 of 20), the model fault was caught and signoff/
 ended SIGNOFF PASS. The stab bench of that commit could not judge the swapped-input
 fault, so signoff/vga_core.toml ended SIGNOFF OPEN there; the bench of f00d900 judges
 it and gives the same margins on the design (checked at tt).
-`.ci/run` from a clean clone at 4cfef3b, with an empty HOME, then ended SIGNOFF PASS for
+`.ci/run` from a clean clone at da3c393, with an empty HOME, then ended SIGNOFF PASS for
 both configurations, with every figure as below and all five fault entries caught. It
-took 2025 s on 8 cores, more than half of it in the 80 mismatch samples of the gain bench.
+took 1468 s on 8 cores (2025 s before the gain and stab benches moved to KLU).
 The four corners are tt (1.80 V, 27 °C), ss_cold and ss_hot (ss, 1.62 V, −40 and 105 °C,
 res and cap high) and ff_hot (ff, 1.98 V, 105 °C, res and cap low).
 
