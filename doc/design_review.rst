@@ -88,10 +88,12 @@ fault is missed, and the fault is listed in signoff/pending with its figure.
        window, a ±0.6 dB bow.
      - medium
      - Generator outputs mirrored down to 1 to 2 µA full scale; steering pairs at IC ≤ 0.02.
-     - review C, benches/blocks/stage_vcforce.sp (both VC pins forced 50 mV off): r_max
-       +7.3 % at tt, +8.1 % at ss_cold; r_min +7.0 % at ff_hot, against 1 % budgeted. Open:
+     - review C, benches/blocks/stage_vcforce.sp (both VC pins forced 50 mV low, schematic,
+       at 2429784, with the MPNO cascode on VSS): r_max +10.0 % at tt and ss_cold, r_min
+       +10.4 % at ff_hot (stage 2; stage 1 +8.3 to +9.6 %), against 1 % budgeted. Open:
        the forced 50 mV moves s about twofold and with it the output CM, so tail and
-       injection see other drain voltages.
+       injection see other drain voltages; MPNO's Vsd now follows DT as well (it was +7.3
+       to +8.1 % with the cascode gate on INUM).
    * - R7
      - The CMFB loop gain grows r-fold at maximum gain: phase margin 25 to 30°.
      - high

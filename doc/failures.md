@@ -39,7 +39,9 @@ tools/spice.py, unless stated.
   gate on VSS, so it is a closed switch and MPNO keeps its Vsd whatever VC does. An
   overdriven CMFB now rests at its rail at every gain. Cost: MPNO's Vsd is larger than
   its master's again, so r rises by a few per cent and the dB-linear range falls by 0.55
-  to 0.9 dB (ff_hot 32.05 dB against 30, `make signoff` at 484f2a2).
+  to 0.9 dB (ff_hot 32.05 dB against 30, `make signoff` at 484f2a2). r also moves more
+  with VC: +10 % for 50 mV against +7.3 to 8.1 % before (review R6,
+  benches/blocks/stage_vcforce.sp, schematic).
 - **No headroom for a cascode on the DEN copy into X.** Cause: X rises towards VDD − |Vth|
   at r_min, where the X diode carries almost nothing. Fix: the DEN copy stays uncascoded.
   Its error is small against the replica tail at r_min, where the law is least sensitive.
