@@ -107,12 +107,13 @@ fault is missed, and the fault is listed in signoff/pending with its figure.
      - Injection Vdsat ≤ 0.35 V; Vds − Vdsat ≥ 50 mV for every current-defining device at
        r_min and r_max.
      - ``python3 tools/review.py --corner C --margins`` (benches/blocks/vga_margins.sp,
-       schematic, input CM 0.80 and 1.00 V) at the four corners and the four crossings:
-       least Vds − Vdsat 55 mV in the stages (gs2 at ss_cold, r_max), 64 mV in the bias
-       (ss_cold), 50.5 mV in the generator (ss, 1.98 V, −40 °C), 187 mV in the CMFBs. The
-       devices that leave saturation by design (diode-side cascodes of the wide-swing
-       masters, diodes that carry no current past the window) are listed with their
-       reasons in tools/review.py. Held.
+       schematic, input CM 0.80 and 1.00 V) at the four corners and the four crossings, at
+       2429784 with the MPNO cascode on VSS: least Vds − Vdsat 51.0 mV in the stages (gs2
+       replica cascode at ss_cold, r_max), 63.6 mV in the bias (ss_cold), 50.5 mV in the
+       generator (ss, 1.98 V, −40 °C), 186.5 mV in the CMFBs. The devices that leave
+       saturation by design (diode-side cascodes of the wide-swing masters, diodes that
+       carry no current past the window, MPNO's series switch in the stages, down to
+       −155 mV) are listed with their reasons in tools/review.py. Held.
    * - R9
      - The noise budget left out the source resistors and the hot corner; the 8 nV stretch
        is missed.

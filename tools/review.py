@@ -15,8 +15,9 @@ import spice  # noqa: E402
 SIGNOFF_BENCHES = ["gain", "bw", "noise", "stab", "startup", "power", "ctrl", "loops"]
 HAND = ["benches/blocks/vga_margins.sp", "benches/blocks/stage_chain.sp", "benches/blocks/stage_vcforce.sp"]
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-# devices of vga_ctrl out of saturation by design, printed apart
+# devices out of saturation by design, printed apart
 BY_DESIGN = {
+    "xmpnc": "MPNO's series switch in the stages (gate on VSS): MPNO sets the current, so the switch may leave saturation",
     "xmf1a": "lower of the two PU in series that make I_F1 = I_PA / 2: a triode degeneration",
     "xmsc": "window cap M_SC: in triode above the window top, which is the top clamp",
     "xmb4": "OTA_B mirror output: rails below the window bottom, where the loop is open (i = 0)",
