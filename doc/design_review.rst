@@ -71,8 +71,9 @@ fault is missed, and the fault is listed in signoff/pending with its figure.
        bends and the window shrinks by about 5 dB.
      - medium
      - Cascoded gs2 pair, injection L ≥ 2 µm, long gs1 pair; g_o ≤ 0.1·gm_L at r_max.
-     - review C, benches/blocks/stage_chain.sp: g_o/gm_L at r_max 0.080 (gs1) and 0.029
-       (gs2) at tt, 0.094 and 0.046 at ff_hot. Held.
+     - review C, benches/blocks/stage_chain.sp (schematic, at 2429784, MPNO cascode on
+       VSS): g_o/gm_L at r_max 0.082 (gs1) and 0.030 (gs2) at tt, 0.099 and 0.049 at
+       ff_hot. Held.
    * - R5
      - DC offset at maximum gain starves a stage-2 load (imbalance x = G·(gm/ID)·V_os/2),
        and the gain jumps several dB.
