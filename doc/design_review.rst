@@ -214,8 +214,9 @@ fault is missed, and the fault is listed in signoff/pending with its figure.
      - high
      - The start-up bench starts from each VC rail at both VCTRL ends and both input CMs.
      - sign-off ``startup``: 12 starts settle at every corner; benches/blocks/stage_vcrail.sp
-       (VC held at the rail, ss_cold, VCTRL 1.5 V): gs1 tail Vds 0.225 V against Vdsat
-       0.089 V. Held.
+       (VC held at the rail, ss_cold, VCTRL 1.5 V, schematic, at 2429784 with the MPNO
+       cascode on VSS): gs1 tail Vds 0.189 V against Vdsat 0.128 V, and VCM 59 mV under
+       VREF, so the loop leaves the rail. Held.
    * - S4
      - The range figures used the fitted line's rise, so 27 dB of gain could pass as 30 dB.
      - high
