@@ -103,15 +103,17 @@ junction: deps layout
 	signoff sim benches/junction.toml bw_junction --corner ss_hot --samples 0 --out build/junction
 .PHONY: junction
 
-# AGC +20 dB step at tt, transistors against the model (doc/agc.md)
+# AGC steps at tt, transistors against the model (doc/agc.md), both runs at once
 # The model run's own verdict does not stop the target: the compare script fails when its
 # waveform is missing.
 agc-check: deps layout
 	@rm -rf build/agc && mkdir -p build/agc
-	@echo "== agc_tran at tt"; signoff sim benches/agc.toml agc_tran --corner tt --samples 0 -j 1 \
-	  --out build/agc/tran > build/agc/tran.log 2>&1; status=$$?; tail -n 2 build/agc/tran.log; exit $$status
-	@echo "== model at tt"; signoff sim signoff/vga.toml model --corner tt --samples 0 -j 1 \
-	  --out build/agc/model > build/agc/model.log 2>&1; echo "exit status $$?"; tail -n 2 build/agc/model.log
+	@echo "== agc_tran and model at tt"; \
+	  signoff sim signoff/vga.toml model --corner tt --samples 0 -j 1 --out build/agc/model \
+	    > build/agc/model.log 2>&1 & \
+	  signoff sim benches/agc.toml agc_tran --corner tt --samples 0 -j 1 --out build/agc/tran \
+	    > build/agc/tran.log 2>&1; status=$$?; wait; \
+	  tail -n 2 build/agc/tran.log; tail -n 2 build/agc/model.log; exit $$status
 	$(PYTHON) benches/agc_compare.py build/agc/tran/spec/agc_tran/tt build/agc/model/spec/model/tt
 .PHONY: agc-check
 

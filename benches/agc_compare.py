@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""AGC step, transistors against the model
+"""AGC steps, transistors against the model
 
     python3 benches/agc_compare.py [TRANSISTOR_RUN] [MODEL_RUN]
 
 TRANSISTOR_RUN holds agc_tran.txt of the agc_tran bench and MODEL_RUN agc_model.txt of the
-model bench.  A missing, short or garbled waveform fails (exit status 1).
+model bench.  A missing, short or garbled waveform fails (exit status 1), and so does a
+step whose settling time in the model is more than 20 % away from the transistors'.
 """
 import sys
 from pathlib import Path
@@ -14,11 +15,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import measure  # noqa: E402
-from post_agc_tran import schedule, step_figures  # noqa: E402
+from post_agc_tran import schedule, step_figures, steps  # noqa: E402
 
 TRANSISTOR_RUN = "build/agc/tran/spec/agc_tran/tt"
 MODEL_RUN = "build/agc/model/spec/model/tt"
-MAIN = ("agc_up20_settle_us", "agc_up20_level_mv")
+SETTLE_TOL = 0.20
 
 
 def is_number(text):
@@ -53,7 +54,9 @@ def model_record(path):
 
 def main(transistor_run, model_run):
     plan = schedule()
-    print(f"step at t1 = {plan['t1'] * 1e6:g} us, measured up to t2 = {plan['t2'] * 1e6:g} us", flush=True)
+    slots = steps(plan)
+    print("steps at " + ", ".join(f"{name} {begin * 1e6:g} us" for name, begin, _ in slots)
+          + f", measured up to {slots[-1][2] * 1e6:g} us", flush=True)
 
     # measure the transistor run
     path = Path(transistor_run) / "agc_tran.txt"
@@ -61,20 +64,31 @@ def main(transistor_run, model_run):
     data = measure.read_wrdata(path, 4)
     transistors = step_figures(data[:, 0], data[:, 1], data[:, 2], plan)
 
-    # measure the model run over the same window
+    # measure the model run over the same slots
     path = Path(model_run) / "agc_model.txt"
     print(f"reading {path}", flush=True)
     data = model_record(path)
-    if data[-1, 0] < plan["t2"]:
-        raise measure.MeasureError(f"{path}: ends at {data[-1, 0]:.4g} s, before t2 = {plan['t2']:.4g} s")
     model = step_figures(data[:, 0], data[:, 1], data[:, 2], plan)
 
     # print side by side
     print(f"\n{'figure':<22} {'transistors':>12} {'model':>12} {'difference':>12}")
-    for name in (*MAIN, *(n for n in transistors if n not in MAIN)):
+    for name in transistors:
         a, b = transistors[name], model[name]
         print(f"{name:<22} {a:12.4f} {b:12.4f} {b - a:+12.4f}")
-    print("\ndifference = model - transistors; transistors: extracted core, schematic bias and generator, tt")
+    print("\ndifference = model - transistors; transistors at tt")
+
+    # judge the settling of each step
+    misses = []
+    for name, _, _ in slots:
+        a, b = transistors[f"agc_{name}_settle_us"], model[f"agc_{name}_settle_us"]
+        share = (b - a) / a
+        verdict = "within" if abs(share) <= SETTLE_TOL else "outside"
+        print(f"{name}: model settles {share * 100:+.1f} % against the transistors, "
+              f"{verdict} {SETTLE_TOL * 100:.0f} %")
+        if abs(share) > SETTLE_TOL:
+            misses.append(name)
+    if misses:
+        raise measure.MeasureError(f"settling outside {SETTLE_TOL * 100:.0f} % of the transistors' at {', '.join(misses)}")
 
 
 if __name__ == "__main__":

@@ -5,4 +5,5 @@
 .include $ROOT/ip/vga_gs1.sp
 .include $ROOT/ip/vga_gs2.sp
 .include $ROOT/ip/vga_cmfb.sp
+.include $ROOT/ip/vga_dcoc.sp
 .include $ROOT/ip/vga.sp

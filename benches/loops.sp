@@ -2,17 +2,19 @@
 .include $ROOT/benches/cells.sp
 vdd vdd 0 {vdd}
 vss vss 0 0
-ibias vdd ibias 10u
+.param ibias=10u
+ibias vdd ibias {ibias}
 rbias ibias vss 10meg
 vctl vctrl_src 0 dc 0.3
 rctl vctrl_src vctrl 10k
-xbias ibias ibn ibp il1 il2 ib1 ib2 vdd vss vga_bias
+xbias ibias ibn ibp il1 il2 ib1 ib2 ibd vdd vss vga_bias
 xctrl vctrl ibn ibp inum1 iden1 inum2 iden2 vdd vss vga_ctrl
 * bias and output pins as in the ctrl bench
 vil1 il1 vss 1.0
 vil2 il2 vss 1.0
 vib1 ib1 vss 0.6
 vib2 ib2 vss 0.6
+vibd ibd vss 0.6
 vpin vpin vss 0.7
 vn1 vpin inum1 0
 vd1 vpin iden1 0

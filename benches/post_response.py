@@ -17,7 +17,7 @@ for vset, label in GAINS.items():
     f, gdb = data[:, 0], data[:, 1]
     op = measure.read_wrdata(run / f"resp_op_{vset}.txt", 6)[0]
     print(f"f3db_{label}_mhz = {measure.f3db(f, gdb) / 1e6:.4f}")
-    print(f"gain_lf_{label}_db = {gdb[0]:.4f}")
+    print(f"gain_pass_{label}_db = {gdb.max():.4f}")
     print(f"gain_1mhz_{label}_db = {measure.value_at(f, gdb, 1e6):.4f}")
     print(f"out_cm_{label}_v = {op[1]:.4f}")
     print(f"out_vod_{label}_mv = {op[3] * 1e3:.4f}")

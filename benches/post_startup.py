@@ -43,7 +43,7 @@ for vset in ("0.3", "1.5"):
                     missed += 1
                     print(f"not settled: {node} at VCTRL {vset} V, CM {cm} V, start {start}")
                 else:
-                    settle = measure.settle_time(t, d[:, col], ref[index], tol)
+                    settle = measure.settle_time(t, d[:, col], tol, target=ref[index])
                 times.append(settle)
                 if in_ctrl:
                     times_ctrl.append(settle)

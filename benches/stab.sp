@@ -7,7 +7,8 @@
 .include $ROOT/benches/cells.sp
 vdd vdd 0 {vdd}
 vss vss 0 0
-ibias vdd ibias 10u
+.param ibias=10u
+ibias vdd ibias {ibias}
 rbias ibias vss 10meg
 vctl vctrl_src 0 dc 0.3
 rctl vctrl_src vctrl 10k
@@ -15,12 +16,14 @@ vip vinp_src 0 dc 0.9
 vin vinn_src 0 dc 0.9
 rsp vinp_src vinp 200
 rsn vinn_src vinn 200
-xbias ibias ibn ibp ilref1 ilref2 ib1 ib2 vdd vss vga_bias
+xbias ibias ibn ibp ilref1 ilref2 ib1 ib2 ibd vdd vss vga_bias
 xctrl vctrl ibn ibp inum1 iden1 inum2 iden2 vdd vss vga_ctrl
-xgs1 vinp vinn o1p o1n inum1 iden1 ilref1 vc1y vcm1 vref1 vdd vss vga_gs1
+xgs1 vinp vinn o1p o1n corp corn inum1 iden1 ilref1 vc1y vcm1 vref1 vdd vss vga_gs1
 xcm1 vcm1 vref1 vc1x ib1 vdd vss vga_cmfb
 xgs2 o1p o1n voutp voutn inum2 iden2 ilref2 vc2y vcm2 vref2 vdd vss vga_gs2
 xcm2 vcm2 vref2 vc2x ib2 vdd vss vga_cmfb
+* DC-offset canceller
+xdcoc voutp voutn corp corn ibd vdd vss vga_dcoc
 * Tian probes at each amplifier's output, zero at DC
 vp1 vc1x vc1z dc 0 ac 0
 ip1 0 vc1x dc 0 ac 0

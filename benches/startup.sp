@@ -3,7 +3,8 @@
 .param up=0 vct=0.3 vcm=0.8 vchi=0
 vdd vdd 0 pwl(0 {up*vdd} 10u {vdd})
 vss vss 0 0
-ibias vdd ibias 10u
+.param ibias=10u
+ibias vdd ibias {ibias}
 rbias ibias vss 10meg
 vctl vctrl_src 0 dc {vct}
 rctl vctrl_src vctrl 10k

@@ -1,5 +1,5 @@
 * vga_bias: bias current mirrors
-.subckt vga_bias IBIAS IBN IBP ILREF1 ILREF2 IB1 IB2 VDD VSS
+.subckt vga_bias IBIAS IBN IBP ILREF1 ILREF2 IB1 IB2 IBD VDD VSS
 * NMOS master, 10 uA
 * wide-swing resistor: 0.3 V at 10 uA, 92 squares
 xrn IBIAS ng1 VSS sky130_fd_pr__res_high_po w=1 l=92
@@ -27,4 +27,6 @@ xmp2c IB1 pg1 np2 VDD sky130_fd_pr__pfet_01v8_lvt w=10.24 l=2 nf=4 ad=1.485 as=2
 xmp2 np2 pg1 VDD VDD sky130_fd_pr__pfet_01v8 w=40.96 l=2 nf=4 ad=5.939 as=8.909 pd=42.12 ps=63.18     $ 4 uA CMFB 1 tail
 xmp3c IB2 pg1 np3 VDD sky130_fd_pr__pfet_01v8_lvt w=10.24 l=2 nf=4 ad=1.485 as=2.227 pd=11.4 ps=17.1  $ 4 uA cascode
 xmp3 np3 pg1 VDD VDD sky130_fd_pr__pfet_01v8 w=40.96 l=2 nf=4 ad=5.939 as=8.909 pd=42.12 ps=63.18     $ 4 uA CMFB 2 tail
+xmp4c IBD pg1 np4 VDD sky130_fd_pr__pfet_01v8_lvt w=2.56 l=2 nf=1 ad=0.742 as=0.742 pd=6.7 ps=6.7  $ 1 uA cascode
+xmp4 np4 pg1 VDD VDD sky130_fd_pr__pfet_01v8 w=10.24 l=2 nf=1 ad=2.97 as=2.97 pd=21.06 ps=21.06      $ 1 uA DC-offset canceller
 .ends vga_bias

@@ -1,5 +1,5 @@
 * vga_gs1: first gain stage
-.subckt vga_gs1 INP INN OUTP OUTN INUM IDEN ILREF VC VCM VREF VDD VSS
+.subckt vga_gs1 INP INN OUTP OUTN CORP CORN INUM IDEN ILREF VC VCM VREF VDD VSS
 
 * input pair
 * M2 on INN drives OUTP, so OUTP follows INP.
@@ -24,6 +24,13 @@ xm2_7 OUTP INN T VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=2 ad=5.8 as=11.6 pd
 xm2_8 OUTP INN T VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 xm2_9 OUTP INN T VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 xm2_10 OUTP INN T VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
+
+* correction pair, half a pair unit a side
+* the pair's finger and density: CORP - CORN acts as an input difference / 20 at every r
+xmcp OUTN CORP TA VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmcn OUTP CORN TA VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* correction tail, 1 MDT unit: 1/20 of the pair's tail
+xmtc TA DT VSS VSS sky130_fd_pr__nfet_01v8 w=11.5 l=3 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
 
 * tail, 20 MDT units
 * Build every ratioed device from identical unit instances: the kit shifts Vth with total W
@@ -101,6 +108,18 @@ xmtr_5 TR DT VSS VSS sky130_fd_pr__nfet_01v8 w=11.5 l=3 nf=1 ad=3.335 as=3.335 p
 xmtr_6 TR DT VSS VSS sky130_fd_pr__nfet_01v8 w=11.5 l=3 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
 xmtr_7 TR DT VSS VSS sky130_fd_pr__nfet_01v8 w=11.5 l=3 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
 xmtr_8 TR DT VSS VSS sky130_fd_pr__nfet_01v8 w=11.5 l=3 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
+* correction's replica tail: 0.4 unit as two stacks of 5 series MDT units, which count the
+* correction tail's CM current in X
+xmtcr1_1 TR DT TS1_1 VSS sky130_fd_pr__nfet_01v8 w=11.5 l=3 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
+xmtcr1_2 TS1_1 DT TS1_2 VSS sky130_fd_pr__nfet_01v8 w=11.5 l=3 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
+xmtcr1_3 TS1_2 DT TS1_3 VSS sky130_fd_pr__nfet_01v8 w=11.5 l=3 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
+xmtcr1_4 TS1_3 DT TS1_4 VSS sky130_fd_pr__nfet_01v8 w=11.5 l=3 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
+xmtcr1_5 TS1_4 DT VSS VSS sky130_fd_pr__nfet_01v8 w=11.5 l=3 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
+xmtcr2_1 TR DT TS2_1 VSS sky130_fd_pr__nfet_01v8 w=11.5 l=3 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
+xmtcr2_2 TS2_1 DT TS2_2 VSS sky130_fd_pr__nfet_01v8 w=11.5 l=3 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
+xmtcr2_3 TS2_2 DT TS2_3 VSS sky130_fd_pr__nfet_01v8 w=11.5 l=3 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
+xmtcr2_4 TS2_3 DT TS2_4 VSS sky130_fd_pr__nfet_01v8 w=11.5 l=3 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
+xmtcr2_5 TS2_4 DT VSS VSS sky130_fd_pr__nfet_01v8 w=11.5 l=3 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
 * tail diode, 2 units: twice the gm for the DT pole
 xmdt_1 DT DT VSS VSS sky130_fd_pr__nfet_01v8 w=11.5 l=3 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58
 xmdt_2 DT DT VSS VSS sky130_fd_pr__nfet_01v8 w=11.5 l=3 nf=1 ad=3.335 as=3.335 pd=23.58 ps=23.58

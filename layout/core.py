@@ -274,16 +274,18 @@ class Stack:
         self.cv = Canvas(name)
         self.y = 0.0
 
-    def channel(self, nets):
-        ys = tracks(self.y, nets)
-        self.y = snap(self.y + len(nets) * TRACK + 0.2)
+    def channel(self, nets, shared=()):
+        ys = tracks(self.y, nets, shared)
+        self.y = snap(self.y + len(set(ys.values())) * TRACK + 0.2)
         return ys
 
-    def row(self, kind, units, tie, straps=False):
+    def row(self, kind, units, tie, straps=False, shared=()):
         """One row of MOS units inside a tap ring tied to tie (VSS for n, VDD for p).
 
         straps: a tap column between units, for fingers so long that their middle would
         be more than 15 um from the ring (latch-up rule LU.3).
+        shared: source and drain nets that each join neighbouring columns only, so that
+        their buses can share one track.
         """
         cv = self.cv
         gate_nets = list(dict.fromkeys(u["g"] for u in units))
@@ -295,7 +297,7 @@ class Stack:
         dy = ry0 + RING + 1.2
         x = rx0 + RING + 0.8
         top_y = snap(dy + height + 0.8 + RING + 0.6)
-        top = tracks(top_y, sd_nets)
+        top = tracks(top_y, sd_nets, shared)
         gap = UNIT_GAP + RING + 1.0 if straps else UNIT_GAP
         columns = []
         for u in units:
@@ -315,7 +317,7 @@ class Stack:
         if kind == "p":
             cv.rect("nwell", rx0 - 0.18, ry0 - 0.18, rx1 + 0.18, ry1 + 0.18)
         self.y = top_y
-        self.channel(sd_nets)
+        self.channel(sd_nets, shared)
 
     def resistors(self, resistors, order, seg_len):
         cv = self.cv
@@ -421,16 +423,18 @@ class Stack:
         return cv.cell
 
 
-def tracks(y, nets):
+def tracks(y, nets, shared=()):
     """Bus heights of a channel from y; the two nets of a differential pair go to its
-    two ends, so that they are not neighbours."""
-    nets = list(nets)
+    two ends, so that they are not neighbours, and the shared nets take one track above."""
+    nets = [net for net in nets if net not in shared]
     for first, second in (("OUTP", "OUTN"), ("INP", "INN")):
         if first in nets and second in nets and len(nets) > 2:
             nets.remove(first)
             nets.remove(second)
             nets = [first] + nets + [second]
-    return {net: snap(y + 0.5 + i * TRACK) for i, net in enumerate(nets)}
+    ys = {net: snap(y + 0.5 + i * TRACK) for i, net in enumerate(nets)}
+    ys.update({net: snap(y + 0.5 + len(nets) * TRACK) for net in shared})
+    return ys
 
 
 def nmos(w, l, nf, d, g, s, lvt=False):
@@ -467,21 +471,39 @@ def vga_cmfb():
     return st.finish(["VCM", "VREF", "VC", "IB", "VDD", "VSS"])
 
 
-def mirrored(half, swap):
-    """Half a row followed by its mirror image with the paired nets exchanged."""
-    return half + [swap.get(name, name) for name in reversed(half)]
+def mirrored(half, swap, centre=()):
+    """Half a row, its centre, then its mirror image with the paired nets exchanged."""
+    return half + list(centre) + [swap.get(name, name) for name in reversed(half)]
 
 
 def array(kinds, sequence, dummy):
     return [dummy] + [kinds[name] for name in sequence] + [dummy]
 
 
-def tail_row(st, w):
-    """Tail, replica tail and tail diode in one row, dummies at both ends."""
+def tail_row(st, w, correction=False):
+    """Tail, replica tail and tail diode in one row, dummies at both ends.
+
+    correction: the correction tail at the centre and the two stacks of the correction's
+    replica tail on either side of it.
+    """
     unit = dict(w=w, l=3, nf=1, g="DT", s="VSS")
     kinds = {"T": nmos(d="T", **unit), "R": nmos(d="TR", **unit), "D": nmos(d="DT", **unit)}
     half = ["T", "T", "R", "T", "T", "R", "T", "T", "R", "T", "T", "R", "T", "T", "D"]
-    st.row("n", array(kinds, mirrored(half, {}), nmos(w, 3, 1, "VSS", "VSS", "VSS")), tie="VSS")
+    swap, centre, chain = {}, [], {}
+    if correction:
+        # Draw stack 2 as the mirror image of stack 1, with source and drain exchanged, so
+        # that each inner node of a stack joins two neighbouring columns.
+        chain = {stack: ["TR"] + [f"TS{stack}_{k}" for k in range(1, 5)] + ["VSS"] for stack in (1, 2)}
+        for k in range(1, 6):
+            kinds[f"S1_{k}"] = nmos(w, 3, 1, chain[1][k - 1], "DT", chain[1][k])
+            kinds[f"S2_{k}"] = nmos(w, 3, 1, chain[2][k], "DT", chain[2][k - 1])
+            swap[f"S1_{k}"] = f"S2_{k}"
+        half = half + [f"S1_{k}" for k in range(5, 0, -1)]
+        kinds["C"] = nmos(d="TA", **unit)
+        centre = ["C"]
+    inner = [net for nets in chain.values() for net in nets[1:-1]]
+    st.row("n", array(kinds, mirrored(half, swap, centre), nmos(w, 3, 1, "VSS", "VSS", "VSS")),
+           tie="VSS", shared=inner)
 
 
 def steering_row(st):
@@ -514,15 +536,19 @@ def scaler_row(st, copies, cascode_w, cascode_nf):
 def vga_gs1():
     st = Stack("vga_gs1")
 
-    # tail, replica tail and tail diode in one row
-    tail_row(st, 11.5)
+    # tail, replica tail, tail diode, correction tail and its replica in one row
+    tail_row(st, 11.5, correction=True)
 
-    # input pair and replica pair: two cross-coupled rows
+    # input pair, replica pair and correction pair: two cross-coupled rows
+    # The correction units (one pair finger each) sit at the centres, one above the other,
+    # so that both have the same neighbours as the pair's units.
     unit = dict(w=40, l=4, nf=2, lvt=True)
     kinds = {"A": nmos(d="OUTN", g="INP", s="T", **unit), "B": nmos(d="OUTP", g="INN", s="T", **unit),
-             "P": nmos(d="X", g="INP", s="TR", **unit), "N": nmos(d="X", g="INN", s="TR", **unit)}
-    swap = {"A": "B", "B": "A", "P": "N", "N": "P"}
-    sequence = mirrored(["A", "B", "P", "A", "B", "N", "A"], swap)
+             "P": nmos(d="X", g="INP", s="TR", **unit), "N": nmos(d="X", g="INN", s="TR", **unit),
+             "C1": nmos(20, 4, 1, "OUTN", "CORP", "TA", lvt=True),
+             "C2": nmos(20, 4, 1, "OUTP", "CORN", "TA", lvt=True)}
+    swap = {"A": "B", "B": "A", "P": "N", "N": "P", "C1": "C2", "C2": "C1"}
+    sequence = mirrored(["A", "B", "P", "A", "B", "N", "A"], swap, ["C1"])
     dummy = nmos(40, 4, 2, "VSS", "VSS", "VSS", lvt=True)
     st.row("n", array(kinds, sequence, dummy), tie="VSS")
     st.row("n", array(kinds, [swap[k] for k in sequence], dummy), tie="VSS")
@@ -545,7 +571,7 @@ def vga_gs1():
     # scaler diodes, their 14x mirrors and the MPNO cascode
     scaler_row(st, 14, 68.8, 8)
 
-    return st.finish(PORTS)
+    return st.finish(PORTS["vga_gs1"])
 
 
 def vga_gs2():
@@ -589,10 +615,15 @@ def vga_gs2():
 
     # VCAS decoupling
     st.capacitor(22.0, "VCAS", "VDD")
-    return st.finish(PORTS)
+    return st.finish(PORTS["vga_gs2"])
 
 
-PORTS = ["INP", "INN", "OUTP", "OUTN", "INUM", "IDEN", "ILREF", "VC", "VCM", "VREF", "VDD", "VSS"]
+PORTS = {
+    "vga_gs1": ["INP", "INN", "OUTP", "OUTN", "CORP", "CORN", "INUM", "IDEN", "ILREF", "VC", "VCM",
+                "VREF", "VDD", "VSS"],
+    "vga_gs2": ["INP", "INN", "OUTP", "OUTN", "INUM", "IDEN", "ILREF", "VC", "VCM", "VREF", "VDD",
+                "VSS"],
+}
 
 CELLS = {"vga_cmfb": vga_cmfb, "vga_gs1": vga_gs1, "vga_gs2": vga_gs2}
 

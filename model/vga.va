@@ -6,7 +6,7 @@
 module vga_model(vinp, vinn, voutp, voutn, vctrl, ibias, vdd, vss);
     inout vinp, vinn, voutp, voutn, vctrl, ibias, vdd, vss;
     electrical vinp, vinn, voutp, voutn, vctrl, ibias, vdd, vss;
-    electrical vlag, x1, x2, o1, o2, n1, n2;
+    electrical vlag, x1, x2, o1, o2, n1, n2, ls1, ls2, vi, cor;
 
     // generator: ln r against VCTRL at the pin
     parameter real v_bot = 0.333 from (0:inf);
@@ -17,7 +17,9 @@ module vga_model(vinp, vinn, voutp, voutn, vctrl, ibias, vdd, vss);
     parameter real k_den = 0.300 from (0:inf);
     parameter real ln_r0 = -0.135;
     parameter real r_w = 2.13e6 from (0:inf);
-    parameter real tau_ctrl = 2.2e-6 from (0:inf);
+
+    // control lag: exp(ctl_0) (u + 0.01)^ctl_1 (1.01 - u)^ctl_2, u the window position
+    parameter real ctl_0 = -14, ctl_1 = -0.6, ctl_2 = -0.5;
 
     // pins
     parameter real r_bias = 60e3 from (0:inf);
@@ -25,7 +27,7 @@ module vga_model(vinp, vinn, voutp, voutn, vctrl, ibias, vdd, vss);
     parameter real c_in1 = 0;
     parameter real c_in2 = 0;
 
-    // stage 1: gain (dB), pole time constant (s), transfer, noise, control lag, against x = ln r
+    // stage 1: gain (dB), pole time constant (s), transfer, noise, ln of the control lag, against x = ln r
     parameter real x1_lo = -1.2;
     parameter real x1_hi = 1.3;
     parameter real g1_0 = 10, g1_1 = 8, g1_2 = 0, g1_3 = 0;
@@ -35,7 +37,7 @@ module vga_model(vinp, vinn, voutp, voutn, vctrl, ibias, vdd, vss);
     parameter real smax1_0 = -0.7, smax1_1 = 0, smax1_2 = 0;
     parameter real en1 = 7e-9 from [0:inf);
     parameter real fc1 = 1e4 from [0:inf);
-    parameter real tau1 = 1e-7 from (0:inf);
+    parameter real lag1_0 = -14.5, lag1_1 = 0, lag1_2 = 0;
 
     // stage 2: the same, and the output common mode
     parameter real x2_lo = -1.2;
@@ -47,14 +49,31 @@ module vga_model(vinp, vinn, voutp, voutn, vctrl, ibias, vdd, vss);
     parameter real smax2_0 = -0.7, smax2_1 = 0, smax2_2 = 0;
     parameter real en2 = 20e-9 from [0:inf);
     parameter real fc2 = 1e4 from [0:inf);
-    parameter real tau2 = 1e-7 from (0:inf);
+    parameter real lag2_0 = -14.5, lag2_1 = 0, lag2_2 = 0;
     parameter real vocm = 1.2;
     parameter real cmr_0 = 0.1, cmr_1 = 0, cmr_2 = 0;
     parameter real cmd_0 = 0.5, cmd_1 = 0, cmd_2 = 0;
     parameter real cmp_0 = 0, cmp_1 = 0, cmp_2 = 0;
 
-    real u, y, ln_r, xa, xb, gain1, gain2, fp1, fp2, drive, q;
-    real expansion, turnoff, limit, vod1, vod2, rise, vin_d;
+    // DC-offset canceller: sense low-pass, transconductor, integrator, correction driver
+    parameter real f_sense1 = 1e6 from (0:inf);
+    parameter real f_sense2 = 3e7 from (0:inf);
+    parameter real g_sense = 0.7e-6;
+    parameter real i_sense = 0.33e-6 from (0:inf);
+    parameter real n_sense = 4 from (0:inf);
+    parameter real c_int = 24e-12 from (0:inf);
+    parameter real r_int = 1.2e8 from (0:inf);
+    parameter real vi_hi = 0.3 from (0:inf);
+    parameter real vi_lo = -0.3 from (-inf:0);
+    parameter real soft_hi = 0.03 from (0:inf);
+    parameter real soft_lo = 0.03 from (0:inf);
+    parameter real alpha = -0.35;
+    parameter real f_cor = 1.3e6 from (0:inf);
+    // correction referred to stage 1's input, against x = ln r
+    parameter real kcor_0 = 0.05, kcor_1 = 0, kcor_2 = 0;
+
+    real u, y, ln_r, xa, xb, gain1, gain2, fp1, fp2, drive, q, tau_ctrl;
+    real expansion, turnoff, limit, vod1, vod2, rise, vin_d, sense, leak;
 
     // ln(1 + e^z) without overflow
     analog function real softplus;
@@ -99,23 +118,38 @@ module vga_model(vinp, vinn, voutp, voutn, vctrl, ibias, vdd, vss);
     endfunction
 
     analog begin
-        // control lag, then the generator's pseudo-exponential law
-        I(vlag) <+ ddt(V(vlag)) + (V(vlag) - V(vctrl, vss)) / tau_ctrl;
+        // control lag, slowest near the window's ends, then the pseudo-exponential law
+        // The 0.01 keeps the lag finite where the window clamps u to 0 or 1.
         u = soft_clamp((V(vlag) - v_bot) / (v_top - v_bot), v_round);
+        tau_ctrl = exp(ctl_0) * pow(u + 0.01, ctl_1) * pow(1.01 - u, ctl_2);
+        I(vlag) <+ ddt(V(vlag)) + (V(vlag) - V(vctrl, vss)) / tau_ctrl;
         y = y_max * (2 * u - 1);
         ln_r = ln_r0 + ln(k_num + (1 + y) * (1 + y)) - ln(k_den + (1 - y) * (1 - y));
 
         // each stage follows ln r with its own lag
-        I(x1) <+ ddt(V(x1)) + (V(x1) - ln_r) / tau1;
-        I(x2) <+ ddt(V(x2)) + (V(x2) - ln_r) / tau2;
         xa = min(max(V(x1), x1_lo), x1_hi);
         xb = min(max(V(x2), x2_lo), x2_hi);
+        I(x1) <+ ddt(V(x1)) + (V(x1) - ln_r) / exp(lag1_0 + xa * (lag1_1 + xa * lag1_2));
+        I(x2) <+ ddt(V(x2)) + (V(x2) - ln_r) / exp(lag2_0 + xb * (lag2_1 + xb * lag2_2));
 
-        // stage 1: input noise, large-signal transfer, pole
+        // canceller: the outputs through the sense low-pass
+        I(ls1) <+ ddt(V(ls1)) + `M_TWO_PI * f_sense1 * (V(ls1) - V(voutp, voutn));
+        I(ls2) <+ ddt(V(ls2)) + `M_TWO_PI * f_sense2 * (V(ls2) - V(ls1));
+
+        // transconductor into the integrator, whose output conductance rises at the ends of its swing
+        sense = g_sense * V(ls2) / pow(1 + pow(abs(g_sense * V(ls2) / i_sense), n_sense), 1 / n_sense);
+        leak = (V(vi) + soft_hi * (limexp((V(vi) - vi_hi) / soft_hi) - exp(-vi_hi / soft_hi))
+                - soft_lo * (limexp((vi_lo - V(vi)) / soft_lo) - exp(vi_lo / soft_lo))) / r_int;
+        I(vi) <+ c_int * ddt(V(vi)) + leak - sense;
+
+        // correction driver, and the correction referred to stage 1's input
+        I(cor) <+ ddt(V(cor)) + `M_TWO_PI * f_cor * (V(cor) - alpha * V(vi));
+
+        // stage 1: input noise, correction, large-signal transfer, pole
         I(n1) <+ V(n1);
         I(n1) <+ white_noise(en1 * en1, "stage1_white");
         I(n1) <+ flicker_noise(en1 * en1 * fc1, 1, "stage1_flicker");
-        vin_d = V(vinp, vinn) + V(n1);
+        vin_d = V(vinp, vinn) + V(n1) + (kcor_0 + xa * (kcor_1 + xa * kcor_2)) * V(cor);
         gain1 = pow(10, (g1_0 + xa * (g1_1 + xa * (g1_2 + xa * g1_3))) / 20);
         expansion = exp(exp1_0 + xa * (exp1_1 + xa * exp1_2));
         turnoff = exp(off1_0 + xa * (off1_1 + xa * off1_2));

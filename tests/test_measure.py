@@ -137,6 +137,158 @@ def test_f3db_never_drops():
         m.f3db(F, db(1 / (1 + 1j * F / 5e9)))  # 0.2 dB down at 1 GHz
 
 
+FB = np.logspace(4, 9, 201)  # 10 kHz to 1 GHz, 40 points per decade, as the bw bench
+
+
+def bandpass_db(f, f_hp, f_p):
+    """First-order high-pass at f_hp times two real poles at f_p."""
+    s = 1j * f
+    return db(s / (s + f_hp) / (1 + s / f_p) ** 2)
+
+
+def bandpass_f3db(f_hp, f_p):
+    """Upper -3 dB point of bandpass_db from its maximum, in closed form.
+
+    With u = f^2 the power gain is g(u) = u fp^4 / ((u + fh^2)(u + fp^2)^2); g' = 0 gives
+    2 u^2 + fh^2 u - fh^2 fp^2 = 0, and g(u) = G is the cubic G (u + fh^2)(u + fp^2)^2 = fp^4 u.
+    """
+    fh2, fp2 = f_hp ** 2, f_p ** 2
+    peak = (-fh2 + np.sqrt(fh2 ** 2 + 8 * fh2 * fp2)) / 4
+    gain = peak * fp2 ** 2 / ((peak + fh2) * (peak + fp2) ** 2) * 10 ** -0.3
+    cubic = gain * np.polymul([1, fh2], [1, 2 * fp2, fp2 ** 2]) - np.array([0, 0, fp2 ** 2, 0])
+    roots = np.roots(cubic / fp2 ** 3)
+    upper = [r.real for r in roots if abs(r.imag) < 1e-9 * abs(r) and r.real > peak]
+    assert len(upper) == 1
+    return float(np.sqrt(upper[0]))
+
+
+def test_f3db_band_pass_from_its_maximum():
+    print("f3db of a 20 kHz high-pass times two poles at 9.7 MHz")
+    expected = bandpass_f3db(20e3, 9.7e6)
+    assert expected == pytest.approx(6.24e6, rel=0.01)
+    got = m.f3db(FB, bandpass_db(FB, 20e3, 9.7e6))
+    assert got == pytest.approx(expected, rel=1e-3)
+    # against the first point, 7 dB down on the high-pass, it would read about 19 MHz
+    first = FB[np.nonzero(bandpass_db(FB, 20e3, 9.7e6) <= bandpass_db(FB, 20e3, 9.7e6)[0] - 3)[0][0]]
+    assert first > 2 * got
+
+
+def test_f3db_high_pass_never_falls():
+    s = 1j * FB
+    with pytest.raises(m.MeasureError, match="never falls 3 dB below its maximum"):
+        m.f3db(FB, 6.0 + db(s / (s + 20e3)))
+
+
+@pytest.mark.parametrize("f, mag, message", [
+    (FB, np.where(FB == FB[50], np.nan, 0.0), "NaN"),
+    (FB, np.zeros(200), "differ in length"),
+    (FB[::-1], bandpass_db(FB, 20e3, 9.7e6), "not strictly increasing"),
+    (FB - FB[0], bandpass_db(FB, 20e3, 9.7e6), "positive"),
+    (FB, ["x"] * FB.size, "not a numeric vector"),
+    ([], [], "need at least 2 points"),
+    (FB, None, "1-D vector"),
+])
+def test_f3db_bad_input(f, mag, message):
+    with pytest.raises(m.MeasureError, match=message):
+        m.f3db(f, mag)
+
+
+FW = np.logspace(1, 9, 321)  # 10 Hz to 1 GHz, 40 points per decade
+
+
+@pytest.mark.parametrize("corner", [2e3, 300.0])
+def test_highpass_corner_first_order(corner):
+    print(f"corner of a first-order high-pass at {corner:g} Hz against 1 MHz")
+    # |H|^2 = x^2 / (1 + x^2) with x = f / corner falls to 10^-0.3 of its value at 1 MHz
+    x_ref = 1e6 / corner
+    level = 10 ** -0.3 * x_ref ** 2 / (1 + x_ref ** 2)
+    expected = corner * np.sqrt(level / (1 - level))
+    s = 1j * FW
+    assert m.highpass_corner(FW, 4.0 + db(s / (s + corner)), 1e6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_highpass_corner_ignores_the_low_pass_above():
+    # a band pass: the corner found going down from 1 MHz, not the 10 MHz pole above it
+    s = 1j * FW
+    mag = db(s / (s + 2e3) / (1 + s / 10e6))
+    x_ref, y_ref = 1e6 / 2e3, 1e6 / 10e6
+    level = 10 ** -0.3 * x_ref ** 2 / (1 + x_ref ** 2) / (1 + y_ref ** 2)
+    # the pole's share at 2 kHz is 4e-8 of the power: negligible here
+    expected = 2e3 * np.sqrt(level / (1 - level))
+    assert m.highpass_corner(FW, mag, 1e6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_highpass_corner_takes_the_highest_dip():
+    # a 6 dB notch at 30 kHz under a 300 Hz high-pass: its upper edge is the highest crossing
+    s = 1j * FW
+    notch = -6.0 * np.exp(-(np.log10(FW / 30e3) / 0.1) ** 2)
+    got = m.highpass_corner(FW, db(s / (s + 300.0)) + notch, 1e6)
+    expected = 30e3 * 10 ** (0.1 * np.sqrt(np.log(2.0)))  # the notch's -3 dB edge
+    assert got == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("f, mag, f_ref, message", [
+    (FW, np.zeros_like(FW), 1e6, "never falls"),                       # flat
+    (FW, db(1 / (1 + 1j * FW / 1e5)), 1e6, "never falls"),             # low-pass only
+    (FW, np.zeros_like(FW), 2e9, "outside the sweep"),
+    (FW, np.zeros_like(FW), 5.0, "outside the sweep"),
+    (FW, np.zeros_like(FW), "1 MHz", "not a number"),
+    (FW, np.where(FW == FW[10], np.inf, 0.0), 1e6, "NaN or infinite"),
+    (FW[::-1], np.zeros_like(FW), 1e6, "not strictly increasing"),
+])
+def test_highpass_corner_bad_input(f, mag, f_ref, message):
+    with pytest.raises(m.MeasureError, match=message):
+        m.highpass_corner(f, mag, f_ref)
+
+
+FP = np.logspace(2, 8, 2401)  # 100 Hz to 100 MHz, 400 points per decade
+
+
+def second_order_highpass_db(f, f0, q):
+    s = 1j * f / f0
+    return db(s ** 2 / (s ** 2 + s / q + 1))
+
+
+@pytest.mark.parametrize("q", [2.0, 5.0])
+def test_peaking_second_order_highpass(q):
+    print(f"peaking of a second-order high-pass of Q {q:g}")
+    # |H| peaks at Q / sqrt(1 - 1/(4 Q^2)); |H| at 10 MHz is 1 within 1e-6 dB
+    expected = 20 * np.log10(q / np.sqrt(1 - 1 / (4 * q ** 2)))
+    mag = second_order_highpass_db(FP, 10e3, q)
+    assert m.peaking_db(FP, mag, 1e3, 1e6, 10e6) == pytest.approx(expected, abs=0.01)
+    # a range that stops below the peak reads the slope at its upper end
+    assert m.peaking_db(FP, mag, 1e3, 5e3, 10e6) == pytest.approx(
+        second_order_highpass_db(np.array([5e3]), 10e3, q)[0], abs=1e-3)
+
+
+@pytest.mark.parametrize("heights", [(3.0, 5.0), (5.0, 3.0)])
+def test_peaking_takes_the_largest_in_range(heights):
+    bumps = sum(h * np.exp(-((np.log10(FP) - c) / 0.1) ** 2) for h, c in zip(heights, (4.0, 6.0)))
+    mag = 10.0 + bumps
+    assert m.peaking_db(FP, mag, 100.0, 100e6, 50e6) == pytest.approx(5.0, abs=1e-3)
+    assert m.peaking_db(FP, mag, 1e3, 1e5, 50e6) == pytest.approx(heights[0], abs=1e-3)
+    assert m.peaking_db(FP, mag, 1e5, 1e7, 50e6) == pytest.approx(heights[1], abs=1e-3)
+    # against the top of a bump the same largest value is no peaking at all
+    assert m.peaking_db(FP, mag, 1e5, 1e7, 1e6) == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("f_lo, f_hi, f_ref, message", [
+    (1e6, 1e3, 10e6, "empty"),            # swapped ends
+    (1e3, 1e3, 10e6, "empty"),
+    (10.0, 1e6, 10e6, "outside the sweep"),
+    (1e3, 1e6, 1e9, "outside the sweep"),
+    (1e3, None, 10e6, "not a number"),
+])
+def test_peaking_bad_input(f_lo, f_hi, f_ref, message):
+    with pytest.raises(m.MeasureError, match=message):
+        m.peaking_db(FP, second_order_highpass_db(FP, 10e3, 2.0), f_lo, f_hi, f_ref)
+
+
+def test_peaking_garbled_response():
+    with pytest.raises(m.MeasureError, match="NaN"):
+        m.peaking_db(FP, np.full_like(FP, np.nan), 1e3, 1e6, 10e6)
+
+
 def test_value_at():
     y = 3e-9 + 2e-9 * np.log10(F)  # linear in log f: interpolation is exact
     # abs=0: pytest.approx would otherwise accept 1e-12 absolute, i.e. 1e-4 of these values
@@ -299,23 +451,88 @@ DT = TAU / 50
 T = np.arange(0, 10 * TAU, DT)
 
 
-@pytest.mark.parametrize("y, final", [
-    (1 - np.exp(-T / TAU), 1.0),  # rising step
-    (np.exp(-T / TAU), 0.0),      # falling step
+@pytest.mark.parametrize("v0, target", [
+    (0.5, 0.0),     # falling to 0
+    (-0.5, 0.0),    # rising to 0
+    (-0.4, 0.9),    # rising to 0.9
+    (0.4, 0.9),     # falling to 0.9
 ])
-def test_settle_time_exponential(y, final):
-    expected = TAU * np.log(100)  # exp(-t/tau) = 1 %
-    assert abs(m.settle_time(T, y, final, 0.01) - expected) <= 0.1 * DT  # interpolated exit
+def test_settle_time_exponential(v0, target):
+    v = target + v0 * np.exp(-T / TAU)
+    expected = TAU * np.log(abs(v0) / 0.002)  # |v0| exp(-t/tau) = 2 mV
+    assert abs(m.settle_time(T, v, 0.002, target=target) - expected) <= 0.1 * DT  # interpolated exit
 
 
 def test_settle_time_never_left():
-    assert m.settle_time(T, 1 + 1e-3 * np.sin(T / TAU), 1.0, 0.01) == 0.0
+    later = T + 3e-6
+    assert m.settle_time(later, 1 + 1e-3 * np.sin(T / TAU), 0.01, target=1.0) == later[0]
+    assert m.settle_time(T, 1e-3 * np.sin(T / TAU), 0.01) == 0.0
 
 
 def test_settle_time_never_settled():
     short = T < 3 * TAU
     with pytest.raises(m.MeasureError, match="not settled"):
-        m.settle_time(T[short], 1 - np.exp(-T[short] / TAU), 1.0, 0.01)
+        m.settle_time(T[short], 1 - np.exp(-T[short] / TAU), 0.01, target=1.0)
+    # the right band about the wrong target
+    with pytest.raises(m.MeasureError, match="not settled"):
+        m.settle_time(T, 1 - np.exp(-T / TAU), 0.01)
+
+
+def test_settle_time_bad_input():
+    v = np.exp(-T / TAU)
+    with pytest.raises(m.MeasureError, match="positive"):
+        m.settle_time(T, v, -0.01)
+    with pytest.raises(m.MeasureError, match="not a number"):
+        m.settle_time(T, v, 0.01, target="zero")
+    with pytest.raises(m.MeasureError, match="NaN"):
+        m.settle_time(T, np.where(T > 5 * TAU, np.nan, v), 0.01)
+    with pytest.raises(m.MeasureError, match="not strictly increasing"):
+        m.settle_time(T[::-1], v, 0.01)
+    # the order (t, y, final, tol) must not pass for (t, v, tol, target)
+    with pytest.raises(TypeError):
+        m.settle_time(T, v, 0.0, 0.01)
+
+
+RNG_MEAN = np.random.default_rng(sum(b"period_mean"))
+TM = np.concatenate(([0.0], np.cumsum(RNG_MEAN.uniform(0.2, 1.8, 20000) * 1e-9)))  # ~20 us, 1 ns steps
+
+
+def stepped_sine(t, t_step=8.3e-6, low=0.1, high=0.25):
+    """A 1 MHz sine of 0.3 V on a DC that steps from low to high at t_step."""
+    return np.where(t < t_step, low, high) + 0.3 * np.sin(2 * np.pi * 1e6 * t + 0.4)
+
+
+@pytest.mark.parametrize("t", [TM, np.linspace(0, 20e-6, 8001)], ids=["uneven", "even"])
+def test_period_mean_removes_the_tone(t):
+    print(f"period mean of a 1 MHz sine on a DC step, {t.size} samples")
+    times, mean = m.period_mean(t, stepped_sine(t), 1e-6)
+    assert times[0] == t[np.searchsorted(t, t[0] + 1e-6)]
+    assert times[-1] == t[-1] and times.size == mean.size
+    before, after = times < 8.3e-6, times > 9.3e-6
+    assert np.max(np.abs(mean[before] - 0.1)) < 1e-6
+    assert np.max(np.abs(mean[after] - 0.25)) < 1e-6
+    # over a window of two periods the tone cancels too
+    times2, mean2 = m.period_mean(t, stepped_sine(t), 2e-6)
+    assert np.max(np.abs(mean2[times2 > 10.3e-6] - 0.25)) < 1e-6
+
+
+def test_period_mean_half_period_leaves_the_tone():
+    # a window of half the tone's period does not cancel it: 0.3 * 2/pi at most
+    times, mean = m.period_mean(TM, stepped_sine(TM), 0.5e-6)
+    assert np.max(np.abs(mean[times < 8.3e-6] - 0.1)) == pytest.approx(0.6 / np.pi, rel=1e-3)
+
+
+@pytest.mark.parametrize("t, v, period, message", [
+    (TM, stepped_sine(TM), 30e-6, "less than one period"),
+    (TM, stepped_sine(TM), 0.0, "positive"),
+    (TM, stepped_sine(TM), "1u", "not a number"),
+    (TM, np.where(TM > 5e-6, np.nan, 0.0), 1e-6, "NaN"),
+    (TM[::-1], stepped_sine(TM), 1e-6, "not strictly increasing"),
+    (TM, stepped_sine(TM)[:-1], 1e-6, "differ in length"),
+])
+def test_period_mean_bad_input(t, v, period, message):
+    with pytest.raises(m.MeasureError, match=message):
+        m.period_mean(t, v, period)
 
 
 F0 = 1e6
@@ -575,12 +792,29 @@ def test_step_settle_bad_input():
         m.step_settle_time(t[::-1], y, F0, 0.0, 60e-6, AGC_TARGET)
 
 
-def agc_run(folder, name, t_end, columns):
-    """A run folder holding a waveform of the +20 dB step at 40 us with a known settling,
-    VCTRL 1.17 V before the step and 0.66 V after it."""
+AGC_STEPS = ((40e-6, 20.0, 0.66), (140e-6, -20.0, 1.17), (240e-6, 30.0, 0.41))  # start, dB, VCTRL after
+AGC_END = 340e-6  # t3 + 100 us
+
+
+def agc_envelope(t, tau=AGC_TAU, start_db=0.0):
+    """Level in dB against the target: each step of AGC_STEPS jumps by its dB and decays with tau."""
+    db = np.where(t < AGC_STEPS[0][0], start_db, 0.0)
+    for begin, jump, _ in AGC_STEPS:
+        x = t - begin
+        db = np.where(x > 0, jump * np.exp(-np.maximum(x, 0.0) / tau), db)
+    return db
+
+
+def agc_run(folder, name, t_end, columns, tau=AGC_TAU, start_db=0.0):
+    """A run folder holding a waveform of the +20, -20 and +30 dB steps at 40, 140 and 240 us
+    with a known settling, VCTRL 1.17 V before the first step and stepped with each."""
     t = agc_time(t_end)
-    vd = agc_tone(t, 40e-6, lambda x: 20 * np.exp(-x / AGC_TAU))
-    vctrl = np.where(t < 40e-6, 1.17, 0.66)
+    # Start the tone at phase 0: a step then falls on a zero of it, as a continuous output
+    # would, and no sample of the old level reaches into the first period after a step.
+    vd = AGC_TARGET * 10 ** (agc_envelope(t, tau, start_db) / 20) * np.sin(2 * np.pi * F0 * t)
+    vctrl = np.full_like(t, 1.17)
+    for begin, _, level in AGC_STEPS:
+        vctrl = np.where(t > begin, level, vctrl)
     table = np.column_stack([t, vd, vctrl, np.full_like(t, 0.0127)][:columns])
     folder.mkdir(exist_ok=True)
     np.savetxt(folder / name, table, fmt="%.10e")
@@ -597,19 +831,40 @@ def test_agc_schedule_defaults():
     sys.path.insert(0, str(ROOT / "benches"))
     import post_agc_tran
     plan = post_agc_tran.schedule()
-    assert (plan["t1"], plan["t2"], plan["f0"], plan["target"]) == pytest.approx((40e-6, 140e-6, 1e6, 0.02))
+    assert (plan["t1"], plan["t2"], plan["t3"], plan["f0"], plan["target"]) == pytest.approx(
+        (40e-6, 140e-6, 240e-6, 1e6, 0.02))
+
+
+def first_period_db(jump):
+    """Level of the first period after a step of jump dB: half the span of the decaying tone
+    over that period, found on a grid 1000 times finer than the record's."""
+    x = np.linspace(0, 1 / F0, 100001)
+    tone = 10 ** (jump * np.exp(-x / AGC_TAU) / 20) * np.sin(2 * np.pi * F0 * x)
+    return 20 * np.log10((tone.max() - tone.min()) / 2)
 
 
 def test_agc_post_script_figures(tmp_path):
-    result = run_script("post_agc_tran.py", folder=agc_run(tmp_path, "agc_tran.txt", 140e-6, 4))
+    print("post_agc_tran on a record of three steps with a 10 us time constant")
+    result = run_script("post_agc_tran.py", folder=agc_run(tmp_path, "agc_tran.txt", AGC_END, 4))
+    assert result.returncode == 0, result.stderr
     figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
-    assert figures["agc_up20_settle_us"] == pytest.approx(AGC_SETTLE * 1e6, abs=0.15)
-    assert figures["agc_up20_level_mv"] == pytest.approx(20.0, rel=2e-3)
+    # each step settles where |jump| exp(-t/tau) falls to 1 dB
+    for name, jump in (("up20", 20.0), ("down20", -20.0), ("up30", 30.0)):
+        assert figures[f"agc_{name}_settle_us"] == pytest.approx(AGC_TAU * np.log(abs(jump)) * 1e6, abs=0.15)
+        assert figures[f"agc_{name}_level_mv"] == pytest.approx(20.0, rel=2e-3)
     assert figures["agc_a0_level_mv"] == pytest.approx(20.0, rel=2e-3)
-    # the first period's level: the mean of its two peaks, at phases pi/2 and 3 pi/2
-    peaks = 10 ** (np.exp(-(np.array([0.5, 1.5]) * np.pi - 0.3) / (2 * np.pi * F0 * AGC_TAU)))
-    assert figures["agc_up20_peak_db"] == pytest.approx(20 * np.log10(peaks.mean()), abs=0.01)
-    assert figures["agc_a0_vctrl_v"] == pytest.approx(1.17) and figures["agc_up20_vctrl_v"] == pytest.approx(0.66)
+    assert figures["agc_up20_peak_db"] == pytest.approx(first_period_db(20.0), abs=0.01)
+    assert figures["agc_up30_peak_db"] == pytest.approx(first_period_db(30.0), abs=0.01)
+    assert figures["agc_down20_min_db"] == pytest.approx(first_period_db(-20.0), abs=0.01)
+    assert figures["agc_a0_vctrl_v"] == pytest.approx(1.17)
+    assert (figures["agc_up20_vctrl_v"], figures["agc_down20_vctrl_v"], figures["agc_up30_vctrl_v"]) == \
+        pytest.approx((0.66, 1.17, 0.41))
+
+
+def test_agc_post_script_short_record(tmp_path):
+    # a record that stops before the last slot ends
+    result = run_script("post_agc_tran.py", folder=agc_run(tmp_path, "agc_tran.txt", 300e-6, 4))
+    assert result.returncode != 0 and "agc_up30_settle_us" not in result.stdout
 
 
 @pytest.mark.parametrize("folder", [CASES / "agc_garbled", CASES / "cin_a"])  # garbled, missing
@@ -619,31 +874,39 @@ def test_agc_post_script_bad_record(folder):
 
 
 def test_agc_compare_fails_without_model(tmp_path):
-    transistors = agc_run(tmp_path / "tran", "agc_tran.txt", 140e-6, 4)
+    transistors = agc_run(tmp_path / "tran", "agc_tran.txt", AGC_END, 4)
     result = run_script("agc_compare.py", transistors, tmp_path / "model")
     assert result.returncode == 1 and "FAIL" in result.stderr and "agc_model.txt" in result.stderr
 
 
 def test_agc_compare_side_by_side(tmp_path):
-    transistors = agc_run(tmp_path / "tran", "agc_tran.txt", 140e-6, 4)
-    model = agc_run(tmp_path / "model", "agc_model.txt", 340e-6, 3)
+    transistors = agc_run(tmp_path / "tran", "agc_tran.txt", AGC_END, 4)
+    model = agc_run(tmp_path / "model", "agc_model.txt", AGC_END, 3)
     result = run_script("agc_compare.py", transistors, model)
     assert result.returncode == 0, result.stderr
     row = next(line.split() for line in result.stdout.splitlines() if line.startswith("agc_up20_settle_us"))
     assert float(row[1]) == pytest.approx(AGC_SETTLE * 1e6, abs=0.15)
     assert float(row[2]) == pytest.approx(float(row[1]), abs=1e-3) and float(row[3]) == pytest.approx(0.0, abs=1e-3)
-    # a model record cut before t2 fails
-    agc_run(tmp_path / "model", "agc_model.txt", 120e-6, 3)
+    # a model record cut before the last slot ends fails
+    agc_run(tmp_path / "model", "agc_model.txt", 300e-6, 3)
     assert run_script("agc_compare.py", transistors, model).returncode == 1
+
+
+@pytest.mark.parametrize("tau_ratio", [1.5, 1 / 1.5])
+def test_agc_compare_judges_the_settling(tmp_path, tau_ratio):
+    # a model whose loop is 1.5 times slower, or faster, misses the 20 % band at every step
+    transistors = agc_run(tmp_path / "tran", "agc_tran.txt", AGC_END, 4)
+    model = agc_run(tmp_path / "model", "agc_model.txt", AGC_END, 3, tau=AGC_TAU * tau_ratio)
+    result = run_script("agc_compare.py", transistors, model)
+    assert result.returncode == 1 and "up20, down20, up30" in result.stderr
+    # 10 % slower is within the band
+    agc_run(tmp_path / "model", "agc_model.txt", AGC_END, 3, tau=AGC_TAU * 1.1)
+    assert run_script("agc_compare.py", transistors, model).returncode == 0
 
 
 def test_agc_compare_needs_a_settled_start(tmp_path):
     # a model loop still 2 dB high at the step did not start from a0 settled
-    transistors = agc_run(tmp_path / "tran", "agc_tran.txt", 140e-6, 4)
-    t = agc_time(340e-6)
-    db = np.where(t < 40e-6, 2.0, 20 * np.exp(-(t - 40e-6) / AGC_TAU))
-    vd = AGC_TARGET * 10 ** (db / 20) * np.sin(2 * np.pi * F0 * t)
-    (tmp_path / "model").mkdir()
-    np.savetxt(tmp_path / "model" / "agc_model.txt", np.column_stack([t, vd, np.ones_like(t)]), fmt="%.10e")
-    result = run_script("agc_compare.py", transistors, tmp_path / "model")
+    transistors = agc_run(tmp_path / "tran", "agc_tran.txt", AGC_END, 4)
+    model = agc_run(tmp_path / "model", "agc_model.txt", AGC_END, 3, start_db=2.0)
+    result = run_script("agc_compare.py", transistors, model)
     assert result.returncode == 1 and "has not settled at a0" in result.stderr

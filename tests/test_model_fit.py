@@ -135,3 +135,99 @@ def test_time_constant_of_a_flat_line_fails():
     t = np.linspace(0, 20e-6, 201)
     with pytest.raises(MeasureError, match="does not move"):
         mf.time_constant(t, np.ones_like(t), 4e-6)
+
+
+# --- control lag -----------------------------------------------------------------------------
+
+LAW = dict(v_bot=0.33, v_top=1.24, v_round=0.008, y_max=0.43, k_num=0.49, k_den=0.30, ln_r0=-0.14)
+
+
+def test_control_lag_grows_at_the_window_ends():
+    p = [-14.0, -0.6, -0.5]
+    low, mid, high = mf.control_lag(p, np.array([0.02, 0.5, 0.98]))
+    assert low > mid and high > mid
+    assert mid == pytest.approx(np.exp(-14.0) * 0.51 ** -0.6 * 0.51 ** -0.5)
+
+
+def test_control_lag_step_time_of_a_constant_lag():
+    # with c1 = c2 = 0 the lag is one time constant, and ln r nearly linear over 50 mV
+    times = mf.lag_step_time([np.log(2e-6), 0.0, 0.0], LAW, np.array([0.7, 0.8]), 0.05)
+    assert np.allclose(times, 2e-6, rtol=0.03)
+
+
+def test_control_lag_recovered():
+    truth = [-14.2, -0.62, -0.48]
+    v = np.arange(0.35, 1.12, 0.05)
+    times = mf.lag_step_time(truth, LAW, v, 0.05)
+    p, error = mf.fit_control_lag(v, 0.05, times, LAW)
+    assert error < 1e-3
+    assert p == pytest.approx(truth, abs=0.02)
+
+
+def test_control_lag_needs_four_steps():
+    with pytest.raises(MeasureError, match="need 4"):
+        mf.fit_control_lag(np.array([0.5, 0.6]), 0.05, np.array([2e-6, 1.7e-6]), LAW)
+
+
+# --- canceller -------------------------------------------------------------------------------
+
+def test_sense_recovered():
+    truth = (0.67e-6, 0.335e-6, 8.0)
+    vd = np.linspace(-0.8, 0.8, 161)
+    (g, i_max, n), error = mf.fit_sense(vd, mf.soft_limit(truth, vd) + 2e-11)
+    assert g == pytest.approx(0.67e-6, rel=1e-3)
+    assert i_max == pytest.approx(0.335e-6, rel=1e-3)
+    assert n == pytest.approx(8.0, rel=0.02)
+    assert error < 1e-10
+
+
+def test_sense_without_its_limit_fails():
+    vd = np.linspace(-0.1, 0.1, 41)
+    with pytest.raises(MeasureError, match="current limit"):
+        mf.fit_sense(vd, 0.67e-6 * vd)
+
+
+def test_integrator_node_recovered():
+    f = np.logspace(0, 5, 51)
+    z = 1.0 / (1.0 / 124e6 + 2j * np.pi * f * 24e-12)
+    c, r = mf.integrator_node(f, z, 1e4)
+    assert c == pytest.approx(24e-12, rel=1e-6)
+    assert r == pytest.approx(124e6, rel=1e-3)
+
+
+def test_integrator_node_that_is_not_a_capacitor_fails():
+    f = np.logspace(0, 5, 51)
+    z = 1.0 / (1.0 / 124e6 + 2j * np.pi * f * 24e-12 / (1 + f / 100.0))
+    with pytest.raises(MeasureError, match="not one capacitor"):
+        mf.integrator_node(f, z, 1e4)
+
+
+def test_integrator_leak_is_zero_at_balance_and_rises_at_the_ends():
+    p = (0.32, -0.40, 0.035, 0.025)
+    assert mf.integrator_leak(p, np.array([0.0]), 1e8)[0] == pytest.approx(0.0, abs=1e-20)
+    inside, beyond, below = mf.integrator_leak(p, np.array([0.2, 0.45, -0.5]), 1e8)
+    assert inside == pytest.approx(0.2e-8, rel=0.01)
+    assert beyond > 3 * 0.45e-8
+    assert below < -3 * 0.5e-8
+
+
+def test_swing_recovered():
+    truth = (0.32, -0.40, 0.035, 0.025)
+    v = np.linspace(-0.5, 0.42, 200)
+    p, error = mf.fit_swing(v, mf.integrator_leak(truth, v, 1.2e8), 1.2e8)
+    assert p == pytest.approx(truth, rel=0.01)
+    assert error < 1e-4
+
+
+def test_two_poles_recovered():
+    f = np.logspace(0, 8, 81)
+    h = -0.35 * mf.pole_response([1e6, 2.8e7], f)
+    poles, error = mf.fit_poles(f, h, 2)
+    assert poles == pytest.approx([1e6, 2.8e7], rel=0.01)
+    assert error < 1e-3
+
+
+def test_poles_of_a_flat_response_fail():
+    f = np.logspace(0, 8, 81)
+    with pytest.raises(MeasureError, match="does not fall"):
+        mf.fit_poles(f, np.ones_like(f, complex), 1)

@@ -16,6 +16,8 @@ STAGE_GROUPS = {
     "xmx": "injection mirror (X diode)",
     "xmr1": "replica pair", "xmr2": "replica pair", "xmrc1": "replica pair", "xmrc2": "replica pair",
     "xmt": "tail and replica tail", "xmtr": "tail and replica tail", "xmdt": "tail and replica tail",
+    "xmtcr1": "tail and replica tail", "xmtcr2": "tail and replica tail",
+    "xmcp": "correction pair", "xmcn": "correction pair", "xmtc": "correction pair",
     "xmsn1": "scaler", "xmsn2": "scaler", "xmsd1": "scaler", "xmsd2": "scaler",
     "xmpn": "scaler", "xmpd": "scaler", "xmpno": "scaler", "xmpdo": "scaler", "xmpnc": "scaler",
     "xmlr": "CM reference",
@@ -77,7 +79,7 @@ def gain_settling(t, g_db, t_step, tol_db=1.0, final_span=10e-6):
     if not (t[0] < t_step < t[-1] - final_span):
         raise MeasureError(f"the step at {t_step:.4g} s leaves no {final_span:.3g} s of record after it")
     final = float(np.mean(g[t >= t[-1] - final_span]))
-    return max(0.0, measure.settle_time(t, g, final, tol_db) - t_step), final
+    return max(0.0, measure.settle_time(t, g, tol_db, target=final) - t_step), final
 
 
 # --- noise contributions -----------------------------------------------------------------

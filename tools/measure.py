@@ -44,6 +44,17 @@ def _vectors(*arrays, increasing=True, positive=False, n_min=2):
     return out
 
 
+def _number(value, name):
+    """A finite float, or MeasureError naming the argument."""
+    try:
+        x = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number: {value!r}") from None
+    if not np.isfinite(x):
+        raise MeasureError(f"{name} must be finite, got {x}")
+    return x
+
+
 def read_wrdata(path, ncols, header=False):
     """Rows of an ngspice `wrdata` file as an (n, ncols) array.
 
@@ -125,21 +136,62 @@ def lin30_ok(x, g_db, span_db=30.0, tol_db=2.0):
 # --- frequency response ------------------------------------------------------------------
 
 def f3db(f, mag_db):
-    """-3 dB frequency: the first frequency, going up from the lowest, at which the
-    magnitude is 3 dB below its value at the lowest frequency (log-f interpolation)."""
+    """-3 dB frequency of a band-pass or low-pass response: the first frequency above the
+    passband maximum at which the magnitude is 3 dB below that maximum (log-f
+    interpolation).  The sweep's first point may lie on a high-pass slope and does not
+    count as the reference."""
     f, m = _vectors(f, mag_db, positive=True)
-    target = m[0] - 3.0
-    below = np.nonzero(m <= target)[0]
+    peak = int(np.argmax(m))
+    target = m[peak] - 3.0
+    below = np.nonzero(m[peak:] <= target)[0]
     if below.size == 0:
-        raise MeasureError(f"magnitude never falls 3 dB below {m[0]:.3f} dB up to {f[-1]:.4g} Hz")
-    k = below[0]
-    u = (m[k - 1] - target) / (m[k - 1] - m[k])
-    return float(np.exp(np.log(f[k - 1]) + u * (np.log(f[k]) - np.log(f[k - 1]))))
+        raise MeasureError(f"magnitude never falls 3 dB below its maximum {m[peak]:.3f} dB "
+                           f"(at {f[peak]:.4g} Hz) up to {f[-1]:.4g} Hz")
+    k = peak + below[0]
+    return _crossing(f, m, k - 1, k, target)
+
+
+def _crossing(f, m, i, j, level):
+    """Frequency between points i and j at which m passes level (log-f interpolation)."""
+    u = (m[i] - level) / (m[i] - m[j])
+    return float(np.exp(np.log(f[i]) + u * (np.log(f[j]) - np.log(f[i]))))
+
+
+def highpass_corner(f, mag_db, f_ref):
+    """Corner of a high-pass: the highest frequency below f_ref at which the magnitude is
+    3 dB below its value at f_ref, found going down from f_ref (log-f interpolation)."""
+    f, m = _vectors(f, mag_db, positive=True)
+    reference = value_at(f, m, f_ref)
+    target = reference - 3.0
+
+    # points under f_ref, closed by the reference itself
+    under = f < f_ref
+    fs = np.append(f[under], f_ref)
+    ms = np.append(m[under], reference)
+    below = np.nonzero(ms[:-1] <= target)[0]
+    if below.size == 0:
+        raise MeasureError(f"magnitude never falls 3 dB below {reference:.3f} dB (at {f_ref:.4g} Hz) "
+                           f"down to {f[0]:.4g} Hz")
+    k = below[-1]
+    return _crossing(fs, ms, k + 1, k, target)
+
+
+def peaking_db(f, mag_db, f_lo, f_hi, f_ref):
+    """Peaking in dB: the largest magnitude over [f_lo, f_hi], its ends interpolated in
+    log f, less the magnitude at f_ref."""
+    f, m = _vectors(f, mag_db, positive=True)
+    f_lo, f_hi = _number(f_lo, "f_lo"), _number(f_hi, "f_hi")
+    if not f_lo < f_hi:
+        raise MeasureError(f"the range {f_lo:.4g} to {f_hi:.4g} Hz is empty")
+    ends = [value_at(f, m, f_lo), value_at(f, m, f_hi)]
+    inside = m[(f >= f_lo) & (f <= f_hi)]
+    return float(max(ends + inside.tolist()) - value_at(f, m, f_ref))
 
 
 def value_at(f, y, f0):
     """y at frequency f0, linear in log(f) (e.g. input-referred noise density at 1 MHz)."""
     f, y = _vectors(f, y, positive=True)
+    f0 = _number(f0, "the frequency")
     if not f[0] <= f0 <= f[-1]:
         raise MeasureError(f"{f0:.4g} Hz is outside the sweep {f[0]:.4g} to {f[-1]:.4g} Hz")
     return float(np.interp(np.log(f0), np.log(f), y))
@@ -242,22 +294,53 @@ def loop_margin(f, t_re, t_im):
 
 # --- time domain -------------------------------------------------------------------------
 
-def settle_time(t, y, final, tol):
-    """Settling instant: the last time at which |y - final| exceeded tol, i.e. the time after
-    which y stays within the band (linear interpolation of the exit from the band; same time
-    axis as t).  0 if y never left the band."""
-    t, y = _vectors(t, y)
+def settle_time(t, v, tol, *, target=0.0):
+    """Settling instant: the time after which |v - target| stays within tol to the end of
+    the record, with the exit from the band interpolated linearly (same time axis as t).
+    The first sample's time if v never leaves the band.
+
+    target is keyword-only, so that a call written as (t, y, final, tol) fails instead of
+    swapping the band and the target.
+    """
+    t, v = _vectors(t, v)
+    tol, target = _number(tol, "tol"), _number(target, "target")
     if not tol > 0:
         raise MeasureError(f"tol must be positive, got {tol}")
-    err = np.abs(y - final)
+    err = np.abs(v - target)
     if err[-1] > tol:
-        raise MeasureError(f"not settled: |y - final| = {err[-1]:.4g} > {tol:.4g} at the end of the record")
+        raise MeasureError(f"not settled: |v - target| = {err[-1]:.4g} > {tol:.4g} at the end of the record")
     outside = np.nonzero(err > tol)[0]
     if outside.size == 0:
-        return 0.0
+        return float(t[0])
     k = outside[-1]
     u = (err[k] - tol) / (err[k] - err[k + 1])
     return float(t[k] + u * (t[k + 1] - t[k]))
+
+
+def period_mean(t, v, period):
+    """Mean of v over the one period that ends at each sample, from the first sample one
+    period into the record on: returns (times, means).
+
+    v is taken as linear between samples and integrated exactly, so an uneven ngspice time
+    axis needs no resampling and a tone of that period averages out to its offset.
+    """
+    t, v = _vectors(t, v)
+    period = _number(period, "period")
+    if not period > 0:
+        raise MeasureError(f"period must be positive, got {period}")
+    if t[-1] - t[0] < period:
+        raise MeasureError(f"the record spans {t[-1] - t[0]:.4g} s, less than one period of {period:.4g} s")
+
+    # integral of v from t[0] to every sample, and to every window's start
+    step = np.diff(t)
+    total = np.concatenate(([0.0], np.cumsum(step * (v[:-1] + v[1:]) / 2)))
+    ends = np.nonzero(t >= t[0] + period * (1 - 1e-9))[0]
+    starts = np.maximum(t[ends] - period, t[0])
+    k = np.clip(np.searchsorted(t, starts, side="right") - 1, 0, t.size - 2)
+    s = starts - t[k]
+    slope = (v[k + 1] - v[k]) / step[k]
+    head = total[k] + v[k] * s + slope * s * s / 2
+    return t[ends], (total[ends] - head) / period
 
 
 def amplitude(t, y, f0, t_from, t_to):
@@ -455,7 +538,7 @@ def step_settle_time(t, y, f0, t_step, t_end, target, tol_db=1.0, hold=5):
                            f"{level[-hold:].max():+.3f} dB against {target:.4g}")
     if np.all(np.abs(level) <= tol_db):
         return 0.0
-    return settle_time(times, level, 0.0, tol_db) - t_step
+    return settle_time(times, level, tol_db) - t_step
 
 
 def settled_level(t, y, f0, t_from, t_to):

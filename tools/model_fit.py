@@ -224,3 +224,158 @@ def time_constant(t, y, t_step):
     if not after.any():
         raise MeasureError("the waveform never makes 63 % of its change")
     return float(t[np.argmax(after)] - t_step)
+
+
+# --- control lag ---------------------------------------------------------------------------
+
+U_FLOOR = 0.01   # as in model/vga.va: keeps the lag finite where the window clamps u
+
+
+def control_lag(p, u):
+    """Control lag (s) at the window position u: exp(c0) (u + e)^c1 (1 + e - u)^c2."""
+    c0, c1, c2 = p
+    return np.exp(c0) * (u + U_FLOOR) ** c1 * (1.0 + U_FLOOR - u) ** c2
+
+
+def lag_step_time(p, law, v_from, dv):
+    """63 % time of ln r after a step of VCTRL from v_from by dv through the lag
+    dv_lag/dt = (v_from + dv - v_lag) / control_lag(u(v_lag)).  v_lag moves monotonically,
+    so the time to reach w is the integral of control_lag / (v_from + dv - v_lag) up to w."""
+    v_bot, v_top, v_round = law["v_bot"], law["v_top"], law["v_round"]
+    ln_r = [law[k] for k in GENERATOR]
+    times = []
+    for v0 in np.atleast_1d(v_from):
+        path = v0 + dv * (1.0 - np.logspace(0, -6, 4001))
+        r = generator_law(ln_r, path)
+        change = r[-1] - r[0]
+        if abs(change) < 1e-9:
+            raise MeasureError(f"ln r does not move for a step from {v0:.3f} V")
+        w = path[np.argmax((r - r[0]) / change >= 1.0 - np.exp(-1.0))]
+        grid = np.linspace(v0, w, 801)
+        u = soft_clamp((grid - v_bot) / (v_top - v_bot), abs(v_round) + 1e-6)
+        integrand = control_lag(p, u) / (v0 + dv - grid)
+        times.append(float(np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(grid))))
+    return np.array(times)
+
+
+def fit_control_lag(v_from, dv, times, law):
+    """Coefficients of control_lag that give the measured 63 % times of ln r after steps of
+    dv from each v_from, and the largest relative error of the times."""
+    v_from, times = np.asarray(v_from, float), np.asarray(times, float)
+    if len(v_from) < 4 or np.any(times <= 0):
+        raise MeasureError(f"{len(v_from)} control steps with positive times; need 4 to fit the lag")
+    u = soft_clamp((v_from + dv / 2 - law["v_bot"]) / (law["v_top"] - law["v_bot"]), abs(law["v_round"]) + 1e-6)
+    basis = np.column_stack([np.ones_like(u), np.log(u + U_FLOOR), np.log(1.0 + U_FLOOR - u)])
+    start, *_ = np.linalg.lstsq(basis, np.log(times), rcond=None)
+
+    def model(p, v):
+        return np.log(lag_step_time(p, law, v, dv))
+
+    p = levenberg_marquardt(model, start, v_from, np.log(times), iterations=60)
+    error = float(np.max(np.abs(lag_step_time(p, law, v_from, dv) / times - 1.0)))
+    return [float(c) for c in p], error
+
+
+# --- canceller -----------------------------------------------------------------------------
+
+def soft_limit(p, x):
+    """g x, limited softly to +-i_max: g x / (1 + |g x / i_max|^n)^(1/n)."""
+    g, i_max, n = p
+    z = g * x / abs(i_max)
+    return g * x / (1.0 + np.abs(z) ** abs(n)) ** (1.0 / abs(n))
+
+
+def fit_sense(vd, current):
+    """Transconductance g, current limit i_max and sharpness n of soft_limit from a sweep of
+    the input with the output held, less its current at zero input; the largest error."""
+    vd, current = np.asarray(vd, float), np.asarray(current, float)
+    current = current - np.interp(0.0, vd, current)
+    centre = np.abs(vd) <= 0.1 * np.max(np.abs(vd))
+    g = np.polyfit(vd[centre], current[centre], 1)[0]
+    i_max = np.max(np.abs(current))
+    end_slope = max(abs(np.polyfit(vd[:3], current[:3], 1)[0]), abs(np.polyfit(vd[-3:], current[-3:], 1)[0]))
+    if end_slope > 0.2 * abs(g):
+        raise MeasureError("the transconductor does not reach its current limit in the sweep")
+    starts = [[g, i_max * f, n] for f in (0.95, 1.0, 1.05) for n in (2.0, 4.0, 8.0)]
+    scale = i_max
+
+    def shape(p, x):
+        return soft_limit(p, x) / scale
+
+    p, error = _best_fit(shape, starts, vd, current / scale)
+    return (float(p[0]), float(abs(p[1])), float(abs(p[2]))), error * scale
+
+
+def integrator_node(f, z, f_max):
+    """Capacitance (F) and resistance (ohm) of a node from its impedance z against f:
+    the resistance from the lowest frequency, the capacitance the mean of Im(1/z)/omega
+    from there up to f_max."""
+    f, y = np.asarray(f, float), 1.0 / np.asarray(z, complex)
+    band = f <= f_max
+    if band.sum() < 3 or y[0].real <= 0:
+        raise MeasureError("the node impedance has no resistive part or too few points below f_max")
+    c = y[band].imag / (2 * np.pi * f[band])
+    if np.any(c <= 0) or np.ptp(c) > 0.05 * np.mean(c):
+        raise MeasureError(f"the node is not one capacitor up to {f_max:.3g} Hz ({c.min():.3g} to {c.max():.3g} F)")
+    return float(np.mean(c)), float(1.0 / y[0].real)
+
+
+def integrator_leak(p, v, r):
+    """Current that leaves the integrator node at v (against its reference): v / r, plus a
+    conductance that rises exponentially beyond v_hi over soft_hi and below v_lo over
+    soft_lo (the ends of the swing), nought at v = 0."""
+    v_hi, v_lo, soft_hi, soft_lo = p
+    soft_hi, soft_lo = abs(soft_hi), abs(soft_lo)
+    upper = soft_hi * (np.exp(np.minimum((v - v_hi) / soft_hi, 80.0)) - np.exp(-v_hi / soft_hi))
+    lower = soft_lo * (np.exp(np.minimum((v_lo - v) / soft_lo, 80.0)) - np.exp(v_lo / soft_lo))
+    return (v + upper - lower) / r
+
+
+def fit_swing(v, current, r):
+    """v_hi, v_lo, soft_hi and soft_lo of integrator_leak from the node voltage against the
+    current that holds it there at DC; the largest error relative to the current's range."""
+    v, current = np.asarray(v, float), np.asarray(current, float)
+    if v.max() <= 0 or v.min() >= 0:
+        raise MeasureError("the swing sweep does not cross the balance point")
+    scale = np.max(np.abs(current))
+    starts = [[v.max() * a, v.min() * a, s_hi, s_lo] for a in (0.8, 1.0)
+              for s_hi in (0.02, 0.05, 0.1) for s_lo in (0.02, 0.05, 0.1)]
+
+    def shape(p, x):
+        return integrator_leak(p, x, r) / scale
+
+    p, error = _best_fit(shape, starts, v, current / scale)
+    return (float(p[0]), float(p[1]), float(abs(p[2])), float(abs(p[3]))), error
+
+
+def pole_response(poles, f):
+    """Product of single real poles (Hz) at the frequencies f."""
+    h = np.ones(len(np.atleast_1d(f)), complex)
+    for pole in poles:
+        h = h / (1.0 + 1j * np.asarray(f) / pole)
+    return h
+
+
+def fit_poles(f, h, count, floor=0.3):
+    """count real poles (Hz, ascending) of the response h normalised to its first point,
+    fitted to its log magnitude and phase down to the frequency where |h| falls to floor;
+    the largest error of the normalised response."""
+    f, h = np.asarray(f, float), np.asarray(h, complex)
+    h = h / h[0]
+    band = np.arange(len(f)) <= np.argmax(np.abs(h) < floor)
+    if np.abs(h).min() >= floor or band.sum() < 2 * count + 2:
+        raise MeasureError(f"the response does not fall to {floor} of its start within the sweep")
+    target = np.concatenate([np.log(np.abs(h[band])), np.unwrap(np.angle(h[band]))])
+    corner = f[np.argmax(np.abs(h) < np.sqrt(0.5))]
+
+    # log magnitude, then phase, each against the band's frequencies
+    def shape(q, x):
+        response = pole_response(np.exp(q), x[:len(x) // 2])
+        return np.concatenate([np.log(np.abs(response)), np.unwrap(np.angle(response))])
+
+    starts = [np.log(corner * np.array(s)) for s in ([1.0], [0.7, 3.0], [1.0, 3.0, 10.0])[count - 1:count]]
+    starts += [start + np.log(factor) for start in starts for factor in (0.5, 2.0)]
+    q, _ = _best_fit(shape, starts, np.concatenate([f[band], f[band]]), target)
+    poles = sorted(float(p) for p in np.exp(q))
+    error = float(np.max(np.abs(pole_response(poles, f[band]) - h[band])))
+    return poles, error

@@ -6,12 +6,13 @@
 * `make junction` through benches/junction.toml at ss_hot, outside CI.  Otherwise as bw.sp.
 .include $ROOT/benches/cells.sp
 .subckt vga_junction VINP VINN VOUTP VOUTN VCTRL IBIAS VDD VSS
-xbias IBIAS IBN IBP ILREF1 ILREF2 IB1 IB2 VDD VSS vga_bias
+xbias IBIAS IBN IBP ILREF1 ILREF2 IB1 IB2 IBD VDD VSS vga_bias
 xctrl VCTRL IBN IBP INUM1 IDEN1 INUM2 IDEN2 VDD VSS vga_ctrl
-xgs1 VINP VINN O1P O1N INUM1 IDEN1 ILREF1 VC1 VCM1 VREF1 VDD VSS vga_gs1
+xgs1 VINP VINN O1P O1N CORP CORN INUM1 IDEN1 ILREF1 VC1 VCM1 VREF1 VDD VSS vga_gs1
 xcm1 VCM1 VREF1 VC1 IB1 VDD VSS vga_cmfb
 xgs2 O1P O1N VOUTP VOUTN INUM2 IDEN2 ILREF2 VC2 VCM2 VREF2 VDD VSS vga_gs2
 xcm2 VCM2 VREF2 VC2 IB2 VDD VSS vga_cmfb
+xdcoc VOUTP VOUTN CORP CORN IBD VDD VSS vga_dcoc
 xj1p O1P VDD sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=308
 xj1n O1N VDD sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=308
 xj2p VOUTP VDD sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=280

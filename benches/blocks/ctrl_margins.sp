@@ -11,12 +11,13 @@ ibias vdd ibias 10u
 rbias ibias 0 10meg
 vctl vctrl_src 0 dc 0.3
 rctl vctrl_src vctrl 10k
-xbias ibias ibn ibp il1 il2 ib1 ib2 vdd 0 vga_bias
+xbias ibias ibn ibp il1 il2 ib1 ib2 ibd vdd 0 vga_bias
 xctrl vctrl ibn ibp inum1 iden1 inum2 iden2 vdd 0 vga_ctrl
 vil1 il1 0 1.0
 vil2 il2 0 1.0
 vib1 ib1 0 0.6
 vib2 ib2 0 0.6
+vibd ibd 0 0.6
 vpin vpin 0 0.7
 vn1 vpin inum1 0
 vd1 vpin iden1 0

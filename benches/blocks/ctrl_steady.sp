@@ -10,11 +10,12 @@
 vdd vdd 0 {vdd}
 ib vdd ibias 10u
 rsh ibias 0 10meg
-xb ibias ibn ibp il1 il2 ib1 ib2 vdd 0 vga_bias
+xb ibias ibn ibp il1 il2 ib1 ib2 ibd vdd 0 vga_bias
 vil1 il1 0 1
 vil2 il2 0 1
 vib1 ib1 0 0.6
 vib2 ib2 0 0.6
+vibd ibd 0 0.6
 vs vs 0 0.3
 vk vk vs pulse(0 5m 2u 10n 10n 1u)
 rs vk vctrl 10k

@@ -15,9 +15,9 @@ rsp vinp_src vinp 200
 rsn vinn_src vinn 200
 
 * top cell wiring, each VC net through a Tian probe
-xbias ibias ibn ibp ilref1 ilref2 ib1 ib2 vdd vss vga_bias
+xbias ibias ibn ibp ilref1 ilref2 ib1 ib2 ibd vdd vss vga_bias
 xctrl vctrl ibn ibp inum1 iden1 inum2 iden2 vdd vss vga_ctrl
-xgs1 vinp vinn o1p o1n inum1 iden1 ilref1 vc1y vcm1 vref1 vdd vss vga_gs1
+xgs1 vinp vinn o1p o1n cor cor inum1 iden1 ilref1 vc1y vcm1 vref1 vdd vss vga_gs1
 xcm1 vcm1 vref1 vc1x ib1 vdd vss vga_cmfb
 xgs2 o1p o1n voutp voutn inum2 iden2 ilref2 vc2y vcm2 vref2 vdd vss vga_gs2
 xcm2 vcm2 vref2 vc2x ib2 vdd vss vga_cmfb
@@ -25,6 +25,9 @@ vp1 vc1x vc1y dc 0 ac 0
 ip1 0 vc1x dc 0 ac 0
 vp2 vc2x vc2y dc 0 ac 0
 ip2 0 vc2x dc 0 ac 0
+* canceller left out: IBD held, both correction gates at VDD - 0.5 V
+vibd ibd vss 0.6
+vcor cor vdd -0.5
 cloadp voutp vss 2p
 cloadn voutn vss 2p
 

@@ -13,13 +13,14 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 ibias vdd ibias 10u
 rbias ibias vss 10meg
-xbias ibias ibn ibp il1 il2 ib1 ib2 vdd vss vga_bias
+xbias ibias ibn ibp il1 il2 ib1 ib2 ibd vdd vss vga_bias
 
 * other bias outputs held where their loads hold them
 vibn ibn vss 0.5
 vibp ibp vss {vdd - 0.6}
 vil1 il1 vss 1.0
 vib1 ib1 vss 0.6
+vibd ibd vss 0.6
 
 * differential ramp through 200 ohm per side
 vcmi cmi vss dc {cmin}

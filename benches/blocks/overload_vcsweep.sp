@@ -15,9 +15,9 @@ rsp vinp_src vinp 200
 rsn vinn_src vinn 200
 
 * top cell wiring, each VC pin linked to its CMFB output or to its own source
-xbias ibias ibn ibp ilref1 ilref2 ib1 ib2 vdd vss vga_bias
+xbias ibias ibn ibp ilref1 ilref2 ib1 ib2 ibd vdd vss vga_bias
 xctrl vctrl ibn ibp inum1 iden1 inum2 iden2 vdd vss vga_ctrl
-xgs1 vinp vinn o1p o1n inum1 iden1 ilref1 vc1 vcm1 vref1 vdd vss vga_gs1
+xgs1 vinp vinn o1p o1n cor cor inum1 iden1 ilref1 vc1 vcm1 vref1 vdd vss vga_gs1
 xcm1 vcm1 vref1 vc1x ib1 vdd vss vga_cmfb
 xgs2 o1p o1n voutp voutn inum2 iden2 ilref2 vc2 vcm2 vref2 vdd vss vga_gs2
 xcm2 vcm2 vref2 vc2x ib2 vdd vss vga_cmfb
@@ -27,6 +27,9 @@ vf1 vf1 0 dc 1.1
 vf2 vf2 0 dc 1.1
 rf1 vf1 vc1 1t
 rf2 vf2 vc2 1t
+* canceller left out: IBD held, both correction gates at VDD - 0.5 V
+vibd ibd vss 0.6
+vcor cor vdd -0.5
 cloadp voutp vss 2p
 cloadn voutn vss 2p
 

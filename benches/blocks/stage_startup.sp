@@ -35,7 +35,9 @@ ilref1 ILREF1 0 2u
 ilref2 ILREF2 0 4u
 ib1 VDD IB1 4u
 ib2 VDD IB2 4u
-xg1 INP INN O1P O1N INUM1 IDEN1 ILREF1 VC1 VCM1 VREF1 VDDG1 0 vga_gs1
+* correction pair gates, both at VDD - 0.5 V: the canceller's resting point
+vcor COR VDDG1 -0.5
+xg1 INP INN O1P O1N COR COR INUM1 IDEN1 ILREF1 VC1 VCM1 VREF1 VDDG1 0 vga_gs1
 xg2 O1P O1N O2P O2N INUM2 IDEN2 ILREF2 VC2 VCM2 VREF2 VDDG2 0 vga_gs2
 xc1 VCM1 VREF1 VC1X IB1 VDDC1 0 vga_cmfb
 xc2 VCM2 VREF2 VC2X IB2 VDDC2 0 vga_cmfb

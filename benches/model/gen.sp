@@ -8,7 +8,7 @@ rbias ibias vss 10meg
 vctl vctrl_src 0 dc 0
 vstep vctrl_stp vctrl_src pwl(0 0 5u 0 5.01u 50m)
 rctl vctrl_stp vctrl 10k
-xbias ibias ibn ibp il1 il2 ib1 ib2 vdd vss vga_bias
+xbias ibias ibn ibp il1 il2 ib1 ib2 ibd vdd vss vga_bias
 xctrl vctrl ibn ibp inum1 iden1 inum2 iden2 vdd vss vga_ctrl
 
 * bias outputs and generator sinks held where the stages hold them
@@ -16,6 +16,7 @@ vil1 il1 vss 1.0
 vil2 il2 vss 1.0
 vib1 ib1 vss 0.6
 vib2 ib2 vss 0.6
+vibd ibd vss 0.6
 vn1 vpin inum1 0
 vd1 vpin iden1 0
 vn2 vpin inum2 0

@@ -15,8 +15,9 @@ while k < npoints
   let gd = db(mag((v(voutp) - v(voutn)) / (v(vinp) - v(vinn))))
   let cin = imag((v(vinp_src) - v(vinp)) / 200 / v(vinp)) / (2 * pi * real(frequency))
   wrdata ac.txt gd cin
-  set appendwrite
   destroy all
+$CORRECTION_AC
+  set appendwrite
   let k = k + 1
 end
 unset appendwrite
@@ -51,14 +52,22 @@ setplot noise1
 wrdata noise.txt inoise_spectrum
 destroy all
 
-* gain step: the sinks step from the base point to the next, with 2 mV in
-alter iinum dc = inum_v[$STEP_FROM]
-alter iiden dc = iden_v[$STEP_FROM]
-alter vcmi dc = cmin_v[$STEP_FROM]
-alter cloadp = cload_v[$STEP_FROM]
-alter cloadn = cload_v[$STEP_FROM]
+* gain step at several points: the sinks step from point k to k + 1, with 2 mV in
 alter vdif dc = 2m
-tran 10n 12u 0 10n
-let vod = v(voutp) - v(voutn)
-wrdata step.txt vod
+foreach k $STEP_POINTS
+  alter iinum dc = inum_v[$k]
+  alter iiden dc = iden_v[$k]
+  alter vcmi dc = cmin_v[$k]
+  alter cloadp = cload_v[$k]
+  alter cloadn = cload_v[$k]
+  let dnum = stepnum_v[$k]
+  let dden = stepden_v[$k]
+  alter @istn[pwl] = [ 0 0 4u 0 4.01u $&dnum ]
+  alter @istd[pwl] = [ 0 0 4u 0 4.01u $&dden ]
+  tran 10n 16u 0 10n
+  let vod = v(voutp) - v(voutn)
+  wrdata step.txt vod
+  set appendwrite
+  destroy all
+end
 .endc

@@ -1,0 +1,39 @@
+* characterise the canceller: swing, correction gain, transconductance, integrator, poles
+.control
+op
+let cor_cm = (v(corp) + v(corn)) / 2
+echo "cor_cm" > op.txt
+echo "$&cor_cm" >> op.txt
+destroy all
+
+* swing and correction gain: the integrator free, a fine sweep of the input
+dc vdif -$VD_SWING $VD_SWING $VD_STEP
+let vi = v(xdcoc.vi) - v(xdcoc.dr)
+let cor = v(corp) - v(corn)
+wrdata swing.txt vi cor
+destroy all
+
+* transconductance: VI held at DR through 10 mS, a wide sweep of the input
+alter ghold gain = 10m
+dc vdif -0.8 0.8 0.01
+let isense = 10m * (v(xdcoc.vi) - v(xdcoc.dr))
+wrdata sense.txt isense
+destroy all
+alter ghold gain = 0
+
+* admittance of the integrator node, against DR
+alter vdif acmag = 0
+alter iinj acmag = 1
+ac dec 10 1 100meg
+let vi = v(xdcoc.vi) - v(xdcoc.dr)
+wrdata node.txt vi
+destroy all
+
+* transfer from the input to VI and to the correction
+alter iinj acmag = 0
+alter vdif acmag = 1
+ac dec 10 1 100meg
+let vi = v(xdcoc.vi) - v(xdcoc.dr)
+let cor = v(corp) - v(corn)
+wrdata transfer.txt vi cor
+.endc

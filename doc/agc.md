@@ -69,14 +69,15 @@ function and does not clamp.
 At tt the gain law's slope is 35 to 41 dB/V (4.0 to 4.7 Np/V) over the settled points of
 the schedule (gain bench of `make datasheet` at commit f00d900), so kint puts the
 crossover at 7e4 to 9e4 rad/s (11 to 14 kHz). Two lags follow the integrator: the
-detector pole (0.5 µs) and the control path of the VGA itself (VCTRL to gain). A hand
-run of 50 mV VCTRL steps with a tone, on the schematic at tt (tools/spice.py, before
-commit 484f2a2 and not rerun), gave that path a time constant of about 2 µs at mid-range
-and near the top, and about 3 µs near VCTRL 0.4 V, where the +30 dB step settles. The
-crossover sits near a third of 1/(0.5 µs + 3 µs), so the loop is close to critically
-damped. A linear loop would settle a 20 dB error to 1 dB in about ln(20)/ωc, or 33 to
-43 µs. On transistors the output expands at the step (below), so the first error is larger
-and the settling shorter.
+detector pole (0.5 µs) and the control path of the VGA itself (VCTRL to gain). The model
+bench measures that path in its two parts at every corner. At tt the generator's ln r
+makes 63 % of a 50 mV VCTRL step in 1.5 µs at mid-range, 3.0 µs at 0.4 V and 5.4 µs at
+0.35 V, and each stage follows a step of its sinks in 0.4 µs near r_max and 1.5 to 1.9 µs
+near r_min. The path is therefore slowest at the bottom of the window, where the +30 dB step
+settles (VCTRL 0.39 V). The crossover sits near a third of 1/(0.5 µs + 3 µs), so the
+loop is close to critically damped. A linear loop would settle a 20 dB error to 1 dB in
+about ln(20)/ωc, or 33 to 43 µs. On transistors the output expands at the step (below),
+so the first error is larger and the settling shorter.
 
 The full-wave rectified tone carries a 2 MHz ripple of 2/3 of its mean. The detector pole
 leaves ±10 % of it, and the integrator turns that into about 0.15 mV of VCTRL ripple
@@ -104,88 +105,114 @@ step undershoots by 1 dB at tt.
 
 ## Transistor run
 
-benches/agc_tran.sp puts the whole VGA (benches/fixture.sp) in the loop at tt and runs
-the +20 dB step only. It starts the integrator at VCTRL 1.172 V and the detector at the
-target's mean (both by `.ic`), lets the loop trim for 40 µs at a0, and runs through the
-step to t2 = 140 µs. It writes agc_tran.txt (time, v(voutp) − v(voutn), v(vctrl) and the
-detector) and its post script, benches/post_agc_tran.py, prints the figures. Run it
-alone with:
+benches/agc_tran.sp puts the whole VGA (benches/fixture.sp), DC-offset canceller
+included, in the loop at tt and runs the whole schedule. It starts the integrator at
+VCTRL 1.172 V and the detector at the target's mean (both by `.ic`), lets the loop trim
+for 40 µs at a0, and runs through the three steps to t3 + 100 µs = 340 µs. It writes
+agc_tran.txt (time, v(voutp) − v(voutn), v(vctrl) and the detector) and its post script,
+benches/post_agc_tran.py, prints the figures. Run it alone with:
 
 ```
-signoff sim benches/agc.toml agc_tran --corner tt --samples 0 -j 1 --out build/work_agc/tran
+signoff sim benches/agc.toml agc_tran --corner tt --samples 0 -j 1 --out build/agc/tran
 ```
 
 benches/agc.toml is of kind models, with the tt corner of the specification and the
 same cells and layout keys as benches/characterise.toml, so the run uses the extracted
-netlists of vga_gs1, vga_gs2 and vga_cmfb with the schematics of vga_bias and vga_ctrl.
-It takes about 4 minutes.
+netlists of vga_gs1, vga_gs2 and vga_cmfb with the schematics of vga_bias, vga_ctrl and
+vga_dcoc. Add `--schematic` to run every cell from its schematic, which you must do
+while the drawn core lacks stage 1's correction pair. On schematics the run takes about
+3 minutes.
 
-The level is the peak amplitude of each period of the differential output, half its
-peak-to-peak value (tools/measure.py period_peaks), in dB against the target. The
-settling time is the last time after t1 at which that level is outside ±1 dB of the
-target, interpolated between the middles of the periods (step_settle_time); the last 5
-periods before t2 must be inside the band, or the run fails. The settled level is the
-mean over the last 10 µs before t2 (settled_level). The post script also fails when the
-level over the 10 µs before t1 is not within 1 dB of the target.
+Each step is measured over its own slot: the +20 dB step from t1 to t2, the −20 dB step
+from t2 to t3 and the +30 dB step from t3 to 340 µs. The level is the peak amplitude of
+each period of the differential output, half its peak-to-peak value (tools/measure.py
+period_peaks), in dB against the target. The settling time is the last time after the
+step at which that level is outside ±1 dB of the target, interpolated between the middles
+of the periods (step_settle_time). The last 5 periods of every slot must be inside the
+band, or the run fails, and so does a level over the 10 µs before t1 that is not within
+1 dB of the target.
 
-| figure | meaning | tt |
-|---|---|---|
-| `agc_up20_settle_us` | settling to within 1 dB of 20 mV after the +20 dB step | 27.19 µs |
-| `agc_up20_level_mv` | settled output level, peak differential | 20.11 mV |
-| `agc_a0_level_mv` | output level over the 10 µs before the step | 20.20 mV |
-| `agc_up20_peak_db` | highest level after the step, against the target | +27.14 dB |
-| `agc_up20_min_db` | lowest level after the step, against the target | +0.05 dB |
-| `agc_a0_vctrl_v` | VCTRL over the 10 µs before the step | 1.1472 V |
-| `agc_up20_vctrl_v` | VCTRL over the last 10 µs | 0.6344 V |
+| figure | meaning |
+|---|---|
+| `agc_a0_level_mv` | output level over the 10 µs before t1, peak differential |
+| `agc_a0_vctrl_v` | VCTRL over the 10 µs before t1 |
+| `agc_STEP_settle_us` | settling to within 1 dB of 20 mV after the step |
+| `agc_STEP_level_mv` | settled output level, the mean over the last 10 µs of the slot |
+| `agc_STEP_peak_db` | highest level in the slot, against the target |
+| `agc_STEP_min_db` | lowest level in the slot, against the target |
+| `agc_STEP_vctrl_v` | VCTRL over the last 10 µs of the slot |
 
-These figures come from the extracted core (schematic bias and generator), made by
-`make agc-check` at commit f00d900, with the MPNO cascode's gate on VSS (commit
-484f2a2). The level stays above the target all the way down, so the step has no
-overshoot. Just after the step the output reaches +27 dB rather than +20 dB, because the
-diode loads expand when their signal current nears their bias current
-(doc/linearity.md). The first period is lopsided (about +81 and −367 mV) while the
-output common mode moves.
+STEP is `up20`, `down20` or `up30`. The model bench prints the settling time, the
+settled level and the highest level of each step from its own loop.
 
 ## Check against the model
 
-`make agc-check` runs the transistor run above into build/agc/tran, then the model bench
-of the specification's configuration,
-`signoff sim signoff/vga.toml model --corner tt --samples 0 -j 1 --out build/agc/model`,
-and then benches/agc_compare.py. The model bench must write agc_model.txt in its run
-folder (build/agc/model/spec/model/tt/) with the columns time, v(outp) − v(outn) and
-v(vctrl) over the whole schedule, at least to t2. The compare script finds the +20 dB
-step at t1 in that file and measures both waveforms with the same code (the figures of
-the table above). It prints them side by side with their difference (model less
-transistors). It fails when either waveform is missing, garbled or short of t2, or when
-either loop has not settled at a0 before t1. No limit is set on the difference.
+`make agc-check` runs the transistor run above into build/agc/tran and, at the same time,
+the model bench of the specification's configuration,
+`signoff sim signoff/vga.toml model --corner tt --samples 0 -j 1 --out build/agc/model`.
+Then benches/agc_compare.py reads agc_tran.txt and the model bench's agc_model.txt
+(build/agc/model/spec/model/tt/, with the columns time, v(outp) − v(outn) and v(vctrl)),
+measures both waveforms with the same code (the figures of the table above) and prints
+them side by side with their difference (model less transistors). It fails when either
+waveform is missing, garbled or short of 340 µs, when either loop has not settled at a0
+before t1 or at the end of a slot, or when the model's settling time of any step is more
+than 20 % away from the transistors'.
 
 The model's deck must start its loop near the settled state for a0, as agc_tran.sp does
 with `.ic`. Without it the integrator starts at VDD (no signal at the first time point),
 and coming down through the clamped top of the gain law takes longer than t1.
 
-At commit f00d900 the model bench writes agc_model.txt, and `make agc-check` gives:
+The model carries the lags of the control path as they vary (doc/datasheet.md): the
+generator's lag follows the window position, and each stage's lag follows ln r, both
+fitted from the block simulations. With one lag for the generator (the mean of three steps
+at 0.5, 0.85 and 1.2 V) and one for each stage (at mid-range), as at commit 529482e, the
+model settled the +30 dB step in 18.2 µs at tt (run M of doc/datasheet.md, commit
+484f2a2), against about 27 µs on transistors, because that step ends near VCTRL 0.39 V,
+where the path is slowest.
+
+The figures below are from the working tree on commit 529482e, with the canceller in
+both the transistors and the model, and every cell from its schematic:
+
+| run | command | what it gives |
+|---|---|---|
+| transistors | `signoff sim benches/agc.toml agc_tran --corner tt --samples 0 -j 1 --schematic --out build/agc/tran` | transistors (schematic), the whole schedule |
+| model | `signoff sim signoff/vga.toml model --corner tt --samples 0 -j 1 --schematic --out build/agc/model` | the model bench at tt, with its AGC loop on the model |
+| comparison | `python3 benches/agc_compare.py build/agc/tran/spec/agc_tran/tt build/agc/model/spec/model/tt` | the comparison below |
 
 | figure | transistors | model | model − transistors |
 |---|---|---|---|
-| `agc_up20_settle_us` | 27.19 µs | 23.29 µs | −3.91 µs |
-| `agc_up20_level_mv` | 20.11 mV | 20.50 mV | +0.39 mV |
-| `agc_a0_level_mv` | 20.20 mV | 20.12 mV | −0.09 mV |
-| `agc_up20_peak_db` | +27.14 dB | +21.95 dB | −5.19 dB |
-| `agc_up20_min_db` | +0.05 dB | +0.20 dB | +0.15 dB |
-| `agc_a0_vctrl_v` | 1.1472 V | 1.1471 V | −0.0001 V |
-| `agc_up20_vctrl_v` | 0.6344 V | 0.6270 V | −0.0074 V |
+| `agc_a0_level_mv` | 20.17 mV | 20.12 mV | −0.05 mV |
+| `agc_a0_vctrl_v` | 1.1570 V | 1.1568 V | −0.0002 V |
+| `agc_up20_settle_us` | 27.79 µs | 28.43 µs | +0.64 µs (+2.3 %) |
+| `agc_up20_level_mv` | 20.12 mV | 20.20 mV | +0.08 mV |
+| `agc_up20_peak_db` | +27.08 dB | +21.93 dB | −5.14 dB |
+| `agc_up20_vctrl_v` | 0.6352 V | 0.6332 V | −0.0020 V |
+| `agc_down20_settle_us` | 33.08 µs | 33.76 µs | +0.67 µs (+2.0 %) |
+| `agc_down20_level_mv` | 20.11 mV | 20.11 mV | +0.00 mV |
+| `agc_down20_min_db` | −20.03 dB | −20.07 dB | −0.05 dB |
+| `agc_down20_vctrl_v` | 1.1565 V | 1.1568 V | +0.0002 V |
+| `agc_up30_settle_us` | 27.36 µs | 26.48 µs | −0.88 µs (−3.2 %) |
+| `agc_up30_level_mv` | 20.08 mV | 20.09 mV | +0.01 mV |
+| `agc_up30_peak_db` | +30.73 dB | +30.64 dB | −0.09 dB |
+| `agc_up30_vctrl_v` | 0.3905 V | 0.3913 V | +0.0008 V |
 
-Both loops settle at a0 at the same VCTRL. The model expands less at its knee, so its
-output peaks 5.2 dB lower after the step and it settles 3.9 µs sooner. The model's
-settling is the same as in the model bench of `make signoff` at commit 484f2a2.
+Every step of the model settles within 4 % of the transistors', and both loops settle at
+the same VCTRL. Neither loop undershoots by more than 0.1 dB after an up step (the lowest
+levels are +0.01 dB on transistors and −0.07 dB in the model). After the +20 dB step the output peaks 5.1 dB
+lower in the model than on transistors, because the diode loads expand when their signal
+current nears their bias current (doc/linearity.md) and the model's large-signal transfer
+misses the block sweep by up to about 0.1 V near that knee (the second period peaks at
+455 mV on transistors and 252 mV in the model). The first period on transistors is
+lopsided (+80 and −362 mV) while the output common mode moves. After the +30 dB step,
+which drives both stages far past their knee, the two peaks agree within 0.1 dB.
 
 ## Coverage
 
-The check covers the +20 dB step at tt, on the extracted core with schematic bias and
-generator, against the model at the same corner. It does not cover:
+The check covers the three steps at tt, with every cell from its schematic, against the
+model at the same corner. It does not cover:
 
-- the −20 dB and +30 dB steps on transistors, which ran only in the hand runs of the loop
-  gain table above (the model runs the whole schedule);
-- any corner other than tt, mismatch, or supply and temperature variation;
+- the extracted core, until the drawn vga_gs1 carries the correction pair;
+- any corner other than tt on transistors (the model bench runs its own loop at every
+  corner), mismatch, or supply and temperature variation;
 - noise, because ngspice devices are silent in transient;
 - the AGC loop as a circuit: the detector and integrator are behavioural.
