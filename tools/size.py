@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-for block in ("bias", "ctrl", "stage"):
+for block in ("bias", "ctrl", "stage", "dcoc"):
     module = importlib.import_module(f"size_{block}")
     print(f"== {block}")
     for device, kind, w, l, why in module.rows():
