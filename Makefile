@@ -6,7 +6,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := gain bw noise power tran stab startup ctrl loops
+BENCHES := gain bw noise power tran stab startup ctrl loops dcoc hpf dcstep gap
 
 .PHONY: all deps tables typical test pytest signoff sizes review clean
 
@@ -116,6 +116,24 @@ agc-check: deps layout
 	  tail -n 2 build/agc/tran.log; tail -n 2 build/agc/model.log; exit $$status
 	$(PYTHON) benches/agc_compare.py build/agc/tran/spec/agc_tran/tt build/agc/model/spec/model/tt
 .PHONY: agc-check
+
+# the canceller's records outside CI (doc/dcoc.md): recovery after a tone at the 1 % THD level
+# and after an overload, and f_HP against VCTRL, at the four corners; then the gain step on
+# all 40 mismatch samples at ss_cold, the open chain's offset on the mismatch samples at both
+# slow corners, and the f_HP plot
+dcoc-records: deps layout
+	@mkdir -p build/dcoc/runs
+	@for c in $(SPEC_CORNERS); do echo $$c; done | \
+	  xargs -P 4 -n 1 sh -c 'echo "== recover fhp at $$0"; signoff sim benches/characterise.toml recover fhp \
+	    --corner $$0 --samples 0 -j 1 --out build/dcoc/runs/$$0 > build/dcoc/runs/$$0.log 2>&1; \
+	    tail -n 1 build/dcoc/runs/$$0.log'
+	signoff sim benches/characterise.toml dcstep --corner ss_cold --samples 40 --out build/dcoc/dcstep_mc \
+	  > build/dcoc/dcstep_mc.log 2>&1; tail -n 4 build/dcoc/dcstep_mc.log
+	signoff sim benches/characterise.toml open_offset --corner ss_cold,ss_hot --samples 40 --out build/dcoc/open_mc \
+	  > build/dcoc/open_mc.log 2>&1; tail -n 4 build/dcoc/open_mc.log
+	$(PYTHON) benches/table.py build/dcoc/runs/*.log
+	$(PYTHON) tools/plots.py --fhp build/dcoc/runs
+.PHONY: dcoc-records
 
 # datasheet figures and plots (doc/datasheet.md): each corner's benches in one run, two runs
 # at a time, linearity at tt for its plot; then the derived figures and the plots

@@ -11,31 +11,28 @@ import measure  # noqa: E402
 
 SETTLE_V = 5e-3        # output DC band of the settling figures
 RESIDUAL_S = 20e-6     # the residual is the mean of the last 20 us of each start
+VOS = 1e-3             # the input offset of the deck's last start
+LINEAR_V = 50e-3       # a loop whose output leaves this band is off its linear range
 
 run = Path(os.environ.get("SIGNOFF_DIR", "."))
 
-# DC loop gain at VCTRL 1.5 V: the return ratio's real part at 0.1 Hz, negative for a loop
-# of the wrong sign
-v = measure.read_wrdata(run / "dcoc_loop_v.txt", 6)
-i = measure.read_wrdata(run / "dcoc_loop_i.txt", 6)
-f = v[:, 0]
-t = measure.tian_return_ratio(v[:, 1] + 1j * v[:, 2], v[:, 4] + 1j * v[:, 5],
-                              i[:, 1] + 1j * i[:, 2], i[:, 4] + 1j * i[:, 5])
-pm, fc, crossings = measure.loop_margin(f, t.real, t.imag)
-print(f"t_dc = {t[0].real:.2f}")
-print(f"loop_fc_khz = {fc / 1e3:.3f}")
-print(f"loop_pm_deg = {pm:.2f}")
+
+def residual_of(name):
+    """Mean output over the last 20 us of a start, in V."""
+    data = measure.read_wrdata(run / name, 4)
+    time, vod = data[:, 0], data[:, 1]
+    end = time >= time[-1] - RESIDUAL_S
+    if end.sum() < 5:
+        raise SystemExit(f"post_dcoc: fewer than 5 points in the last 20 us of {name}")
+    return time, vod, float(np.mean(vod[end]))
+
 
 # residual and settling of each start: rail 0 is VSS, rail 1 is VDD
 residual, settle = {}, {}
 for vset, name in (("1.5", "hi"), ("0.3", "lo")):
     for rail in ("0", "1"):
-        data = measure.read_wrdata(run / f"dcoc_{vset}_{rail}.txt", 4)
-        time, vod = data[:, 0], data[:, 1]
-        end = time >= time[-1] - RESIDUAL_S
-        if end.sum() < 5:
-            raise SystemExit(f"post_dcoc: fewer than 5 points in the last 20 us of dcoc_{vset}_{rail}.txt")
-        residual[(name, rail)] = abs(float(np.mean(vod[end]))) * 1e3
+        time, vod, mean = residual_of(f"dcoc_{vset}_{rail}.txt")
+        residual[(name, rail)] = abs(mean) * 1e3
         # A start that never enters the band is given the record's length, which is longer
         # than its limit, so its row fails.
         try:
@@ -53,3 +50,19 @@ print(f"residual_mv = {measure.worst([residual[('hi', r)] for r in '01'], 'max')
 print(f"residual_lo_mv = {measure.worst([residual[('lo', r)] for r in '01'], 'max'):.4f}")
 print(f"settle_hi_us = {measure.worst([settle[('hi', r)] for r in '01'], 'max'):.2f}")
 print(f"settle_lo_us = {measure.worst([settle[('lo', r)] for r in '01'], 'max'):.2f}")
+
+# DC loop gain at VCTRL 1.5 V from two operating points: with the passband gain A, an input
+# offset moves the settled output by A * VOS / (1 + T_DC).  A loop off its linear range (of
+# the wrong sign, or at a rail) has no such figure: it is given 0, so its row fails.
+g = measure.read_wrdata(run / "dcoc_gain.txt", 3)
+gain = float(np.hypot(g[0, 1], g[0, 2]))
+_, _, out0 = residual_of("dcoc_1.5_0.txt")
+_, _, out1 = residual_of("dcoc_vos.txt")
+shift = out1 - out0
+print(f"gain_1mhz = {gain:.3f}")
+print(f"vos_shift_mv = {shift * 1e3:.4f}")
+if max(abs(out0), abs(out1)) > LINEAR_V or shift * VOS <= 0:
+    print("post_dcoc: the loop is off its linear range; T_DC is given 0")
+    print("t_dc = 0.00")
+else:
+    print(f"t_dc = {gain * VOS / shift - 1:.2f}")

@@ -28,7 +28,7 @@ def main(paths):
     print("| row | status | figure | corner |\n|---|---|---|---|")
     for name, status, figure, corner in rows:
         print(f"| {name} | {status} | {figure} | {corner} |")
-    print("\nAll figures printed (schematic, typical corner):")
+    print("\nAll figures printed (typical corner; extracted core, schematic bias, generator and canceller):")
     for bench, corner, values in figures:
         print(f"  {bench} {corner}: {values}")
     for line in broken:
