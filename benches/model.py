@@ -298,7 +298,7 @@ def dcoc_fit(folder):
         f"(within {sense_err * 1e9:.1f} nA)")
 
     # integrator node: capacitance and output resistance below the low-pass poles
-    node = measure.read_wrdata(folder / "node.txt", 3)
+    node = measure.read_wrdata(folder / "node.txt", 6)
     f, z = node[:, 0], node[:, 1] + 1j * node[:, 2]
     c_int, r_int = model_fit.integrator_node(f, z, 10e3)
     say(f"canceller: integrator {c_int * 1e12:.2f} pF, {r_int / 1e6:.1f} Mohm, DC gain {abs(g) * r_int:.1f}")
@@ -320,12 +320,14 @@ def dcoc_fit(folder):
         raise BenchError("dcoc: the AC sweeps differ in frequency")
     to_vi, to_cor = transfer[:, 1] + 1j * transfer[:, 2], transfer[:, 4] + 1j * transfer[:, 5]
     sense_poles, sense_pole_err = model_fit.fit_poles(f, to_vi / z, 2)
-    (cor_pole,), cor_pole_err = model_fit.fit_poles(f, to_cor / to_vi, 1)
-    say(f"canceller: sense poles {sense_poles[0] / 1e6:.2f} and {sense_poles[1] / 1e6:.2f} MHz (within "
-        f"{sense_pole_err:.3f}), driver pole {cor_pole / 1e6:.2f} MHz (within {cor_pole_err:.3f})")
-
-    # correction driver: its slope at balance, and how far the swing strays from that line
+    # correction driver: its slope at balance, its proportional path and its pole (node driven)
     alpha = float((to_cor[0] / to_vi[0]).real)
+    (k_prop, cor_pole), cor_err = model_fit.fit_driver(f, z, (node[:, 4] + 1j * node[:, 5]) / z, alpha)
+    say(f"canceller: sense poles {sense_poles[0] / 1e6:.2f} and {sense_poles[1] / 1e6:.2f} MHz (within "
+        f"{sense_pole_err:.3f}), driver proportional path {k_prop / 1e3:.1f} kohm, pole {cor_pole / 1e6:.2f} MHz "
+        f"(within {cor_err * 100:.1f} %)")
+
+    # how far the swing strays from the slope at balance
     stray = cor - np.interp(0.0, vi, cor) - alpha * vi
     worst = int(np.argmax(np.abs(stray)))
     say(f"canceller: correction {alpha:.4f} V/V at balance, output CM {cm_cor:.4f} V; over the swing "
@@ -333,6 +335,7 @@ def dcoc_fit(folder):
         f"{stray[worst] * 1e3:+.1f} mV (at {vi[worst] * 1e3:.0f} mV)")
     return dict(g=g, i_max=i_max, sharpness=sharpness, c_int=c_int, r_int=r_int, vi_hi=vi_hi, vi_lo=vi_lo,
                 soft_hi=soft_hi, soft_lo=soft_lo, alpha=float(alpha), f_sense=sense_poles, f_cor=cor_pole,
+                k_prop=k_prop,
                 cm_cor=cm_cor,
                 stray=float(stray[worst]))
 
@@ -359,7 +362,7 @@ def model_card(gen, s1, s2, canceller):
                 i_sense=canceller["i_max"], n_sense=canceller["sharpness"], c_int=canceller["c_int"],
                 r_int=canceller["r_int"], vi_hi=canceller["vi_hi"], vi_lo=canceller["vi_lo"],
                 soft_hi=canceller["soft_hi"], soft_lo=canceller["soft_lo"], alpha=canceller["alpha"],
-                f_cor=canceller["f_cor"])
+                f_cor=canceller["f_cor"], k_prop=canceller["k_prop"])
     card.update({f"kcor_{k}": v for k, v in enumerate(s1["k_cor"])})
     return card
 

@@ -69,6 +69,7 @@ module vga_model(vinp, vinn, voutp, voutn, vctrl, ibias, vdd, vss);
     parameter real soft_lo = 0.03 from (0:inf);
     parameter real alpha = -0.35;
     parameter real f_cor = 1.3e6 from (0:inf);
+    parameter real k_prop = 0;
     // correction referred to stage 1's input, against x = ln r
     parameter real kcor_0 = 0.05, kcor_1 = 0, kcor_2 = 0;
 
@@ -142,8 +143,9 @@ module vga_model(vinp, vinn, voutp, voutn, vctrl, ibias, vdd, vss);
                 - soft_lo * (limexp((vi_lo - V(vi)) / soft_lo) - exp(vi_lo / soft_lo))) / r_int;
         I(vi) <+ c_int * ddt(V(vi)) + leak - sense;
 
-        // correction driver, and the correction referred to stage 1's input
-        I(cor) <+ ddt(V(cor)) + `M_TWO_PI * f_cor * (V(cor) - alpha * V(vi));
+        // correction driver: the integrator's voltage, a proportional path from the sense current
+        // (through C_I into DR), one pole; then the correction referred to stage 1's input
+        I(cor) <+ ddt(V(cor)) + `M_TWO_PI * f_cor * (V(cor) - alpha * V(vi) - k_prop * sense);
 
         // stage 1: input noise, correction, large-signal transfer, pole
         I(n1) <+ V(n1);

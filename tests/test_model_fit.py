@@ -231,3 +231,21 @@ def test_poles_of_a_flat_response_fail():
     f = np.logspace(0, 8, 81)
     with pytest.raises(MeasureError, match="does not fall"):
         mf.fit_poles(f, np.ones_like(f, complex), 1)
+
+
+def test_driver_recovered():
+    # an integrator node of 36 pF and 1.4 Gohm, a driver of -0.07 with a 40 kohm proportional
+    # path (a right-half-plane lift) and its pole at 8 MHz
+    f = np.logspace(0, 8, 81)
+    z = 1.0 / (1.0 / 1.4e9 + 2j * np.pi * f * 36e-12)
+    h = (-0.07 + 40e3 / z) * mf.pole_response([8e6], f)
+    (gamma, pole), error = mf.fit_driver(f, z, h, -0.07)
+    assert (gamma, pole) == pytest.approx((40e3, 8e6), rel=0.01)
+    assert error < 1e-3
+
+
+def test_driver_without_a_proportional_path_fails():
+    f = np.logspace(0, 8, 81)
+    z = 1.0 / (1.0 / 1.4e9 + 2j * np.pi * f * 36e-12)
+    with pytest.raises(MeasureError, match="proportional path"):
+        mf.fit_driver(f, z, -0.07 * np.ones_like(f, complex), -0.07)

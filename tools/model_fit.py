@@ -379,3 +379,25 @@ def fit_poles(f, h, count, floor=0.3):
     poles = sorted(float(p) for p in np.exp(q))
     error = float(np.max(np.abs(pole_response(poles, f[band]) - h[band])))
     return poles, error
+
+
+def fit_driver(f, z, h, alpha):
+    """The correction driver from the integrator node's impedance z (against DR) and the
+    driver's transfer h = cor / (VI - DR), both with the node driven by a current i:
+    cor = (alpha (VI - DR) + gamma i) / (1 + jf/f_pole).  gamma is the proportional path
+    (the current through C_I moves DR, and the driver turns that common-mode swing into a
+    difference); it is read where it lifts h by 5 to 50 %, the pole from what is left.
+    Returns (gamma in ohm, f_pole in Hz) and the largest relative error of the response
+    down to where the pole takes it to 0.3."""
+    f, z, h = np.asarray(f, float), np.asarray(z, complex), np.asarray(h, complex)
+    lift = np.abs(h / alpha - 1.0)
+    band = (lift > 0.05) & (lift < 0.5)
+    if band.sum() < 3:
+        raise MeasureError("the driver's proportional path does not show within the sweep")
+    gamma = float(np.median(((h - alpha) * z)[band].real))
+    rest = h / (alpha + gamma / z)
+    (pole,), _ = fit_poles(f, rest, 1)
+    model = (alpha + gamma / z) * pole_response([pole], f)
+    upto = np.arange(len(f)) <= np.argmax(np.abs(rest) < 0.3)
+    error = float(np.max(np.abs(model[upto] / h[upto] - 1.0)))
+    return (gamma, float(pole)), error

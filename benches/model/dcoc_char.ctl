@@ -21,12 +21,13 @@ wrdata sense.txt isense
 destroy all
 alter ghold gain = 0
 
-* admittance of the integrator node, against DR
+* admittance of the integrator node, against DR, and the driver's transfer from it
 alter vdif acmag = 0
 alter iinj acmag = 1
 ac dec 10 1 100meg
 let vi = v(xdcoc.vi) - v(xdcoc.dr)
-wrdata node.txt vi
+let cor = v(corp) - v(corn)
+wrdata node.txt vi cor
 destroy all
 
 * transfer from the input to VI and to the correction
