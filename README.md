@@ -1,10 +1,10 @@
 # yelder-vga
 
 yelder-vga is a fully differential, dB-linear baseband variable-gain amplifier on
-SKY130 (sky130A, ngspice 45). It sits in the receive chain of a CW radar, between the
-low-pass filter and the DC-offset canceller, and drives that canceller's 2 pF gate
-load on each output. One analog control voltage, VCTRL from 0.3 to 1.5 V, sets the gain
-over more than 30 dB, linear in dB. There is no logic and no trim.
+SKY130 (sky130A, ngspice 45). It sits in the receive chain of a CW radar after the
+low-pass filter, with its DC-offset canceller around it, and drives a 2 pF load on each
+output. One analog control voltage, VCTRL from 0.3 to 1.5 V, sets the gain over more
+than 30 dB, linear in dB. There is no logic and no trim.
 
 A pseudo-exponential control generator turns VCTRL into a current ratio r, and two
 diode-load gain stages each give a gain close to r, so the gain in dB is a straight line
@@ -25,19 +25,26 @@ model and the AGC settling.
              VCM1, VREF1  VC1            VCM2, VREF2  VC2
                   v     |                     v     |
                  vga_cmfb (xcm1)             vga_cmfb (xcm2)
+                  ^                                   |
+                  |  CORP, CORN                       |  VOUTP, VOUTN
+                  +------------ vga_dcoc <------------+
 ```
 
 vga_bias sends IBN and IBP to the generator, ILREF1 (the replica load current) to gs1
 and IB1 (the error amplifier's tail) to its CMFB, and likewise ILREF2 and IB2 to stage 2.
-The generator sends each stage its own pair of current sinks, INUMk and IDENk.
+The generator sends each stage its own pair of current sinks, INUMk and IDENk. vga_dcoc
+senses the outputs through a 0.6 MΩ low-pass, integrates their difference on 36 pF and
+drives a correction pair in vga_gs1 that acts as an input difference, so the stored
+correction holds when the gain steps. It takes a 1 µA bias current (IBD) from vga_bias.
 
 | cell | file | what it is |
 |---|---|---|
 | `vga_bias` | ip/vga_bias.sp | self-biased wide-swing cascode mirrors from IBIAS; only currents leave it |
 | `vga_ctrl` | ip/vga_ctrl.sp | pseudo-exponential generator: window from bias currents through res_high_po with threshold-cancelling replicas; both control currents floored and capped, so r is clamped at both ends; the PMOS source's output normalised to the NMOS beta reference by a weak-inversion translinear loop, so the ratio does not follow beta_n/beta_p |
-| `vga_gs1` | ip/vga_gs1.sp | stage 1 (noise, offset): lvt pair, DNW diode loads, PMOS injection from a replica of the tail, steering scaler, CM sense, load replica for VREF |
+| `vga_gs1` | ip/vga_gs1.sp | stage 1 (noise, offset): lvt pair, DNW diode loads, PMOS injection from a replica of the tail, steering scaler, CM sense, load replica for VREF; the canceller's correction pair (1/20 of the pair, its tail one unit of the tail row) in the pair's array |
 | `vga_gs2` | ip/vga_gs2.sp | stage 2 (2 pF load): the same, with lvt cascodes on the pair |
 | `vga_cmfb` | ip/vga_cmfb.sp | five-transistor error amplifier with its compensation capacitor, one per stage |
+| `vga_dcoc` | ip/vga_dcoc.sp | DC-offset canceller: poly low-pass, undegenerated sense pair on one tail into an integrator on a 36 pF MIM, degenerated driver of the correction pair in vga_gs1 (schematic; not drawn yet) |
 | `vga` | ip/vga.sp | top cell, wiring only |
 
 Ports of `vga`:
@@ -45,7 +52,7 @@ Ports of `vga`:
 | port | direction | level |
 |---|---|---|
 | VINP, VINN | input | from the LPF, CM 0.80 to 1.00 V, about 12 pF per side (see below) |
-| VOUTP, VOUTN | output | 2 pF each (the DC-offset canceller's gate), CM = VDD − Vgs of the load |
+| VOUTP, VOUTN | output | 2 pF each, CM = VDD − Vgs of the load; DC held near zero differential by the canceller |
 | VCTRL | input | 0.3 to 1.5 V, gain rises with it, input current under 1 µA |
 | IBIAS | input | 10 µA into the pin, from a reference that tracks 1/R of res_high_po (see below) |
 | VDD, VSS | supply | 1.62 to 1.98 V; −40 to 105 °C |
@@ -186,7 +193,8 @@ More targets, none of them part of CI:
 | `make junction` | bandwidth at ss_hot with the missing load junction added | signoff/pending |
 | `make datasheet` | the datasheet's benches at the four corners, the derived figures and the plots | doc/datasheet.md |
 | `make model` | the model compiled (build/model/vga.osdi) and its card at each corner | doc/datasheet.md |
-| `make agc-check` | the +20 dB AGC step at tt on transistors and on the model | doc/agc.md |
+| `make agc-check` | the three AGC steps (+20, −20, +30 dB) at tt on transistors and on the model | doc/agc.md |
+| `make dcoc-records` | the canceller's recovery after a tone at the 1 % THD level and after an overload, and f_HP against VCTRL, at four corners; the gain step on 40 mismatch samples at ss_cold; the open chain's offset on 40 mismatch samples at both slow corners; the f_HP plot | doc/dcoc.md |
 
 The project needs `signoff`, the sign-off tool installed on this kind of machine, with
 ngspice 45, OpenVAF, Magic, Netgen, KLayout and the sky130A kit under $PDK_ROOT. `signoff run
