@@ -283,7 +283,7 @@ def dcoc(env, cm_in, cload):
     low-pass poles, from vga_dcoc alone."""
     subs = dict(CM_IN=f"{cm_in:.4f}", CLOAD=f"{cload:.4e}", VD_SWING=DCOC_SWING, VD_STEP=DCOC_SWING / 200)
     folder = run_deck(env, "dcoc", "dcoc.sp", "dcoc_char.ctl", subs,
-                      outputs=("op.txt", "swing.txt", "sense.txt", "node.txt", "transfer.txt"))
+                      outputs=("op.txt", "swing.txt", "sense.txt", "balance.txt", "node.txt", "transfer.txt"))
     return dcoc_fit(folder)
 
 
@@ -308,7 +308,12 @@ def dcoc_fit(folder):
     vd, vi, cor = swing[:, 0], swing[:, 1], swing[:, 3]
     if not np.all(np.diff(vi) > 0):
         raise BenchError("dcoc: the integrator's DC output does not rise steadily with its input")
-    balance = float(np.interp(0.0, vi, vd))
+    # balance: the input that puts VI on DR, found by a sweep a hundred times finer; the AC
+    # runs below are taken there
+    balance, vi_bal = measure.read_wrdata(folder / "balance.txt", 2, header=True)[0]
+    if not abs(vi_bal) < 0.05:
+        raise BenchError(f"dcoc: at the balance input {balance * 1e6:.1f} uV, VI stands {vi_bal * 1e3:.0f} mV "
+                         "from DR, not at balance")
     (vi_hi, vi_lo, soft_hi, soft_lo), swing_err = model_fit.fit_swing(
         vi, model_fit.soft_limit((g, i_max, sharpness), vd - balance), r_int)
     say(f"canceller: swing {vi_lo * 1e3:.0f} to {vi_hi * 1e3:.0f} mV, softened over {soft_lo * 1e3:.0f} and "

@@ -244,8 +244,19 @@ def test_driver_recovered():
     assert error < 1e-3
 
 
-def test_driver_without_a_proportional_path_fails():
+def test_flat_driver_has_no_path_and_no_pole():
     f = np.logspace(0, 8, 81)
     z = 1.0 / (1.0 / 1.4e9 + 2j * np.pi * f * 36e-12)
-    with pytest.raises(MeasureError, match="proportional path"):
-        mf.fit_driver(f, z, -0.07 * np.ones_like(f, complex), -0.07)
+    (gamma, pole), error = mf.fit_driver(f, z, -0.07 * np.ones_like(f, complex), -0.07)
+    assert abs(gamma) < 1.0
+    assert pole > 1e8
+    assert error < 1e-3
+
+
+def test_driver_with_a_broken_sweep_fails():
+    f = np.logspace(0, 8, 81)
+    z = 1.0 / (1.0 / 1.4e9 + 2j * np.pi * f * 36e-12)
+    h = -0.07 * np.ones_like(f, complex)
+    h[10] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        mf.fit_driver(f, z, h, -0.07)

@@ -381,23 +381,28 @@ def fit_poles(f, h, count, floor=0.3):
     return poles, error
 
 
-def fit_driver(f, z, h, alpha):
+def fit_driver(f, z, h, alpha, f_top=3e6):
     """The correction driver from the integrator node's impedance z (against DR) and the
     driver's transfer h = cor / (VI - DR), both with the node driven by a current i:
-    cor = (alpha (VI - DR) + gamma i) / (1 + jf/f_pole).  gamma is the proportional path
-    (the current through C_I moves DR, and the driver turns that common-mode swing into a
-    difference); it is read where it lifts h by 5 to 50 %, the pole from what is left.
-    Returns (gamma in ohm, f_pole in Hz) and the largest relative error of the response
-    down to where the pole takes it to 0.3."""
+    cor = (alpha (VI - DR) + gamma i) / (1 + jf/f_pole), over the band up to f_top, where the
+    loop still acts.  gamma (ohm) is the proportional path: the current through C_I moves DR,
+    and the driver turns that common-mode swing into a difference.  For each pole on a
+    logarithmic grid from 100 kHz to 1 GHz gamma is the real least-squares fit, and the pole
+    with the smallest largest error is kept (1 GHz: no pole inside the band).  Returns
+    (gamma, f_pole) and the largest error relative to |h| over the band."""
     f, z, h = np.asarray(f, float), np.asarray(z, complex), np.asarray(h, complex)
-    lift = np.abs(h / alpha - 1.0)
-    band = (lift > 0.05) & (lift < 0.5)
-    if band.sum() < 3:
-        raise MeasureError("the driver's proportional path does not show within the sweep")
-    gamma = float(np.median(((h - alpha) * z)[band].real))
-    rest = h / (alpha + gamma / z)
-    (pole,), _ = fit_poles(f, rest, 1)
-    model = (alpha + gamma / z) * pole_response([pole], f)
-    upto = np.arange(len(f)) <= np.argmax(np.abs(rest) < 0.3)
-    error = float(np.max(np.abs(model[upto] / h[upto] - 1.0)))
-    return (gamma, float(pole)), error
+    band = f <= f_top
+    if band.sum() < 6:
+        raise MeasureError(f"fewer than 6 points of the driver's transfer below {f_top:g} Hz")
+    if not (np.all(np.isfinite(z[band])) and np.all(np.isfinite(h[band])) and np.all(np.abs(h[band]) > 0)):
+        raise MeasureError("the driver's transfer or the node impedance is not finite")
+    fb, zb, hb = f[band], z[band], h[band]
+    best = None
+    for pole in np.logspace(5, 9, 2001):
+        p = 1.0 / (1.0 + 1j * fb / pole)
+        a, b = p / zb, hb - p * alpha
+        gamma = float(np.sum((np.conj(a) * b).real) / np.sum(np.abs(a) ** 2))
+        error = float(np.max(np.abs(p * (alpha + gamma / zb) / hb - 1.0)))
+        if best is None or error < best[2]:
+            best = (gamma, float(pole), error)
+    return (best[0], best[1]), best[2]

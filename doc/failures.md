@@ -275,3 +275,32 @@ generator).
   +30 dB step). Cause: far past a load's turn-off, ln(1 + e^z) underflowed to 0 in the
   model and its log became infinite. Fix: ln(ln(1 + e^z)) is taken as z below z = −30,
   in the model and in the fit alike.
+- **The model bench stopped at ff_hot with the canceller** (`.ci/run` at f96972b: "model
+  card: f_cor = inf"). Cause: the driver's proportional path was read where it lifts the
+  transfer by 5 to 50 %, and at ff_hot it lifts it less than that anywhere, so the pole
+  fit got nothing. Fix: for each pole on a grid from 100 kHz to 1 GHz the proportional
+  path is a real least-squares fit below 3 MHz, and the pole with the smallest worst error
+  is kept; a sweep that is not finite raises.
+- **The model missed the chain by 2.36 dB at ss_cold with the canceller** (model bench on
+  a working copy of f96972b with the grid fit). Cause: the canceller's small-signal runs
+  were taken at zero input, where the integrator's own offset (123 µV in, times a DC gain
+  near 2700) drives VI 0.43 V below DR, onto the steep part of the driver at ss_cold: the
+  driver's slope read −0.77 V/V against −0.07 at balance, and the model's f_HP came out
+  1.4 MHz. Fix: the small-signal runs are taken at balance, the input that puts VI on DR,
+  found by the swing sweep and a sweep a hundred times finer around its crossing (0.063 dB
+  at ss_cold after it, run M3). A first try took the balance from the coarse sweep alone,
+  and VI still stood 0.35 V off, as the integrator's gain near balance is higher than
+  over the step.
+
+## Run time
+
+- **`.ci/run` took 92 minutes with the canceller** (the project's CI run of f96972b)
+  against 35 aimed at. Cause: the gain bench's 84 runs take 338 s each on average, 61
+  operating points a run, and every operating point needs gmin stepping: Newton from the
+  devices' default biases does not converge within 400 iterations (a mismatch sample at
+  ss_cold), and dynamic gmin stepping takes about 1100 iterations (3.6 s on the
+  extracted core with the canceller, against under 1 s a point before it). A DC sweep of
+  VCTRL continues no better: at tt each point again falls back to gmin stepping, with
+  300 iterations allowed a point. With every node set from a converged point (.nodeset)
+  an operating point takes 9 iterations, but ngspice sets nodesets only when it reads
+  the netlist, so a sweep inside one run cannot carry them. Not fixed yet.
