@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan of yelder-vga was reviewed twice by reviewers who had no part in it. The first
+The plan of yelder-vga was reviewed by reviewers who had no part in it. The first
 round (R1 to R10) read the plan against the specification by hand calculation. The
 second round (R11 to R16) read the first circuit on transistors and the plans of the
 drawn core and the model. A second reading of the plan gave five more cases (S1 to S5).
+A third round (R17 to R21) read the plan of the DC-offset canceller, and a fourth (R22,
+R23) read the signed-off chain under mismatch and in the AGC loop.
 Every fault is listed below with its severity, the fix or the reason for none, and the
 test or run that covers it, with its figure now.
 
@@ -17,9 +19,13 @@ Two kinds of run are cited:
   which runs the sign-off benches through ``signoff sim`` at corner C and the hand benches
   of single blocks through tools/spice.py. It was run at all four corners.
 
-The sign-off figures come from ``make signoff`` at commit 484f2a2 (both runs above), on
-the extracted core (vga_gs1, vga_gs2 and vga_cmfb as drawn) with the bias and the
-generator as schematic.
+The sign-off figures of R1 to R16 (but R5) and S1 to S5 come from ``make signoff`` at
+commit 484f2a2 (both runs above), before the canceller. Those of R5 and R17 to R23 come
+from ``.ci/run`` at commit f96972b (run S2, the canceller in the chain), and the model's
+agreement from the model bench run by hand at each corner once its canceller fit reads the
+driver at balance (run M3, ``signoff sim signoff/vga.toml model --corner C``). Both are on
+the extracted core (vga_gs1, vga_gs2 and vga_cmfb as drawn) with the bias, the generator
+and the canceller as schematic.
 Figures of hand runs say which netlist they used. r_min and r_max are the current ratio
 at VCTRL = 0.3 and 1.5 V. "Open" means that the budget of the plan for that
 fault is missed, and the fault is listed in signoff/pending with its figure.
@@ -79,11 +85,12 @@ fault is missed, and the fault is listed in signoff/pending with its figure.
        and the gain jumps several dB.
      - high
      - Offset sigma ≤ 0.25 mV by area (lvt pair ≥ 1500 µm² a side, injection L = 8 and 6),
-       tran tone ≤ 200 µV; the DC-offset canceller will relieve it.
-     - sign-off ``gain`` with mismatch (extracted): x up to 1.06 (ss_cold) and 0.91
-       (ss_hot) against 0.3 at 2 sigma budgeted, yet every sample keeps ±2 dB over 30 dB
-       (mismatch row 1.0 at both corners; dB-linear range at least 36.2 dB at ss_cold and
-       33.8 dB at ss_hot over the samples). Open.
+       tran tone ≤ 200 µV; the DC-offset canceller (R17 to R22) drives the output offset
+       to zero, so the loads stay balanced.
+     - sign-off ``gain`` with mismatch (extracted core, canceller in the chain): x_load at
+       most 0.030 (ss_cold) and 0.031 (ss_hot) against 1.06 and 0.91 before the canceller
+       (limit 0.3 in every sample); mismatch row 1.0 at both corners; dB-linear range at
+       least 34.3 dB at ss_cold and 32.3 dB at ss_hot over the samples. Held.
    * - R6
      - The scaler leaks into the gain in moderate inversion: r −8 % at the bottom of the
        window, a ±0.6 dB bow.
@@ -165,8 +172,8 @@ fault is missed, and the fault is listed in signoff/pending with its figure.
        the beta loops' nodes.
      - sign-off ``loops`` (Tian probe in each loop): window 86.7° (ss_cold) to 96.1°,
        normaliser 78.8° (ff_hot) to 80.2°; the beta loops are positive-feedback loops with
-       |T| at most −4.7 dB, so they have no crossing (printed as 180°, and the row fails
-       once |T| reaches 1). sign-off ``startup``: the generator settles in 14.1 to 16.9 µs
+       \|T\| at most −4.7 dB, so they have no crossing (printed as 180°, and the row fails
+       once \|T\| reaches 1). sign-off ``startup``: the generator settles in 14.1 to 16.9 µs
        from the ramp. Held. Not run: a planted dead beta loop against the start-up bench.
    * - R15
      - Each stage schematic carried kit cap_p2ps for the load p-well junctions (33 fF on
@@ -230,3 +237,70 @@ fault is missed, and the fault is listed in signoff/pending with its figure.
        the generator's ports.
      - sign-off ``gain`` and ``ctrl``: r 1.196 to 14.35 and a dB-linear range of 35.2 dB at
        tt. Held.
+   * - R17
+     - A swapped canceller loop can pass an operating-point or undisturbed bench, and a rail
+       start can break the locked start-up row.
+     - high
+     - The canceller's benches start from each integrator rail (.ic) and settle by
+       transient; the rail starts are the canceller's own settling rows (at most 200 µs at
+       VCTRL 1.5 V, 2 ms at 0.3 V). The locked start-up row keeps its cases (supply ramp,
+       each VC rail) with the canceller in the chain; C_I sits between VI and DR, so the
+       correction starts near zero on a supply ramp.
+     - sign-off ``dcoc``: settled within 5 mV after at most 146.0 µs at VCTRL 1.5 V and
+       367.9 µs at 0.3 V (worst start, four corners); ``startup``: at most 63.2 µs. The
+       polarity fault (the low-pass outputs swapped) is caught by dcoc_residual: 683.6, 751.4, 662.3 and 411.4 mV at tt, ss_cold, ss_hot and ff_hot (limit 5 mV). Held.
+   * - R18
+     - An AGC gain step brings the offset back when the correction is injected at a fixed
+       current after the variable gain.
+     - high
+     - The correction is referred to the input: a correction pair in vga_gs1 (half a pair
+       unit a side, its tail one unit of the tail row), so a stored correction holds at
+       every gain; f_HP grows with the gain and is set at maximum gain.
+     - sign-off ``dcstep`` (3σ input offset of 0.855 mV, 20 mV tone, VCTRL 0.3 → 1.5 → 0.3 V):
+       output DC at most 8.79 mV from 12 µs after each step, 0.280 mV settled;
+       the worst mismatch sample at ss_cold in doc/dcoc.md. Held.
+   * - R19
+     - The residual budget ignored the integrator's finite gain.
+     - high
+     - Budget 3σ(sense) + 3σ(open)/T_DC ≤ 5 mV: an undegenerated sense pair on one shared
+       tail (no tail mismatch; the mirror's current mismatch referred through n·U_T) and a
+       cascoded integrator.
+     - sign-off ``dcoc``: T_DC 393 to 4762 (limit 100); ``residual``, 40 samples each: worst 2.99 mV at ss_cold (σ 0.65 mV) and 3.06 mV at ss_hot (σ 0.66 mV).
+       σ(sense) is at the plan's 0.7 mV. Held.
+   * - R20
+     - The bandwidth figure was taken inside the high-pass, and the benches that build the
+       chain from its blocks left the canceller out.
+     - high
+     - measure.f3db takes −3 dB from the passband maximum and fails on a response that never
+       falls; vga_dcoc is in every bench that builds the chain (stab, ctrl, loops, startup),
+       which take IBIAS from the fixture's parameter.
+     - tests/test_measure.py: the 20 kHz high-pass with two 9.7 MHz poles reads 6.24 MHz,
+       and a flat response raises; sign-off ``bw``: at least 5.95 MHz; ``stab``: CMFB phase margin at least 76.5°. Held.
+   * - R21
+     - Matched push-pull halves cannot hold the gain law, and the model's stage blocks left
+       the canceller out.
+     - high
+     - The correction's CM current is a fixed share of stage 1's tail, which its replica
+       counts; the sense network loads each output with 1.6 µS (0.8 % of gm_L2) through a
+       0.6 MΩ low-pass. The model's stage-1 block includes the correction path, and the
+       model carries the canceller (sense low-pass, transconductor, integrator, driver).
+     - sign-off ``gap``: at most 0.047 dB between the chain with and without the canceller
+       over VCTRL; ``model``: model agreement @@MODEL@@ dB. Held.
+   * - R22
+     - Maximum gain is not held under mismatch (σ 2.61 dB at ss_cold, x_load 1.06).
+     - high
+     - The canceller holds the loads balanced; rows on the gain bench's mismatch runs:
+       σ(max gain) ≤ 1.0 dB and x_load ≤ 0.3 in every sample, at both slow corners.
+     - sign-off ``gain``, 40 samples each: x_load at most 0.031; σ of the maximum gain
+       1.46 dB at ss_cold and 1.13 dB at ss_hot (40.40 to 46.96 dB and 41.26 to 46.11 dB). Open for σ: the loads are balanced, and what is left is the gain law's own
+       mismatch (the generator's r at 1.5 V, review-R2), listed in signoff/pending.
+   * - R23
+     - The model's AGC settling was optimistic on the step that was not checked (+30 dB,
+       18.2 µs in the model against 27.0 µs on transistors).
+     - medium
+     - ``make agc-check`` runs all three steps on transistors at tt; the model's control lag
+       follows VCTRL (generator lag against the window position, each stage's lag against
+       ln r).
+     - ``make agc-check`` (doc/agc.md, every cell from its schematic, with the first cut of
+       the canceller): +20, −20 and +30 dB steps within 2.3, 2.0 and 3.2 % of the
+       transistors'. Not rerun with the canceller as it is now. Held at that cut.

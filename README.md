@@ -77,43 +77,58 @@ Ports of `vga`:
 
 ## Results
 
-Figures from `make signoff` (`signoff run` of signoff/vga.toml, then of
-signoff/vga_core.toml) at commit 484f2a2, on the extracted core (vga_gs1, vga_gs2 and
-vga_cmfb as drawn, capacitance extracted by Magic) with vga_bias and vga_ctrl as
-schematic. Every row was met (20 of 20), the model fault was caught and signoff/vga.toml
-ended SIGNOFF PASS. The stab bench of that commit could not judge the swapped-input
-fault, so signoff/vga_core.toml ended SIGNOFF OPEN there; the bench of f00d900 judges
-it and gives the same margins on the design (checked at tt).
-`.ci/run` from a clean clone at da3c393, with an empty HOME, then ended SIGNOFF PASS for
-both configurations, with every figure as below and all five fault entries caught. It
-took 1468 s on 8 cores (2025 s before the gain and stab benches moved to KLU).
+Figures from `.ci/run` on a clean clone of commit f96972b with an empty HOME (run S2:
+`signoff run` of signoff/vga.toml, then of signoff/vga_core.toml), on the extracted core
+(vga_gs1, vga_gs2 and vga_cmfb as drawn, capacitance extracted by Magic) with vga_bias,
+vga_ctrl and vga_dcoc as schematic, the canceller in the chain. In that run the model
+bench stopped at ff_hot (the fit of the canceller's driver gave an infinite pole), and at
+ss_cold its fit read the driver away from balance, so the model rows had no figure there
+and signoff/vga.toml did not end SIGNOFF PASS. The next commit takes the canceller's
+small-signal runs at balance and fits the driver robustly; the model rows below come from
+the model bench run by hand at each corner on it (run M3, `signoff sim signoff/vga.toml
+model --corner C`, extracted core). Run S2 took 113 minutes on 8 cores (the project's CI
+run of the same commit, 92 minutes), far over the 35 minutes aimed at: the gain bench's
+84 runs take most of it, as each of their 61 operating points needs gmin stepping and
+takes about 5 s on the extracted core with the canceller, against under 1 s before it.
 The four corners are tt (1.80 V, 27 °C), ss_cold and ss_hot (ss, 1.62 V, −40 and 105 °C,
 res and cap high) and ff_hot (ff, 1.98 V, 105 °C, res and cap low).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|
-| dB-linear range (±1.5 dB, 1 MHz, VCTRL 0.3–1.5 V) | ≥ 30 dB | 35.24 | 37.93 | 35.15 | 32.05 | met |
-| stretch: 40 dB dB-linear range | ≥ 40 dB | 35.24 | 37.93 | 35.15 | 32.05 | missed (stretch) |
-| maximum gain (1 MHz, VCTRL 1.5 V) | ≥ 30 dB | 43.89 | 43.74 | 43.98 | 43.42 | met |
-| −3 dB bandwidth at maximum gain, 2 pF per output | ≥ 5 MHz | 7.51 | 7.83 | 6.24 | 6.96 | met |
-| input-referred noise, 1 MHz, maximum gain | ≤ 12 nV/√Hz | 7.78 | 6.43 | 9.79 | 9.51 | met |
-| stretch: noise at typical | ≤ 8 nV/√Hz | 7.78 | | | | met (stretch) |
-| supply power at maximum gain | ≤ 1.5 mW | 1.019 | | | | met |
+| dB-linear range (±1.5 dB, 1 MHz, VCTRL 0.3–1.5 V) | ≥ 30 dB | 34.75 | 37.56 | 34.66 | 31.55 | met |
+| stretch: 40 dB dB-linear range | ≥ 40 dB | 34.75 | 37.56 | 34.66 | 31.55 | missed (stretch) |
+| maximum gain (1 MHz, VCTRL 1.5 V) | ≥ 30 dB | 43.36 | 43.31 | 43.46 | 42.86 | met |
+| −3 dB bandwidth at maximum gain, 2 pF per output | ≥ 5 MHz | 7.13 | 7.40 | 5.95 | 6.64 | met |
+| input-referred noise, 1 MHz, maximum gain | ≤ 12 nV/√Hz | 8.50 | 7.06 | 10.61 | 10.28 | met |
+| stretch: noise at typical | ≤ 8 nV/√Hz | 8.50 | | | | missed (stretch; 7.78 before the canceller) |
+| supply power at maximum gain | ≤ 1.5 mW | 1.073 | | | | met |
 | mismatch: share of 40 samples within ±2 dB of their own line over 30 dB | ≥ 0.95 | | 1.0 | 1.0 | | met (40 of 40 at both) |
-| function: transient gain span, VCTRL 0.3 → 1.5 V | ≥ 30 dB | 35.41 | 38.16 | 35.34 | 32.25 | met |
-| stage-1 CMFB phase margin (worse VCTRL end) | ≥ 50° | 80.2 | 76.1 | 84.0 | 79.8 | met |
+| function: transient gain span, VCTRL 0.3 → 1.5 V | ≥ 30 dB | 34.91 | 37.78 | 34.85 | 31.74 | met |
+| stage-1 CMFB phase margin (worse VCTRL end) | ≥ 50° | 80.1 | 77.9 | 84.1 | 78.8 | met |
 | stage-2 CMFB phase margin (worse VCTRL end) | ≥ 50° | 79.1 | 76.5 | 82.4 | 77.5 | met |
-| start-up: settle after a 10 µs ramp and from each VC rail | ≤ 100 µs | 32.7 | 32.8 | 38.2 | 30.7 | met |
-| model agreement: largest gain gap, model against transistors, VCTRL 0.3–1.5 V | ≤ 0.5 dB | 0.052 | 0.059 | 0.110 | 0.084 | met |
-| project: the model's own dB-linear range | ≥ 30 dB | 35.24 | 37.95 | 35.17 | 32.01 | met |
+| start-up: settle after a 10 µs ramp and from each VC rail | ≤ 100 µs | 46.1 | 63.2 | 38.2 | 30.7 | met |
+| model agreement: largest gain gap, model against transistors, VCTRL 0.3–1.5 V | ≤ 0.5 dB | 0.090 | 0.063 | 0.159 | 0.128 | met (run M3) |
+| project: the model's own dB-linear range | ≥ 30 dB | 34.75 | 37.55 | 34.68 | 31.50 | met (run M3) |
 | project: r at VCTRL 0 V against 0.3 V | ≤ 1 % | 0.0009 | 0 | 0.0068 | 0.21 | met |
 | project: r at VCTRL = VDD against 1.5 V | ≤ 1 % | 0.0005 | 0 | 0.078 | 0.033 | met |
 | project: generator outputs settle after a kick | ≤ 0.1 % | 0.0001 | 0.0002 | 0.011 | 0.0015 | met |
 | project: window loop phase margin | ≥ 50° | 92.9 | 86.7 | 95.9 | 96.1 | met |
 | project: normaliser loop phase margin | ≥ 50° | 79.1 | 80.2 | 79.9 | 78.8 | met |
-| project: NMOS and PMOS beta loops | ≥ 50° | no crossing | no crossing | no crossing | no crossing | met (peak loop gain −4.7 dB or less) |
+| project: NMOS and PMOS beta loops | ≥ 50° | no crossing | no crossing | no crossing | no crossing | met |
+| project: canceller residual output offset, VCTRL 1.5 V, worse rail start | ≤ 5 mV | 0.036 | 0.051 | 0.018 | 0.033 | met |
+| project: the same, 40 mismatch samples, worst (σ) | ≤ 5 mV | | 2.99 (0.65) | 3.06 (0.66) | | met |
+| project: canceller DC loop gain T_DC, VCTRL 1.5 V | ≥ 100 | 1194 | 4762 | 2955 | 393 | met |
+| project: canceller settling from either rail, VCTRL 1.5 V | ≤ 200 µs | 137.1 | 140.5 | 146.0 | 130.0 | met |
+| project: canceller settling from either rail, VCTRL 0.3 V | ≤ 2000 µs | 163.0 | 367.9 | 180.4 | 319.4 | met |
+| project: high-pass corner f_HP, largest over VCTRL (at 1.5 V) | ≤ 20 kHz, ≥ 2 kHz at 1.5 V | 8.78 | 9.43 | 6.47 | 7.73 | met |
+| project: peaking from f_HP to 5 MHz, worst VCTRL | ≤ 0.5 dB | 0.218 | 0.235 | 0.246 | 0.208 | met |
+| project: output DC from 12 µs after a gain step, 3σ input offset | ≤ 20 mV | 5.37 | 4.48 | 2.71 | 8.79 | met |
+| project: output DC at the end of each gain step | ≤ 5 mV | 0.106 | 0.064 | 0.051 | 0.280 | met |
+| project: gain gap with and without the canceller, VCTRL 0.3–1.5 V | ≤ 0.3 dB | 0.041 | 0.041 | 0.047 | 0.043 | met |
+| project: σ of the maximum gain, 40 mismatch samples | ≤ 1.0 dB | | 1.46 | 1.13 | | missed (signoff/pending) |
+| project: stage-2 load imbalance x_load, every mismatch sample | ≤ 0.3 | | 0.030 | 0.031 | | met |
 
-Over the 80 mismatch samples the dB-linear range is at least 33.8 dB (36.2 dB at ss_cold). The generator's
+Over the 80 mismatch samples the dB-linear range is at least 32.3 dB (34.3 dB at ss_cold; run S2). The generator's
 beta loops are positive-feedback loops whose loop gain stays under 1, so they have no
 unity crossing, and the bench prints 180° for them.
 
@@ -124,17 +139,21 @@ build/gds/). Each input pair sits with its replica in one common-centroid array 
 dummies at both ends. Tail, replica tail and tail diode units share one row, and so do
 the injection and X-diode units. The two CM-sense resistors are interleaved segment by
 segment. Each diode load has its own isolated p-well, tied to its source, inside one
-deep n-well. Figures from `make signoff` at commit 484f2a2 (extracted; DRC clean in
-Magic and KLayout, LVS matched by netgen):
+deep n-well. vga_gs1 also holds the canceller's correction pair inside its pair's
+common-centroid array, and the correction tail in the tail row. Figures from run C2,
+`signoff run signoff/vga_core.toml -j 2` on a working copy whose cells and layout are
+those of commit 2648673 (extracted; DRC clean in Magic and KLayout, LVS matched by
+netgen, 4 of 4 fault entries caught, SIGNOFF PASS). The stage rows are judged on the
+whole VGA with the canceller:
 
 | cell | area | row | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|---|
-| vga_gs1 | 96 404 µm² | stage-1 input-referred noise, 1 MHz, loaded by stage 2 | ≤ 12 nV/√Hz | 7.77 | 6.41 | 9.78 | 9.49 |
-| vga_gs2 | 133 913 µm² | stage-2 −3 dB bandwidth, driven by stage 1, into 2 pF | ≥ 5 MHz | 11.1 | 11.6 | 9.44 | 10.3 |
-| vga_cmfb | 12 754 µm² | CMFB phase margin, worst of both stages and ends | ≥ 50° | 79.1 | 76.1 | 82.4 | 77.5 |
-| vga_cmfb | | project: static CM error, worst of both stages and ends | ≤ 20 mV | 4.3 | 2.7 | 5.5 | 9.5 |
+| vga_gs1 | 100 565 µm² | stage-1 input-referred noise, 1 MHz, loaded by stage 2 | ≤ 12 nV/√Hz | 8.49 | 7.04 | 10.60 | 10.26 |
+| vga_gs2 | 133 913 µm² | stage-2 −3 dB bandwidth, driven by stage 1, into 2 pF | ≥ 5 MHz | 10.95 | 11.47 | 9.29 | 10.17 |
+| vga_cmfb | 12 754 µm² | CMFB phase margin, worst of both stages and ends | ≥ 50° | 79.1 | 76.5 | 82.4 | 77.5 |
+| vga_cmfb | | project: static CM error, worst of both stages and ends | ≤ 20 mV | 4.3 | 2.6 | 5.5 | 9.5 |
 
-Four planted faults are patches in tests/faults/, applied to a copy by signoff. A load
+Five planted faults are patches in tests/faults/, applied to a copy by signoff. A load
 p-well tied to VSS in the layout fails LVS. The CMFB's compensation MIM at half its side
 fails the phase-margin row. The CMFB's inputs swapped latch both loops, which the
 static-error row catches. The stab bench holds each loop at its balance point, where the
@@ -142,17 +161,22 @@ swapped loop is positive feedback, so the phase-margin row catches it too (−10
 tt, `signoff sim signoff/vga_core.toml cmfb --corner tt` on the patched copy at
 f00d900). In signoff/vga.toml, the generator's constant current I_F2 built from 4 units
 in place of 2 bends the gain law, and the model's own dB-linear range falls to 27.11 dB
-at ff_hot (limit 30; the fault's run in `make signoff` at 484f2a2).
+at ff_hot (limit 30; the fault's run in `make signoff` at 484f2a2). The canceller's correction of the
+wrong sign (the sense low-pass outputs swapped) runs the integrator to a rail from either
+start, and the dcoc_residual row catches it (657.8 mV at ss_hot on a patched working
+copy; 683.6, 751.4, 662.3 and 411.4 mV at tt, ss_cold, ss_hot and ff_hot in run S2).
 
 ### The model
 
 model/vga.va, the Verilog-A model, takes every parameter from block simulations that the
-model bench makes at each corner (the generator alone, each stage alone with its CMFB),
-and is compared with the whole VGA on transistors only afterwards. Its gain curve stays
-within 0.11 dB of the transistors' at every corner (table above), and an AGC loop around
-it settles a 1 MHz beat tone within 18 to 36 µs after steps of +20, −20 and +30 dB. The
-+20 dB step on transistors at tt settles in 27.2 µs against 23.3 µs in the model (`make
-agc-check`, doc/agc.md). The datasheet says how to use the model and what it leaves out.
+model bench makes at each corner (the generator alone, each stage alone with its CMFB,
+the canceller alone), and is compared with the whole VGA on transistors only afterwards.
+With the canceller in both, its gain curve stays within 0.16 dB of the transistors' at
+every corner, and its f_HP at maximum gain is 4.5 to 5.6 % under theirs (run M3). An AGC
+loop around it settles a 1 MHz beat tone within 23 to 39 µs after steps of +20, −20 and
++30 dB. `make agc-check` compares the three steps with the transistors at tt; it was run
+with the first cut of the canceller only (doc/agc.md). The datasheet says how to use the
+model and what it leaves out.
 
 Magic carries each load's p-well to deep n-well junction at about a quarter of the kit
 diode's value. `make junction` adds the rest (33 fF on each stage-1 output, 30 fF on
@@ -164,9 +188,11 @@ each stage-2 output) and gives 6.10 MHz at ss_hot against 6.24 MHz without it.
 tools/plots.py makes the plots from the runs of `make datasheet`, and `python3
 layout/core.py --png` makes the layout views. The datasheet shows the others.
 
-Everything still open, with its reason and best figure, is in signoff/pending: the
-DC-offset canceller, the junction that extraction misses, the clamp rows at the passive
-crossings with a fixed IBIAS, and the plan budgets of the review table that are not met.
+Everything still open, with its reason and best figure, is in signoff/pending: σ of the
+maximum gain under mismatch (1.46 dB at ss_cold against 1.0), the canceller's noise
+budget, the junction that extraction misses, the clamp rows at the passive crossings
+with a fixed IBIAS, and the plan budgets of the review table that are not met. The
+canceller's records outside CI are in doc/dcoc.md.
 
 ## Use
 

@@ -170,8 +170,14 @@ model settled the +30 dB step in 18.2 µs at tt (run M of doc/datasheet.md, comm
 484f2a2), against about 27 µs on transistors, because that step ends near VCTRL 0.39 V,
 where the path is slowest.
 
-The figures below are from the working tree on commit 529482e, with the canceller in
-both the transistors and the model, and every cell from its schematic:
+The figures below are from the working tree on commit 529482e, with the first cut of the
+canceller (a degenerated sense pair on split tails, 20 pF of C_I) in both the transistors
+and the model, and every cell from its schematic. The canceller as it is now (an
+undegenerated pair on one tail, 36 pF, f_HP 7 to 11 kHz at VCTRL 1.5 V) was not run
+through this check. One model bench at tt on a working copy of the cell as it is now,
+but with the driver reference 0.65 V under VDD and the driver fitted as a zero and a pole,
+settled the +20 and −20 dB steps in the model in 28.4 and 33.8 µs (`signoff sim
+signoff/vga.toml model --corner tt`; its +30 dB figure was not kept):
 
 | run | command | what it gives |
 |---|---|---|
@@ -211,7 +217,8 @@ which drives both stages far past their knee, the two peaks agree within 0.1 dB.
 The check covers the three steps at tt, with every cell from its schematic, against the
 model at the same corner. It does not cover:
 
-- the extracted core, until the drawn vga_gs1 carries the correction pair;
+- the extracted core (the drawn vga_gs1 now carries the correction pair, but the check
+  was run on schematics only), and the canceller as it is now;
 - any corner other than tt on transistors (the model bench runs its own loop at every
   corner), mismatch, or supply and temperature variation;
 - noise, because ngspice devices are silent in transient;

@@ -1,10 +1,12 @@
 # yelder-vga datasheet
 
 yelder-vga is a fully differential, dB-linear baseband variable-gain amplifier for
-SKY130 (sky130A). It is placed in the receive chain of a CW radar between the low-pass
-filter and the DC-offset canceller, and it drives the canceller's 2 pF gate load on each
-output. One analog control voltage, VCTRL from 0.3 to 1.5 V, sets the gain from about
-9 dB to 44 dB at the typical corner, linear in dB over more than 30 dB at every corner.
+SKY130 (sky130A). It is placed in the receive chain of a CW radar after the low-pass
+filter and drives a 2 pF load on each output. Its DC-offset canceller (vga_dcoc) is part
+of the IP and closes a slow loop around it, so the output sits near zero DC at every
+gain, with a high-pass corner of 6.5 to 9.4 kHz at maximum gain. One analog control
+voltage, VCTRL from 0.3 to 1.5 V, sets the gain from about 9 dB to 44 dB at the typical
+corner, linear in dB over more than 30 dB at every corner.
 The IP contains no logic and no trim, so every figure below is untrimmed.
 
 Two gain stages are cascaded. Each is an nfet_01v8_lvt differential pair with
@@ -466,7 +468,12 @@ gain at 1 MHz. Minimum and maximum are taken over the four corners, typical is t
 res and cap high) and ff_hot (ff, 1.98 V, 105 °C, res and cap low). Every figure comes
 from the extracted core (vga_gs1, vga_gs2 and vga_cmfb as drawn, capacitance extracted
 by Magic) with vga_bias and vga_ctrl as schematic. The last column names the run, listed
-under "Runs".
+under "Runs". These tables are from the chain before the DC-offset canceller was placed
+around it (runs S, C, D, L, I at 484f2a2 and f00d900); with the canceller the rows of the
+specification move by little (README, run S2: maximum gain 42.86 to 43.46 dB, bandwidth
+5.95 to 7.40 MHz, noise at 1 MHz 7.06 to 10.61 nV/√Hz, power 1.073 mW at tt), and the
+canceller's own figures are in "DC-offset canceller" below. Runs D, L and I were not
+repeated with the canceller.
 
 ### Gain
 
@@ -571,6 +578,59 @@ Supply power was run at maximum gain only. Every start-up case reached the one o
 point (no case left unsettled). The generator's two beta loops are positive-feedback
 loops whose loop gain stays under 1, so they have no unity-gain crossing.
 
+## DC-offset canceller
+
+vga_dcoc holds the output near zero DC at every gain (see "Theory of operation" for how).
+The figures come from run S2 (`.ci/run` at commit f96972b: the canceller's rows at the
+four corners and its mismatch rows at ss_cold and ss_hot) and from the records of
+doc/dcoc.md (run R, `make dcoc-records`), on the extracted core with vga_bias, vga_ctrl
+and vga_dcoc from their schematics.
+
+| parameter | conditions | min | typ | max | unit | run |
+|---|---|---|---|---|---|---|
+| high-pass corner f_HP | VCTRL 1.5 V | 6.47 | 8.78 | 9.43 | kHz | S2 |
+| high-pass corner f_HP | VCTRL 0.3 V | 0.12 | 0.17 | 0.21 | kHz | R |
+| peaking | from f_HP to 5 MHz, against the gain at 1 MHz, worst of VCTRL 0.3, 0.9, 1.5 V | 0.208 | 0.218 | 0.246 | dB | S2 |
+| residual output offset | VCTRL 1.5 V, settled, worse of the two integrator rail starts | 0.018 | 0.036 | 0.051 | mV | S2 |
+| residual output offset, mismatch | 40 samples each at ss_cold and ss_hot, VCTRL 1.5 V | | σ 0.65 (ss_cold), 0.66 (ss_hot) | 3.06 | mV | S2 |
+| DC loop gain T_DC | VCTRL 1.5 V | 393 | 1194 | 4762 | | S2 |
+| settling from either integrator rail | output within 5 mV, VCTRL 1.5 V | 130.0 | 137.1 | 146.0 | µs | S2 |
+| settling from either integrator rail | output within 5 mV, VCTRL 0.3 V | 163.0 | 163.0 | 367.9 | µs | S2 |
+| output DC after a gain step | VCTRL 0.3 → 1.5 → 0.3 V, 3σ input offset (0.855 mV), 20 mV tone, from 12 µs after each step | 2.71 | 5.37 | 8.79 | mV | S2 |
+| output DC after a gain step, settled | the same, at the end of each step | 0.051 | 0.106 | 0.280 | mV | S2 |
+| gain change from the canceller | gain at 1 MHz against the open chain, largest over VCTRL 0.3 to 1.5 V | 0.041 | 0.041 | 0.047 | dB | S2 |
+| recovery after a tone | 1 MHz, 51 mV peak out (1 % THD level), output DC back within 5 mV | 0.74 | 0.74 | 0.75 | µs | R |
+| recovery after an overload | 0 to 0.4 V differential ramp over 100 µs, output DC back within 5 mV | 94.7 | 100.5 | 133.3 | µs | R |
+| stage-2 load imbalance x_load | VCTRL 1.5 V, 40 mismatch samples each at ss_cold and ss_hot | | | 0.031 | | S2 |
+
+The residual after a start from either rail is the sense pair's own offset, which is
+small in the nominal circuit; under mismatch it is what the table's mismatch line gives.
+Without the canceller the same mismatch samples leave the open chain's output offset at
+RMS 53.4 mV and worst 144.4 mV at ss_cold (48.9 and 109.6 mV at ss_hot, run R), above the
+32.6 mV output at 1 % THD in 23 of 40 samples.
+
+Under mismatch, the maximum gain at ss_cold spreads with σ 1.46 dB (40.40 to 46.96 dB)
+with the canceller, against σ 2.61 dB (41.98 to 53.18 dB) without it (design review R22);
+the stage-2 load imbalance x_load falls from 1.06 to at most 0.030. The spread that is
+left is the gain law's own mismatch (the generator's r at VCTRL 1.5 V, review-R2), and
+it misses the project's row of 1.0 dB (signoff/pending).
+
+![f_HP against VCTRL](fhp_vs_vctrl.png)
+
+Power and area: the canceller draws about 45 µA from VDD by design (the driver's two
+20 µA tails, 3.3 µA through the reference DR, the 0.33 µA sense tail and its 1 µA bias
+current from vga_bias), 80 µW at 1.8 V. The power bench gives 1.073 mW for the whole VGA at
+tt against 1.019 mW before the canceller (run S). C_I is 35.9 pF of cap_mim_m3_1,
+134 × 134 µm (17 956 µm², under the 20 000 µm² budget); the correction's 2 pF takes
+another 999 µm². vga_dcoc is not drawn yet, so its area is these capacitors plus about
+1 750 µm of 0.35 µm res_high_po and the devices.
+
+The canceller adds noise at 1 MHz: 8.50 nV/√Hz at tt and 10.61 nV/√Hz at ss_hot
+against 7.78 and 9.79 nV/√Hz before it (run S). Most of it is the correction pair in
+vga_gs1 and the driver's tails and loads seen through it. The specification's 12 nV/√Hz
+holds at every corner; the 8 nV/√Hz stretch at tt is missed, and so is the plan's budget
+of +0.3 nV/√Hz (signoff/pending).
+
 ## Noise contributions
 
 The shares below come from one-point .noise runs of the whole VGA at maximum gain with a
@@ -669,6 +729,7 @@ whole VGA:
 | vga_ctrl with vga_bias, VCTRL swept 0 V to VDD | the generator law ln r(VCTRL) below, the VCTRL pin current, the IBIAS pin load, the control lag (63 % time of ln r after 50 mV steps) |
 | vga_gs1 with its vga_cmfb on vga_bias's currents, the generator's I_NUM and I_DEN as ideal sinks at 12 points even in ln r, loaded by stage 2's input capacitance | gain at low frequency (cubic in ln r), pole (time constant, cubic in ln r), input capacitance, large-signal transfer at r_min, middle and r_max, input noise (white and flicker) at r_max, lag of the gain after a step of the sinks |
 | vga_gs2 with its vga_cmfb, the same, input common mode from stage 1's output, 2 pF per output | the same, and the output common mode and its rise with the drive |
+| vga_dcoc with vga_bias, the chain's outputs driven differentially around stage 2's output common mode, its outputs loaded like the correction pair's gates | the sense pair's transconductance and its limit, the integrator's capacitance and output resistance, the swing of VI, the driver's slope at balance and its pole, the sense low-pass poles; the small-signal runs are taken at balance, the input that puts VI on DR |
 
 The model's equations, with x = ln r and u the control clamped softly to 0..1:
 
@@ -704,12 +765,30 @@ steps, and prints the largest gap. The figures below are from run M (commit 484f
 | model: input noise at 1 MHz, maximum gain | 8.08 nV/√Hz | 6.76 nV/√Hz | 10.04 nV/√Hz | 9.78 nV/√Hz |
 | transistors: input noise (run S) | 7.78 nV/√Hz | 6.43 nV/√Hz | 9.79 nV/√Hz | 9.51 nV/√Hz |
 
+With the canceller in both (run M3: the model bench at each corner on the commit that
+takes the canceller's small-signal runs at balance, extracted core, schematic bias,
+generator and canceller):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| largest gain gap, model − transistors (limit 0.5 dB) | 0.090 dB | 0.063 dB | 0.159 dB | 0.128 dB |
+| model: dB-linear range | 34.75 dB | 37.55 dB | 34.68 dB | 31.50 dB |
+| transistors: dB-linear range | 34.75 dB | 37.56 dB | 34.66 dB | 31.55 dB |
+| model: f_HP at maximum gain | 8.71 kHz | 9.48 kHz | 6.46 kHz | 7.66 kHz |
+| transistors: f_HP at maximum gain | 9.23 kHz | 9.95 kHz | 6.84 kHz | 8.11 kHz |
+| model AGC settling, +20 / −20 / +30 dB | 28.4 / 33.8 / 26.2 µs | 27.0 / 32.4 / 27.3 µs | 32.3 / 38.3 / 30.2 µs | 25.6 / 33.9 / 22.8 µs |
+
+The model's f_HP is 4.5 to 5.6 % under the transistors': the model's driver is linear in
+VI − DR with its slope at balance, while the transistor driver's slope strays up to 70 mV
+over the integrator's swing at ss_cold and ss_hot. The model's canceller has no mismatch,
+so its residual offset is zero.
+
 The model's bandwidth is 0.2 to 3.5 % high, because each stage carries one pole. Its
 noise is 2.5 to 5.2 % high, because each stage's noise is taken alone at r_max, and
 stage 2's is referred through stage 1's gain.
 
-The model leaves out the supply current, the supply rejection, the offset and every
-mismatch, the generator's own noise, the CMFB loops' dynamics and the behaviour of the
+The first table of this section (run M) is from before the canceller. The model leaves
+out the supply current, the supply rejection, the offset and every mismatch, the generator's own noise, the CMFB loops' dynamics and the behaviour of the
 CMFB loops when a stage is driven far past its clip level (doc/overload.md). Its
 large-signal transfer misses the block sweep by up to about 0.1 V near the knee. Use it
 within one corner's card; it has no temperature or supply dependence of its own.
@@ -757,6 +836,10 @@ fault off signoff/pending.
 | I | `make cin` | f00d900 | input capacitance per side at four corners (doc/characterisation.md) |
 | B | `make ibias` and hand runs | f00d900 | gain, bandwidth and noise at IBIAS 8 to 12 µA at the four corners, and by hand the gain bench at the passive crossings at 8 to 12 µA and at every corner with an IBIAS that tracks 1/R (doc/ibias.md). The ctrl bench runs with a tracking IBIAS and the resistor deck are from commit a0d5102 and were not rerun |
 | A | `make agc-check` | f00d900 | the +20 dB AGC step at tt on transistors and on the model, and their comparison (doc/agc.md) |
+| S2 | `.ci/run` on a clean clone (signoff run of signoff/vga.toml, then of signoff/vga_core.toml) | f96972b | with the canceller in the chain: every row of signoff/vga.toml at the four corners and the mismatch samples, the canceller's rows, the polarity fault. The model bench gave no figure at ff_hot, and σ of the maximum gain missed its row, so signoff/vga.toml did not pass |
+| C2 | `signoff run signoff/vga_core.toml -j 2` on a working copy | cells and layout of 2648673 | DRC, LVS, extraction and rows of the drawn core with the correction pair in vga_gs1; SIGNOFF PASS, 4 of 4 fault entries caught |
+| M3 | `signoff sim signoff/vga.toml model --corner C` at each corner on a working copy | f96972b with the model bench's canceller read at balance | the model with the canceller, and its agreement with the transistors |
+| R | `make dcoc-records` on a working copy (its recover, fhp and open_offset runs) | f96972b | the canceller's records of doc/dcoc.md and the f_HP plot |
 
 Runs S and C used the stab bench as it was before f00d900. That commit holds each CMFB
 loop at its balance point at DC, so a loop of either sign is measured where it balances.
@@ -789,3 +872,7 @@ at 1 MHz, power at tt).
   swapped-input copy.
 - The ctrl bench with a tracking IBIAS and the resistor deck of doc/ibias.md were not
   rerun after commit a0d5102.
+- With the canceller, runs D, L, I, B and the noise shares were not repeated, and
+  `make agc-check` was run with its first cut only (doc/agc.md). The gain step on the
+  worst mismatch sample (doc/dcoc.md) was not run. vga_dcoc is simulated from its
+  schematic in every run.
