@@ -301,6 +301,7 @@ fault is missed, and the fault is listed in signoff/pending with its figure.
      - ``make agc-check`` runs all three steps on transistors at tt; the model's control lag
        follows VCTRL (generator lag against the window position, each stage's lag against
        ln r).
-     - ``make agc-check`` (doc/agc.md, every cell from its schematic, with the first cut of
-       the canceller): +20, −20 and +30 dB steps within 2.3, 2.0 and 3.2 % of the
-       transistors'. Not rerun with the canceller as it is now. Held at that cut.
+     - ``make agc-check`` (doc/agc.md, run A2 on a working copy of c6c6b07: extracted core,
+       schematic bias, generator and canceller, the canceller in both): the model settles
+       the +20, −20 and +30 dB steps within +2.5, +2.5 and −2.9 % of the transistors'
+       (27.7, 33.0 and 27.0 µs on transistors). Held.

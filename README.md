@@ -174,9 +174,9 @@ the canceller alone), and is compared with the whole VGA on transistors only aft
 With the canceller in both, its gain curve stays within 0.16 dB of the transistors' at
 every corner, and its f_HP at maximum gain is 4.5 to 5.6 % under theirs (run M3). An AGC
 loop around it settles a 1 MHz beat tone within 23 to 39 µs after steps of +20, −20 and
-+30 dB. `make agc-check` compares the three steps with the transistors at tt; it was run
-with the first cut of the canceller only (doc/agc.md). The datasheet says how to use the
-model and what it leaves out.
++30 dB. On transistors at tt (`make agc-check`, run A2, extracted core with the canceller)
+the three steps settle in 27.7, 33.0 and 27.0 µs, and the model's within 3 % of each
+(doc/agc.md). The datasheet says how to use the model and what it leaves out.
 
 Magic carries each load's p-well to deep n-well junction at about a quarter of the kit
 diode's value. `make junction` adds the rest (33 fF on each stage-1 output, 30 fF on

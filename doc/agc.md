@@ -119,9 +119,8 @@ signoff sim benches/agc.toml agc_tran --corner tt --samples 0 -j 1 --out build/a
 benches/agc.toml is of kind models, with the tt corner of the specification and the
 same cells and layout keys as benches/characterise.toml, so the run uses the extracted
 netlists of vga_gs1, vga_gs2 and vga_cmfb with the schematics of vga_bias, vga_ctrl and
-vga_dcoc. Add `--schematic` to run every cell from its schematic, which you must do
-while the drawn core lacks stage 1's correction pair. On schematics the run takes about
-3 minutes.
+vga_dcoc. Add `--schematic` to run every cell from its schematic. The run takes about 8
+minutes on the extracted core (run A2 below) and about 3 minutes on schematics.
 
 Each step is measured over its own slot: the +20 dB step from t1 to t2, the −20 dB step
 from t2 to t3 and the +30 dB step from t3 to 340 µs. The level is the peak amplitude of
@@ -170,55 +169,49 @@ model settled the +30 dB step in 18.2 µs at tt (run M of doc/datasheet.md, comm
 484f2a2), against about 27 µs on transistors, because that step ends near VCTRL 0.39 V,
 where the path is slowest.
 
-The figures below are from the working tree on commit 529482e, with the first cut of the
-canceller (a degenerated sense pair on split tails, 20 pF of C_I) in both the transistors
-and the model, and every cell from its schematic. The canceller as it is now (an
-undegenerated pair on one tail, 36 pF, f_HP 7 to 11 kHz at VCTRL 1.5 V) was not run
-through this check. One model bench at tt on a working copy of the cell as it is now,
-but with the driver reference 0.65 V under VDD and the driver fitted as a zero and a pole,
-settled the +20 and −20 dB steps in the model in 28.4 and 33.8 µs (`signoff sim
-signoff/vga.toml model --corner tt`; its +30 dB figure was not kept):
+The figures below are from `make agc-check` on a working copy of commit c6c6b07 (run A2:
+the canceller as it is now in both the transistors and the model, the extracted core
+vga_gs1, vga_gs2 and vga_cmfb, vga_bias, vga_ctrl and vga_dcoc from their schematics):
 
 | run | command | what it gives |
 |---|---|---|
-| transistors | `signoff sim benches/agc.toml agc_tran --corner tt --samples 0 -j 1 --schematic --out build/agc/tran` | transistors (schematic), the whole schedule |
-| model | `signoff sim signoff/vga.toml model --corner tt --samples 0 -j 1 --schematic --out build/agc/model` | the model bench at tt, with its AGC loop on the model |
+| transistors | `signoff sim benches/agc.toml agc_tran --corner tt --samples 0 -j 1 --out build/agc/tran` | transistors, the whole schedule |
+| model | `signoff sim signoff/vga.toml model --corner tt --samples 0 -j 1 --out build/agc/model` | the model bench at tt, with its AGC loop on the model |
 | comparison | `python3 benches/agc_compare.py build/agc/tran/spec/agc_tran/tt build/agc/model/spec/model/tt` | the comparison below |
 
 | figure | transistors | model | model − transistors |
 |---|---|---|---|
 | `agc_a0_level_mv` | 20.17 mV | 20.12 mV | −0.05 mV |
-| `agc_a0_vctrl_v` | 1.1570 V | 1.1568 V | −0.0002 V |
-| `agc_up20_settle_us` | 27.79 µs | 28.43 µs | +0.64 µs (+2.3 %) |
-| `agc_up20_level_mv` | 20.12 mV | 20.20 mV | +0.08 mV |
-| `agc_up20_peak_db` | +27.08 dB | +21.93 dB | −5.14 dB |
-| `agc_up20_vctrl_v` | 0.6352 V | 0.6332 V | −0.0020 V |
-| `agc_down20_settle_us` | 33.08 µs | 33.76 µs | +0.67 µs (+2.0 %) |
-| `agc_down20_level_mv` | 20.11 mV | 20.11 mV | +0.00 mV |
-| `agc_down20_min_db` | −20.03 dB | −20.07 dB | −0.05 dB |
-| `agc_down20_vctrl_v` | 1.1565 V | 1.1568 V | +0.0002 V |
-| `agc_up30_settle_us` | 27.36 µs | 26.48 µs | −0.88 µs (−3.2 %) |
-| `agc_up30_level_mv` | 20.08 mV | 20.09 mV | +0.01 mV |
-| `agc_up30_peak_db` | +30.73 dB | +30.64 dB | −0.09 dB |
-| `agc_up30_vctrl_v` | 0.3905 V | 0.3913 V | +0.0008 V |
+| `agc_a0_vctrl_v` | 1.1593 V | 1.1586 V | −0.0007 V |
+| `agc_up20_settle_us` | 27.67 µs | 28.36 µs | +0.70 µs (+2.5 %) |
+| `agc_up20_level_mv` | 20.10 mV | 20.21 mV | +0.11 mV |
+| `agc_up20_peak_db` | +27.01 dB | +21.92 dB | −5.09 dB |
+| `agc_up20_vctrl_v` | 0.6364 V | 0.6337 V | −0.0027 V |
+| `agc_down20_settle_us` | 33.00 µs | 33.83 µs | +0.83 µs (+2.5 %) |
+| `agc_down20_level_mv` | 20.12 mV | 20.10 mV | −0.02 mV |
+| `agc_down20_min_db` | −20.03 dB | −20.07 dB | −0.04 dB |
+| `agc_down20_vctrl_v` | 1.1589 V | 1.1584 V | −0.0004 V |
+| `agc_up30_settle_us` | 27.01 µs | 26.23 µs | −0.78 µs (−2.9 %) |
+| `agc_up30_level_mv` | 20.08 mV | 20.08 mV | −0.00 mV |
+| `agc_up30_peak_db` | +30.70 dB | +30.62 dB | −0.08 dB |
+| `agc_up30_vctrl_v` | 0.3915 V | 0.3913 V | −0.0003 V |
 
-Every step of the model settles within 4 % of the transistors', and both loops settle at
+Every step of the model settles within 3 % of the transistors', and both loops settle at
 the same VCTRL. Neither loop undershoots by more than 0.1 dB after an up step (the lowest
-levels are +0.01 dB on transistors and −0.07 dB in the model). After the +20 dB step the output peaks 5.1 dB
-lower in the model than on transistors, because the diode loads expand when their signal
-current nears their bias current (doc/linearity.md) and the model's large-signal transfer
-misses the block sweep by up to about 0.1 V near that knee (the second period peaks at
-455 mV on transistors and 252 mV in the model). The first period on transistors is
-lopsided (+80 and −362 mV) while the output common mode moves. After the +30 dB step,
-which drives both stages far past their knee, the two peaks agree within 0.1 dB.
+levels are +0.005 dB on transistors and −0.10 dB in the model). After the +20 dB step the
+output peaks 5.1 dB lower in the model than on transistors, because the diode loads
+expand when their signal current nears their bias current (doc/linearity.md) and the
+model's large-signal transfer misses the block sweep by up to about 0.1 V near that
+knee. After the +30 dB step, which drives both stages far past their knee, the two peaks
+agree within 0.1 dB. The first cut of the canceller, run the same way on schematics at
+commit 529482e, gave +2.3, +2.0 and −3.2 %.
 
 ## Coverage
 
-The check covers the three steps at tt, with every cell from its schematic, against the
-model at the same corner. It does not cover:
+The check covers the three steps at tt, on the extracted core with vga_bias, vga_ctrl and
+vga_dcoc from their schematics, against the model at the same corner. It does not cover:
 
-- the extracted core (the drawn vga_gs1 now carries the correction pair, but the check
-  was run on schematics only), and the canceller as it is now;
+- vga_dcoc as drawn (it is a schematic);
 - any corner other than tt on transistors (the model bench runs its own loop at every
   corner), mismatch, or supply and temperature variation;
 - noise, because ngspice devices are silent in transient;

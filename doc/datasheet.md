@@ -813,11 +813,12 @@ At ff_hot the +30 dB step asks for a gain of 10.9 dB, under the clamped minimum 
 there (11.34 dB in the model, 11.26 dB on transistors in run S). The loop then rests at
 the bottom clamp and the output settles at 20.9 mV, inside the 1 dB band.
 
-`make agc-check` runs the +20 dB step once on transistors at tt and compares it with the
-model (doc/agc.md). The transistors settle in 27.2 µs and the model in 23.3 µs, and the
-output peaks after the step at +27.1 dB over the target on transistors against +21.9 dB
-in the model, which expands less at its knee. The −20 dB and +30 dB steps and the other
-corners are run on the model only.
+`make agc-check` runs the three steps on transistors at tt and compares them with the
+model (doc/agc.md). With the canceller in both (run A2) the transistors settle in 27.7,
+33.0 and 27.0 µs and the model in 28.4, 33.8 and 26.2 µs, and the output peaks after the
++20 dB step at +27.0 dB over the target on transistors against +21.9 dB in the model,
+which expands less at its knee. The other corners are run on the model only. The table
+above (run M) is from before the canceller; run M3 gives the model's settling with it.
 
 ## Runs
 
@@ -836,6 +837,7 @@ fault off signoff/pending.
 | I | `make cin` | f00d900 | input capacitance per side at four corners (doc/characterisation.md) |
 | B | `make ibias` and hand runs | f00d900 | gain, bandwidth and noise at IBIAS 8 to 12 µA at the four corners, and by hand the gain bench at the passive crossings at 8 to 12 µA and at every corner with an IBIAS that tracks 1/R (doc/ibias.md). The ctrl bench runs with a tracking IBIAS and the resistor deck are from commit a0d5102 and were not rerun |
 | A | `make agc-check` | f00d900 | the +20 dB AGC step at tt on transistors and on the model, and their comparison (doc/agc.md) |
+| A2 | `make agc-check` on a working copy | c6c6b07 | the three AGC steps at tt on transistors (extracted core, canceller in the chain) and on the model, and their comparison (doc/agc.md) |
 | S2 | `.ci/run` on a clean clone (signoff run of signoff/vga.toml, then of signoff/vga_core.toml) | f96972b | with the canceller in the chain: every row of signoff/vga.toml at the four corners and the mismatch samples, the canceller's rows, the polarity fault. The model bench gave no figure at ff_hot, and σ of the maximum gain missed its row, so signoff/vga.toml did not pass |
 | C2 | `signoff run signoff/vga_core.toml -j 2` on a working copy | cells and layout of 2648673 | DRC, LVS, extraction and rows of the drawn core with the correction pair in vga_gs1; SIGNOFF PASS, 4 of 4 fault entries caught |
 | M3 | `signoff sim signoff/vga.toml model --corner C` at each corner on a working copy | f96972b with the model bench's canceller read at balance | the model with the canceller, and its agreement with the transistors |
@@ -872,7 +874,6 @@ at 1 MHz, power at tt).
   swapped-input copy.
 - The ctrl bench with a tracking IBIAS and the resistor deck of doc/ibias.md were not
   rerun after commit a0d5102.
-- With the canceller, runs D, L, I, B and the noise shares were not repeated, and
-  `make agc-check` was run with its first cut only (doc/agc.md). The gain step on the
-  worst mismatch sample (doc/dcoc.md) was not run. vga_dcoc is simulated from its
+- With the canceller, runs D, L, I, B and the noise shares were not repeated. The gain
+  step on the worst mismatch sample (doc/dcoc.md) was not run. vga_dcoc is simulated from its
   schematic in every run.

@@ -292,6 +292,23 @@ generator).
   and VI still stood 0.35 V off, as the integrator's gain near balance is higher than
   over the step.
 
+## Gain under mismatch
+
+- **σ of the maximum gain stays above 1.0 dB under mismatch with the canceller** (1.46 dB
+  at ss_cold, 1.13 dB at ss_hot, `.ci/run` at f96972b). Cause: with the loads balanced,
+  what is left is the gain law's own mismatch. The generator's r at VCTRL 1.5 V spreads
+  with σ 9.2 % at ss_cold (ctrl bench, 40 samples, schematic; r1 and r2 correlate at
+  0.95, so the spread is in the generator's core, not in its output mirrors); σ 9.2 % of
+  r alone is 0.77 dB, so the maximum gain follows about r^1.9. Second attempt, a sizing study on the same 40 samples
+  (`signoff sim benches/mismatch.toml ctrl --corner ss_cold --samples 40` on working
+  copies): four times the area of the output sinks, of the NUM and DEN folds or of the
+  normaliser's TU devices cut σ(r) by at most 6 % of itself (7.94 → 7.45 %, 7.37 →
+  7.00 %, 7.25 → 7.20 % on the samples each run completed); four times the area of the
+  generator's resistors changed nothing (9.20 → 9.37 %); twice the width of every PU and
+  NU unit halved the DEN current's spread (12.4 → 5.6 %) but moved the law (r at 1.5 V
+  25.3 against 15.4) and left σ(r) at 8.8 %. No single group carries the spread, so the
+  fix is a new sizing of the generator's core with its law re-centred. Not fixed yet.
+
 ## Run time
 
 - **`.ci/run` took 92 minutes with the canceller** (the project's CI run of f96972b)
