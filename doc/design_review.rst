@@ -257,8 +257,11 @@ fault is missed, and the fault is listed in signoff/pending with its figure.
        unit a side, its tail one unit of the tail row), so a stored correction holds at
        every gain; f_HP grows with the gain and is set at maximum gain.
      - sign-off ``dcstep`` (3σ input offset of 0.855 mV, 20 mV tone, VCTRL 0.3 → 1.5 → 0.3 V):
-       output DC at most 8.79 mV from 12 µs after each step, 0.280 mV settled;
-       the worst mismatch sample at ss_cold in doc/dcoc.md. Held.
+       output DC at most 8.79 mV from 12 µs after each step, 0.280 mV settled, with the
+       offset at the input only. Under mismatch (doc/dcoc.md, run R2, first 20 samples at
+       ss_cold) the step up leaves up to 598.9 mV 12 µs after it (18 of 20 over 20 mV),
+       as the offset after the correction pair is corrected at the input too; every
+       sample settles within 5 mV. Open.
    * - R19
      - The residual budget ignored the integrator's finite gain.
      - high

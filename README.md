@@ -189,8 +189,10 @@ tools/plots.py makes the plots from the runs of `make datasheet`, and `python3
 layout/core.py --png` makes the layout views. The datasheet shows the others.
 
 Everything still open, with its reason and best figure, is in signoff/pending: σ of the
-maximum gain under mismatch (1.46 dB at ss_cold against 1.0), the canceller's noise
-budget, the junction that extraction misses, the clamp rows at the passive crossings
+maximum gain under mismatch (1.46 dB at ss_cold against 1.0), the output DC after a gain
+step upwards under mismatch (up to 598.9 mV 12 µs after it on the first 20 samples at
+ss_cold, against the 20 mV that the nominal row meets; doc/dcoc.md), the canceller's
+noise budget, the junction that extraction misses, the clamp rows at the passive crossings
 with a fixed IBIAS, and the plan budgets of the review table that are not met. The
 canceller's records outside CI are in doc/dcoc.md.
 

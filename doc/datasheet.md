@@ -598,6 +598,8 @@ and vga_dcoc from their schematics.
 | settling from either integrator rail | output within 5 mV, VCTRL 0.3 V | 163.0 | 163.0 | 367.9 | µs | S2 |
 | output DC after a gain step | VCTRL 0.3 → 1.5 → 0.3 V, 3σ input offset (0.855 mV), 20 mV tone, from 12 µs after each step | 2.71 | 5.37 | 8.79 | mV | S2 |
 | output DC after a gain step, settled | the same, at the end of each step | 0.051 | 0.106 | 0.280 | mV | S2 |
+| output DC after a gain step, mismatch | the same, first 20 mismatch samples at ss_cold, from 12 µs after the step up | 0.9 | | 598.9 | mV | R2 |
+| output DC after a gain step, mismatch, settled | the same, at the end of each step | 0.00 | | 4.35 | mV | R2 |
 | gain change from the canceller | gain at 1 MHz against the open chain, largest over VCTRL 0.3 to 1.5 V | 0.041 | 0.041 | 0.047 | dB | S2 |
 | recovery after a tone | 1 MHz, 51 mV peak out (1 % THD level), output DC back within 5 mV | 0.74 | 0.74 | 0.75 | µs | R |
 | recovery after an overload | 0 to 0.4 V differential ramp over 100 µs, output DC back within 5 mV | 94.7 | 100.5 | 133.3 | µs | R |
@@ -614,6 +616,17 @@ with the canceller, against σ 2.61 dB (41.98 to 53.18 dB) without it (design re
 the stage-2 load imbalance x_load falls from 1.06 to at most 0.030. The spread that is
 left is the gain law's own mismatch (the generator's r at VCTRL 1.5 V, review-R2), and
 it misses the project's row of 1.0 dB (signoff/pending).
+
+A gain step upwards under mismatch is the canceller's weak point. The correction sits at
+the chain's input, so an offset that sits there holds through a gain step (the nominal
+rows, 8.79 mV worst). Under mismatch much of the offset sits after the correction pair
+(stage 2 and the stage-1 loads); the correction stored at VCTRL 0.3 V stands for it at
+the input and is multiplied by the gain step, so 12 µs after a step from 0.3 to 1.5 V the
+output DC is up to 598.9 mV (run R2, 18 of the first 20 samples at ss_cold over 20 mV)
+until the loop catches up, within 5 mV by the end of the step. If your AGC steps the gain
+up by tens of dB, allow about 150 µs after it (six of the loop's time constants at maximum
+gain, 24 µs at ss_hot) before you rely on the output; the gain during that time under
+such an offset was not run (signoff/pending, review-R18).
 
 ![f_HP against VCTRL](fhp_vs_vctrl.png)
 
@@ -842,6 +855,7 @@ fault off signoff/pending.
 | C2 | `signoff run signoff/vga_core.toml -j 2` on a working copy | cells and layout of 2648673 | DRC, LVS, extraction and rows of the drawn core with the correction pair in vga_gs1; SIGNOFF PASS, 4 of 4 fault entries caught |
 | M3 | `signoff sim signoff/vga.toml model --corner C` at each corner on a working copy | f96972b with the model bench's canceller read at balance | the model with the canceller, and its agreement with the transistors |
 | R | `make dcoc-records` on a working copy (its recover, fhp and open_offset runs) | f96972b | the canceller's records of doc/dcoc.md and the f_HP plot |
+| R2 | `signoff sim benches/characterise.toml dcstep --corner ss_cold --samples 20 -j 4` on a working copy | c6c6b07 | the gain step on the first 20 mismatch samples at ss_cold (doc/dcoc.md) |
 
 Runs S and C used the stab bench as it was before f00d900. That commit holds each CMFB
 loop at its balance point at DC, so a loop of either sign is measured where it balances.
@@ -875,5 +889,5 @@ at 1 MHz, power at tt).
 - The ctrl bench with a tracking IBIAS and the resistor deck of doc/ibias.md were not
   rerun after commit a0d5102.
 - With the canceller, runs D, L, I, B and the noise shares were not repeated. The gain
-  step on the worst mismatch sample (doc/dcoc.md) was not run. vga_dcoc is simulated from its
+  step under mismatch was run on the first 20 samples at ss_cold only (doc/dcoc.md). vga_dcoc is simulated from its
   schematic in every run.

@@ -46,15 +46,49 @@ every corner. The tone leaves the integrator where it was: the loop is far slowe
 1 MHz, and the tone's DC is zero. The 16 mV after the tone is the one-period mean taken
 across the tone's end, which is cut mid-period; it is gone within one period.
 
-## The gain step on the worst mismatch sample
+## The gain step under mismatch
 
-Not run. The worst sample of the open chain at ss_cold is sample 20 (144.4 mV open, the
-table above); `signoff sim` runs samples from the first, so the record needs
-`signoff sim benches/characterise.toml dcstep --corner ss_cold --samples 20` (20 runs of
-about 12 minutes each), which `make dcoc-records` makes with 40 samples. It has not been
-run on this cell. What CI runs is the nominal chain with a bench-applied 3σ input offset
-(0.855 mV) at every corner: output DC at most 8.79 mV from 12 µs after each step and
-0.280 mV settled (run S2).
+`signoff sim benches/characterise.toml dcstep --corner ss_cold --samples 20 -j 4` (run R2,
+on a working copy of commit c6c6b07) runs the gain step of the `dcstep` rows on the first
+20 mismatch samples at ss_cold, up to sample 20, the open chain's worst (144.4 mV open,
+the table above). Each sample carries its own offsets on top of the bench's 3σ input
+offset. The output DC, as in the rows (limits 20 mV from 12 µs after each step, 5 mV
+settled):
+
+| sample | 0.3 → 1.5 V: from 12 µs | settled | 1.5 → 0.3 V: from 12 µs | settled |
+|---|---|---|---|---|
+| 1 | 496.2 mV | 0.97 mV | 2.56 mV | 2.12 mV |
+| 2 | 26.0 mV | 1.28 mV | 0.93 mV | 0.90 mV |
+| 3 | 159.5 mV | 0.07 mV | 1.59 mV | 1.45 mV |
+| 4 | 29.2 mV | 1.05 mV | 0.71 mV | 0.64 mV |
+| 5 | 93.6 mV | 0.17 mV | 1.09 mV | 0.97 mV |
+| 6 | 5.5 mV | 0.08 mV | 0.11 mV | 0.01 mV |
+| 7 | 107.0 mV | 0.00 mV | 1.47 mV | 1.29 mV |
+| 8 | 394.9 mV | 2.06 mV | 0.45 mV | 0.21 mV |
+| 9 | 330.1 mV | 1.59 mV | 0.50 mV | 0.34 mV |
+| 10 | 21.2 mV | 0.77 mV | 1.19 mV | 1.10 mV |
+| 11 | 528.4 mV | 0.19 mV | 2.86 mV | 2.60 mV |
+| 12 | 0.9 mV | 0.43 mV | 0.52 mV | 0.44 mV |
+| 13 | 172.2 mV | 0.32 mV | 4.50 mV | 4.13 mV |
+| 14 | 204.2 mV | 3.01 mV | 1.45 mV | 1.44 mV |
+| 15 | 598.9 mV | 1.08 mV | 4.92 mV | 4.35 mV |
+| 16 | 99.8 mV | 0.37 mV | 1.79 mV | 1.56 mV |
+| 17 | 25.6 mV | 0.74 mV | 0.35 mV | 0.32 mV |
+| 18 | 319.5 mV | 0.68 mV | 2.94 mV | 2.48 mV |
+| 19 | 49.0 mV | 0.27 mV | 1.41 mV | 1.26 mV |
+| 20 | 92.5 mV | 0.55 mV | 0.69 mV | 0.49 mV |
+
+The step up misses badly: 18 of 20 samples stay above 20 mV 12 µs after it, up to
+598.9 mV (sample 15); sample 20 gives 92.5 mV. Every sample settles within 5 mV by the
+end of each step (worst 4.35 mV), and the step down holds within 5 mV from 12 µs on.
+The correction is input-referred, which holds an offset that sits at the chain's input.
+Under mismatch much of the output offset sits after the correction pair (stage 2's pair
+and the stage-1 loads): at VCTRL 0.3 V the loop stores an input-referred correction for
+it, and when the gain rises about 35 dB that correction is multiplied by the gain while
+the offset it stood for grows much less, until the loop, with a time constant of about
+17 µs at maximum gain at ss_cold, catches up. The nominal rows, whose only offset is at the input,
+meet their limits (8.79 mV worst, run S2). This is open (signoff/pending, design review
+R18).
 
 ## f_HP against VCTRL
 
@@ -84,8 +118,8 @@ the gain law is clamped at the top of the control window.
 
 ## Not run
 
-- The gain step on the worst mismatch sample at ss_cold (above), and on any sample at
-  ss_hot; mismatch runs of the recovery and f_HP records.
+- The gain step on samples 21 to 40 at ss_cold and on any sample at ss_hot; mismatch
+  runs of the recovery and f_HP records.
 - The canceller's own layout: vga_dcoc is a schematic, so its wiring capacitance and the
   resistors' and capacitors' parasitics from a drawing are not in any figure.
 - Supply and temperature between the four corners.

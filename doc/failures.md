@@ -178,6 +178,15 @@ project with the cell as stated (extracted core, schematic bias, generator and c
   1 MΩ low-pass into the pair's gate (a pole near 300 kHz) shows. Fix: C_I 36 pF
   (18 000 µm² of MIM) and a 0.6 MΩ low-pass: 0.25 dB at ss_cold, 0.27 dB at worst over the
   four corners (`hpf`).
+- **A gain step upwards under mismatch leaves up to 599 mV at the output 12 µs after it**
+  (`signoff sim benches/characterise.toml dcstep --corner ss_cold --samples 20`, first 20
+  samples, 18 over the 20 mV of the nominal row; run R2 of doc/dcoc.md). Cause: the
+  correction is input-referred, which suits an offset at the chain's input (the nominal
+  rows hold with a 3σ input offset), but under mismatch much of the offset sits after the
+  correction pair, in stage 2 and the stage-1 loads; the correction that the loop stores
+  at low gain for it is multiplied by the gain step. Not fixed yet: a correction split
+  between the stages in proportion to where the offset sits, or a faster loop right after
+  a gain step, are the ways open.
 
 ## Headroom of the bias mirrors and the generator
 
