@@ -395,11 +395,11 @@ def fit_driver(f, z, h, alpha, f_top=3e6):
     if band.sum() < 6:
         raise MeasureError(f"fewer than 6 points of the driver's transfer below {f_top:g} Hz")
     if not (np.all(np.isfinite(z[band])) and np.all(np.isfinite(h[band])) and np.all(np.abs(h[band]) > 0)):
-        raise MeasureError("the driver's transfer or the node impedance is not finite")
+        raise MeasureError("the driver's transfer or the node impedance is not finite, or the transfer is zero")
     fb, zb, hb = f[band], z[band], h[band]
     best = None
     for pole in np.logspace(5, 9, 2001):
-        p = 1.0 / (1.0 + 1j * fb / pole)
+        p = pole_response([pole], fb)
         a, b = p / zb, hb - p * alpha
         gamma = float(np.sum((np.conj(a) * b).real) / np.sum(np.abs(a) ** 2))
         error = float(np.max(np.abs(p * (alpha + gamma / zb) / hb - 1.0)))
