@@ -51,7 +51,7 @@ Ports of `vga`:
 
 | port | direction | level |
 |---|---|---|
-| VINP, VINN | input | from the LPF, CM 0.80 to 1.00 V, about 12 pF per side (see below) |
+| VINP, VINN | input | from the LPF, CM 0.80 to 1.00 V, about 12 pF per side (see below); differential DC at the input: at most about ±1.5 mV at maximum gain, including the chain's own offset under mismatch (VI swings about 0.5 V either side of DR, through the driver's 0.06 V/V and the correction pair's 1/20). A larger DC from the filter is not cancelled, and at maximum gain it drives the output hundreds of millivolts off zero |
 | VOUTP, VOUTN | output | 2 pF each, CM = VDD − Vgs of the load; DC held near zero differential by the canceller |
 | VCTRL | input | 0.3 to 1.5 V, gain rises with it, input current under 1 µA |
 | IBIAS | input | 10 µA into the pin, from a reference that tracks 1/R of res_high_po (see below) |
@@ -71,9 +71,15 @@ Ports of `vga`:
   over the three gains and four corners (doc/linearity.md). Keep the AGC target under
   30 mV peak differential.
 - **Overload.** Driven past its clip level, each stage's CMFB output rests at its top
-  rail while the overload lasts, and every CM and VC net is back within 5 mV of its
-  operating point 9 to 35 µs after the input returns, longer at higher gain
-  (doc/overload.md).
+  rail while the overload lasts. At the lowest gain every CM and VC net is back within
+  5 mV 9.4 to 14.0 µs after the input returns. At maximum gain the canceller's
+  integrator winds up to a rail during the overload, so when the input returns the
+  output DC is driven hundreds of millivolts off zero and stage 2's CM and VC nets come
+  back only with it (output DC within 5 mV after 94.7 to 133.3 µs at VCTRL 1.5 V, see the
+  datasheet's recovery after an overload). At the lowest gain, a DC input held in a
+  narrow band between 80 and 100 mV differential, just under stage 1's clip level, leaves
+  stage 1's CM loop with no phase margin at tt and ss_cold, and it oscillates in the
+  signal band for as long as the input stays there (doc/overload.md).
 
 ## Results
 

@@ -446,6 +446,7 @@ and tt), so a source impedance of 10 kΩ, as in the testbenches, drops about 5 m
 | temperature | −40 | 27 | 105 | °C | |
 | VCTRL, dB-linear range | 0.3 | | 1.5 | V | 0 V to VDD is allowed, the gain is clamped outside |
 | input common mode | 0.80 | 0.90 | 1.00 | V | |
+| differential DC at the input | −1.5 | | 1.5 | mV | about, at maximum gain, including the chain's own offset under mismatch (VI swings about 0.5 V either side of DR, through the driver's 0.06 V/V and the correction pair's 1/20); a larger DC from the filter is not cancelled, and at maximum gain it drives the output hundreds of millivolts off zero |
 | source resistance | | 200 | | Ω per side | as in the testbenches |
 | load capacitance | | 2 | | pF per output to VSS | |
 | IBIAS, tracking 1/R of res_high_po | | 10 × R_tt/R | | µA | 8.1 to 12.5 µA over the corners and crossings |

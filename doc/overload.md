@@ -31,11 +31,13 @@ grid 10, 20, 40, 60, 80, 100, 120, 150, 200 and 300 mV):
 | ff_hot | 120 / 60 mV | 60 / 20 mV | 40 / 10 mV |
 
 Below those levels the stage is near its clip level and its loop still has gain, and VC
-settles between its normal value and the rail.
+settles between its normal value and the rail, except in a narrow band of held input
+between 80 and 100 mV at VCTRL 0.3 V, where stage 1's CM loop has no phase margin at tt
+and ss_cold and oscillates in the signal band for as long as the input stays there.
 
-When the input returns to 0 V, VC slews back (2 µA into the 7.5 pF of CC), and every CM
-and VC net is back within 5 mV of its operating point after 9 to 35 µs. The time grows
-with the gain:
+When the input returns to 0 V, VC slews back (2 µA into the 7.5 pF of CC). In the chain
+before the canceller, every CM and VC net was back within 5 mV of its operating point
+after 9 to 35 µs, longer at higher gain:
 
 | corner | VCTRL 0.3 V | 0.6 V | 0.9 V | 1.5 V |
 |---|---|---|---|---|
@@ -45,10 +47,13 @@ with the gain:
 | ff_hot | 9.4 µs | 11.3 µs | 15.4 µs | 23.7 µs |
 
 These are from the overload_dc bench (ramp to 0.4 V differential over 100 µs, back to
-0 V at 101 µs, recovery counted from 101 µs) at commit f00d900, on the extracted core.
-Allow for them when an AGC or a DC-offset canceller follows the VGA. Note that the
-recovery at ss_hot and VCTRL 1.5 V ends 4.5 µs before the end of the record, where every
-net is still up to 1.7 mV from its operating point.
+0 V at 101 µs, recovery counted from 101 µs) at commit f00d900, on the extracted core,
+before the canceller was in the chain. With the canceller, VCTRL 1.5 V is slower: its
+integrator winds up to a rail during the overload, and stage 2's nets come back only as
+it walks back (output DC within 5 mV after 94.7 to 133.3 µs, the datasheet's recovery
+after an overload). Note that the recovery at ss_hot and VCTRL 1.5 V in the table ends
+4.5 µs before the end of the record, where every net is still up to 1.7 mV from its
+operating point.
 
 ## Benches
 
@@ -91,6 +96,10 @@ At commit f00d900 (the design of 484f2a2), with the grids of the earlier runs:
 | overload_loop | tt, ss_cold, ss_hot, ff_hot | 0.3, 1.5 V | every loop with gain has the normal sign, least margin 45.8° (ss_hot, 0.3 V, stage 1 at 100 mV) |
 | overload_vcsweep | tt, ss_cold | 0.3 V | no cliff, with 0.3 V in VCM falls smoothly with VC (steepest slope −0.31 to −0.37) and stays 0.18 to 0.22 V above VREF at the top of the sweep |
 
+Between the grid's 80 and 100 mV points at VCTRL 0.3 V, stage 1's CM loop was found to
+fail: it has no phase margin at tt and ss_cold, and a hold there oscillates in the signal
+band.
+
 Largest CM or VC swing of each hold (peak to peak over the last 25 µs, any level):
 
 | corner | VCTRL 0.3 V | 0.6 V | 0.9 V |
@@ -124,8 +133,10 @@ on is of that kind. At 0.3 V the points just below a stage's clip level still ha
 | ss_hot | 45.8° | stage 1, 100 mV, 553 kHz, 34.7 dB |
 | ff_hot | 47.4° | stage 2, 40 mV, 578 kHz, 34.8 dB |
 
-These edge points are not the locked margin row, which is taken at rest. The holds at the
-same inputs settle (swing 0.09 mV or less).
+These are the least margins at the grid's points. Between 80 and 100 mV, stage 1's
+margin falls below zero at tt and ss_cold. These edge points are not the locked margin
+row, which is taken at rest. The holds at the grid's inputs settle (swing 0.09 mV or
+less).
 
 The forced-VC sweeps show the same at both corners. With no input, VCM falls as VC rises
 (slope −1.03 to −1.25 at VC = VREF). With 0.3 V in it falls more gently (−0.70 to
@@ -309,8 +320,9 @@ that run and was not signed off here.
   during overload, and the AGC loop with the overdriving step of doc/agc.md, were not run.
 - No hold was run at VCTRL 1.5 V, where the clip level is under 1 mV of input and so
   below the grid. The ramp, tone and loop runs there found no oscillation.
-- The held and swept inputs are a grid (20 mV steps near the clip level), so a narrower
-  band between the points is not excluded.
+- The held and swept inputs are a grid (20 mV steps near the clip level). Between its
+  80 and 100 mV points at VCTRL 0.3 V, stage 1's CM loop was found to fail: it has no
+  phase margin at tt and ss_cold and oscillates while the input is held there.
 - overload_stage was not rerun on the fixed design. It holds the generator's sinks at
   the tt values of r_min and was used only to reproduce the model bench's case.
 - Outside sign-off, the IBIAS sweep and the linearity, input capacitance and response
