@@ -72,7 +72,8 @@ Ports of `vga`:
   30 mV peak differential.
 - **Overload.** Driven past its clip level, each stage's CMFB output rests at its top
   rail while the overload lasts. At the lowest gain every CM and VC net is back within
-  5 mV 9.4 to 14.0 µs after the input returns. At maximum gain the canceller's
+  5 mV 9.4 to 14.0 µs after the input returns (overload_dc at commit f00d900, extracted
+  core, before the canceller). At maximum gain the canceller's
   integrator winds up to a rail during the overload, so when the input returns the
   output DC is driven hundreds of millivolts off zero and stage 2's CM and VC nets come
   back only with it (output DC within 5 mV after 94.7 to 133.3 µs at VCTRL 1.5 V, see the

@@ -133,10 +133,9 @@ on is of that kind. At 0.3 V the points just below a stage's clip level still ha
 | ss_hot | 45.8° | stage 1, 100 mV, 553 kHz, 34.7 dB |
 | ff_hot | 47.4° | stage 2, 40 mV, 578 kHz, 34.8 dB |
 
-These are the least margins at the grid's points. Between 80 and 100 mV, stage 1's
-margin falls below zero at tt and ss_cold. These edge points are not the locked margin
-row, which is taken at rest. The holds at the grid's inputs settle (swing 0.09 mV or
-less).
+These are the least margins at the grid's points. These edge points are not the locked
+margin row, which is taken at rest. The holds at the grid's inputs settle (swing 0.09 mV
+or less). Between 80 and 100 mV, stage 1's margin falls below zero at tt and ss_cold.
 
 The forced-VC sweeps show the same at both corners. With no input, VCM falls as VC rises
 (slope −1.03 to −1.25 at VC = VREF). With 0.3 V in it falls more gently (−0.70 to
