@@ -3,6 +3,7 @@
 #   make test   pytest on the measurement code, then `signoff run` on each configuration
 #   make sizes  every device's W/L with its reason, from the gm/ID tables
 #   make review the runs of the review table (doc/design_review.rst), typical corner
+#   make nodesets  the benches' starting guesses (benches/nodeset*.inc), from the gain bench
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -45,6 +46,12 @@ review: tables
 .PHONY: layout
 layout: deps
 	$(PYTHON) layout/core.py
+
+# starting guesses of the benches' operating points (benches/nodeset*.inc), from one at ss_cold
+.PHONY: nodesets
+nodesets: deps layout
+	signoff sim signoff/vga.toml gain --corner ss_cold --samples 0 -j 1 --out build/nodesets
+	$(PYTHON) tools/nodesets.py build/nodesets
 
 # the Verilog-A model (the model bench compiles its own copy in its run folder)
 build/model/vga.osdi: model/vga.va

@@ -1,5 +1,7 @@
 * bw: bandwidth at maximum gain
 .include $ROOT/benches/fixture.sp
+* KLU, as in benches/gain.sp
+.options klu
 vctl vctrl_src 0 dc 1.5
 * inputs, 200 ohm a side
 vip vinp_src 0 dc 0.9 ac 0.5

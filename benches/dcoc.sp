@@ -1,5 +1,7 @@
 * dcoc: DC-offset canceller from each integrator rail
 .include $ROOT/benches/fixture.sp
+* KLU, as in benches/gain.sp
+.options klu
 .param vct=1.5 hi=0 vos=0
 vctl vctrl_src 0 dc {vct}
 * vos: a differential input offset that the bench applies, for the DC loop gain

@@ -1,5 +1,7 @@
 * dcstep: output DC across AGC gain steps with an input offset
 .include $ROOT/benches/fixture.sp
+* KLU, as in benches/gain.sp
+.options klu
 * Input offset of 3 sigma: the input-referred offset at maximum gain over the 40 mismatch
 * samples at ss_cold had sigma 0.285 mV (open chain, schematic, before the canceller).
 .param vos=0.855m vbase=0.3 alo=1m ahi=10u

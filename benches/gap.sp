@@ -1,5 +1,7 @@
 * gap: gain with the canceller against the open chain
 .include $ROOT/benches/fixture.sp
+* KLU, as in benches/gain.sp
+.options klu
 * the open chain: vga's wiring without vga_dcoc, its correction gates held together at the
 * closed chain's correction CM
 .subckt vga_open VINP VINN VOUTP VOUTN VCTRL IBIAS CORCM VDD VSS
@@ -19,6 +21,10 @@ xopen vinp2 vinn2 voutp2 voutn2 vctrl2 ibias2 corcm vdd vss vga_open
 cloadp2 voutp2 vss 2p
 cloadn2 voutn2 vss 2p
 vctl vctrl_src 0 dc 0.3
+* starting guesses for both chains (tools/nodesets.py), as in the gain bench
+.include $ROOT/benches/nodeset.inc
+.include $ROOT/benches/nodeset_open.inc
+.options reltol=1e-5
 * 1 V differential, 200 ohm a side, into each chain
 vip vinp_src 0 dc 0.9 ac 0.5
 vin vinn_src 0 dc 0.9 ac 0.5 180

@@ -1,5 +1,7 @@
 * hpf: the canceller's high-pass at three gains
 .include $ROOT/benches/fixture.sp
+* KLU, as in benches/gain.sp
+.options klu
 vctl vctrl_src 0 dc 0.3
 * 1 V differential, 200 ohm a side
 vip vinp_src 0 dc 0.9 ac 0.5

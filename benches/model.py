@@ -472,8 +472,10 @@ def main():
     density = noise[:, 1] / noise_gain[:, 1]
 
     # the transistor chain at the same corner, for comparison only
+    # with the gain bench's solver, starting guesses and reltol (benches/gain.sp says why)
     chain_dut = (f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n"
-                 f".include {ROOT / 'ip' / 'vga.sp'}")
+                 f".include {ROOT / 'ip' / 'vga.sp'}\n.include {ROOT / 'benches' / 'nodeset.inc'}\n"
+                 ".options klu reltol=1e-5")
     folder_chain = run_deck(env, "chain_sweep", "sweep.sp", substitutions=dict(
         DUT=chain_dut, FIXTURE=fixture, PRELUDE="", EXTRA=highpass), outputs=("gain.txt", "fhp.txt"))
     vctrl_chain, chain_gain = read_gain(folder_chain)

@@ -1,5 +1,7 @@
 * power: supply power at maximum gain
 .include $ROOT/benches/fixture.sp
+* KLU, as in benches/gain.sp
+.options klu
 vctl vctrl_src 0 dc 1.5
 vip vinp_src 0 dc 0.9
 vin vinn_src 0 dc 0.9

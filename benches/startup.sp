@@ -15,6 +15,8 @@ rsn vinn_src vinn 200
 xdut vinp vinn voutp voutn vctrl ibias vdd vss vga
 cloadp voutp vss 2p
 cloadn voutn vss 2p
+* KLU, as in benches/gain.sp
+.options klu
 .ic v(xdut.vc1)={vchi*vdd} v(xdut.vc2)={vchi*vdd}
 * Watch the beta-loop nodes GA and GPA too: a dead loop leaves the output CMs settled and
 * r wrong.

@@ -1,5 +1,7 @@
 * tran: gain span with a VCTRL step
 .include $ROOT/benches/fixture.sp
+* KLU, as in benches/gain.sp
+.options klu
 .options reltol=1e-4 vntol=1e-8
 * VCTRL step at 20 us, tone of 200 uV peak differential
 vctl vctrl_src 0 pwl 0 0.3 20u 0.3 20.1u 1.5

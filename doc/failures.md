@@ -329,4 +329,16 @@ generator).
   VCTRL continues no better: at tt each point again falls back to gmin stepping, with
   300 iterations allowed a point. With every node set from a converged point (.nodeset)
   an operating point takes 9 iterations, but ngspice sets nodesets only when it reads
-  the netlist, so a sweep inside one run cannot carry them. Not fixed yet.
+  the netlist, so a sweep inside one run cannot carry them. Fix: one set of starting
+  guesses for every run, written once from the operating point at ss_cold, VCTRL 1.1 V
+  (benches/nodeset.inc, `make nodesets`), on the nets with names of their own. From it
+  Newton converges in about 20 iterations at all but 1 or 2 of the 61 points of a nominal
+  corner, and at all but 4 to 14 of a mismatch sample at ss_hot (those, at VCTRL 0.3 to
+  0.74 V, fall back to gmin stepping); a gain run at ss_cold takes 66 s against 393 s.
+  Newton then stops earlier than gmin stepping does, up to 0.024 dB of gain away at
+  reltol 1e-3, so the benches that take the guesses (gain, gap and the model bench's
+  chain sweep) run at reltol 1e-5, where the gains match those without them to 1e-4 dB.
+  Sparse 1.3, ngspice's default, took 0.29 s a Newton iteration on the gap bench's two
+  chains, KLU 0.06 s, so the benches on the fixture run KLU, each with its own option;
+  the noise bench and the model's own decks stay on Sparse 1.3, since ngspice's .noise
+  does not run with KLU.
