@@ -93,10 +93,11 @@ ss_cold its fit read the driver away from balance, so the model rows had no figu
 and signoff/vga.toml did not end SIGNOFF PASS. The next commit takes the canceller's
 small-signal runs at balance and fits the driver robustly; the model rows below come from
 the model bench run by hand at each corner on it (run M3, `signoff sim signoff/vga.toml
-model --corner C`, extracted core). Run S2 took 113 minutes on 8 cores (the project's CI
-run of the same commit, 92 minutes), far over the 35 minutes aimed at: the gain bench's
-84 runs take most of it, as each of their 61 operating points needs gmin stepping and
-takes about 5 s on the extracted core with the canceller, against under 1 s before it.
+model --corner C`, extracted core). Run S2 took 113 minutes on 8 cores, as each of the
+gain bench's 61 operating points needed gmin stepping. The benches now start from
+stored guesses and solve with KLU (doc/failures.md, run time): `.ci/run` on a clean
+clone of commit 171252b (run S3) took 25 minutes on 8 cores, the spec check 966 s
+against S2's 5015 s, and gave every figure below as S2 and M3 did, to the digits shown.
 The four corners are tt (1.80 V, 27 °C), ss_cold and ss_hot (ss, 1.62 V, −40 and 105 °C,
 res and cap high) and ff_hot (ff, 1.98 V, 105 °C, res and cap low).
 
@@ -229,6 +230,7 @@ More targets, none of them part of CI:
 | `make datasheet` | the datasheet's benches at the four corners, the derived figures and the plots | doc/datasheet.md |
 | `make model` | the model compiled (build/model/vga.osdi) and its card at each corner | doc/datasheet.md |
 | `make agc-check` | the three AGC steps (+20, −20, +30 dB) at tt on transistors and on the model | doc/agc.md |
+| `make nodesets` | the benches' starting guesses, benches/nodeset.inc and nodeset_open.inc, from the gain bench's operating point at ss_cold, VCTRL 1.1 V; rerun after a change to the circuit or its layout | doc/failures.md, run time |
 | `make dcoc-records` | the canceller's recovery after a tone at the 1 % THD level and after an overload, and f_HP against VCTRL, at four corners; the gain step on 40 mismatch samples at ss_cold; the open chain's offset on 40 mismatch samples at both slow corners; the f_HP plot | doc/dcoc.md |
 
 The project needs `signoff`, the sign-off tool installed on this kind of machine, with

@@ -341,4 +341,5 @@ generator).
   Sparse 1.3, ngspice's default, took 0.29 s a Newton iteration on the gap bench's two
   chains, KLU 0.06 s, so the benches on the fixture run KLU, each with its own option;
   the noise bench and the model's own decks stay on Sparse 1.3, since ngspice's .noise
-  does not run with KLU.
+  does not run with KLU. `.ci/run` on a clean clone of 171252b took 25 minutes on 8
+  cores (run S3 of the README), with the same figures as before.
