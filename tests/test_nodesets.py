@@ -1,7 +1,8 @@
 """Tests of tools/nodesets.py: which nets get a starting guess, and the files it wrote.
 
-The raw file tests/cases/nodesets_op.raw is written by hand; the committed guesses
-(benches/nodeset.inc, benches/nodeset_open.inc) are checked against the same rules.
+tests/cases/nodesets_op_ascii.txt, an operating point in ngspice's ASCII raw format, is
+written by hand; the committed guesses (benches/nodeset.inc, benches/nodeset_open.inc) are
+checked against the same rules.
 """
 import re
 import sys
@@ -15,7 +16,7 @@ import nodesets as n  # noqa: E402
 
 
 def test_read_raw():
-    values = n.read_raw(ROOT / "tests" / "cases" / "nodesets_op.raw")
+    values = n.read_raw(ROOT / "tests" / "cases" / "nodesets_op_ascii.txt")
     assert len(values) == 6
     assert values["v(voutp)"] == pytest.approx(0.95435)
     assert values["i(vdd)"] == pytest.approx(-1.25e-4)
